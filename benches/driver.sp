@@ -1,0 +1,214 @@
+soaquad driver testbench, four MSB switch gates
+
+* corner (typ, slow_cold: mos_ss res_wcs cap_wcs 1.08 -40, fast_hot: mos_ff res_bcs cap_bcs 1.32 85)
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.param vdd=1.2
+.temp 27
+
+.include /work/main/cells/soaquad_driver.spice
+.option method=gear reltol=1e-4
+
+* decoder output delay after the rising clk edge (50 % to 50 %)
+.param tdec=0.3n
+.csparam vdd={vdd}
+
+Vdd vddd 0 {vdd}
+
+* clk rises at 5 ns + k 10 ns and falls 5 ns later
+Vclk clk_source 0 PULSE(0 {vdd} 4.975n 50p 50p 4.95n 10n)
+Rclk clk_source clk 50
+Vrst rst_source 0 PWL(0 0 3n 0 3.05n {vdd})
+Rrst rst_source rst_n 50
+
+* quad code, data 1 1 0 0 0 1 1 0 from the reset code (bn)
+Vap ap_source 0 PWL(0 0 5n 0 5.05n {vdd} 15n {vdd} 15.05n 0 65n 0 65.05n {vdd} 75n {vdd} 75.05n 0) td={tdec-25p}
+Van an_source 0 PWL(0 0 25n 0 25.05n {vdd} 35n {vdd} 35.05n 0 45n 0 45.05n {vdd} 55n {vdd} 55.05n 0) td={tdec-25p}
+Vbp bp_source 0 PWL(0 0 15n 0 15.05n {vdd} 25n {vdd} 25.05n 0 55n 0 55.05n {vdd} 65n {vdd} 65.05n 0) td={tdec-25p}
+Vbn bn_source 0 PWL(0 {vdd} 5n {vdd} 5.05n 0 35n 0 35.05n {vdd} 45n {vdd} 45.05n 0 75n 0 75.05n {vdd}) td={tdec-25p}
+Rap ap_source ctl_ap 50
+Ran an_source ctl_an 50
+Rbp bp_source ctl_bp 50
+Rbn bn_source ctl_bn 50
+
+Xdriver clk rst_n ctl_ap ctl_an ctl_bp ctl_bn gate_ap gate_an gate_bp gate_bn vddd 0 soaquad_driver
+
+* MSB switch gates, channel held at the common-node level
+Vcommon common_source 0 0.4
+Rcommon common_source common 1k
+Xsw_ap common gate_ap common 0 sg13_lv_nmos w=20u l=0.13u ng=4
+Xsw_an common gate_an common 0 sg13_lv_nmos w=20u l=0.13u ng=4
+Xsw_bp common gate_bp common 0 sg13_lv_nmos w=20u l=0.13u ng=4
+Xsw_bn common gate_bn common 0 sg13_lv_nmos w=20u l=0.13u ng=4
+Cwire_ap gate_ap 0 5f
+Cwire_an gate_an 0 5f
+Cwire_bp gate_bp 0 5f
+Cwire_bn gate_bn 0 5f
+
+.control
+let v10 = 0.1*vdd
+let v50 = 0.5*vdd
+let v90 = 0.9*vdd
+let v95 = 0.95*vdd
+
+* operating point with rst_n low
+op
+let reset_code_ok = (v(gate_bn) gt v90) and (v(gate_ap) lt v10) and (v(gate_an) lt v10) and (v(gate_bp) lt v10)
+let latch_max_mid = 0
+foreach node xdriver.xreg_ap.master xdriver.slave_ap xdriver.xreg_an.master xdriver.slave_an xdriver.xreg_bp.master xdriver.slave_bp xdriver.xreg_bn.master xdriver.slave_bn
+  let level = v($node)/vdd
+  let mid = 0.5 - mag(level - 0.5)
+  if mid gt latch_max_mid
+    let latch_max_mid = mid
+  end
+end
+echo "op_gate_ap_v = $&v(gate_ap)"
+echo "op_gate_an_v = $&v(gate_an)"
+echo "op_gate_bp_v = $&v(gate_bp)"
+echo "op_gate_bn_v = $&v(gate_bn)"
+echo "op_reset_code_ok = $&reset_code_ok"
+echo "op_latch_worst_distance_from_rail = $&latch_max_mid"
+
+* handovers at every falling edge from 10 ns to 80 ns
+save clk gate_ap gate_an gate_bp gate_bn i(vdd)
+tran 2p 85n
+
+let vclk = v(clk)
+let clk_fall = -1
+meas tran clk_fall when vclk=$&v50 fall=1
+let period = 10n
+let failed = 0
+if clk_fall lt 0
+  let failed = failed + 1
+end
+
+let total = v(gate_ap) + v(gate_an) + v(gate_bp) + v(gate_bn)
+let max_a = (v(gate_ap) + v(gate_an) + mag(v(gate_ap) - v(gate_an)))/2
+let max_b = (v(gate_bp) + v(gate_bn) + mag(v(gate_bp) - v(gate_bn)))/2
+let max_all = (max_a + max_b + mag(max_a - max_b))/2
+
+let delay_rise_min = 1
+let delay_rise_max = 0
+let delay_fall_min = 1
+let delay_fall_max = 0
+let rise_min = 1
+let rise_max = 0
+let fall_min = 1
+let fall_max = 0
+let level_min = 10
+let level_max = 0
+foreach gate gate_ap gate_an gate_bp gate_bn
+  let vgate = v($gate)
+  let rest = total - vgate
+  foreach n 1 2
+    let t_rise = -1
+    let t_fall = -1
+    let t_rise_time = -1
+    let t_fall_time = -1
+    let level = -1
+    meas tran t_rise when vgate=$&v50 rise=$n
+    meas tran t_fall when vgate=$&v50 fall=$n
+    meas tran t_rise_time trig vgate val=$&v10 rise=$n targ vgate val=$&v90 rise=$n
+    meas tran t_fall_time trig vgate val=$&v90 fall=$n targ vgate val=$&v10 fall=$n
+    meas tran level find rest when vgate=$&v95 fall=$n
+    if (t_rise lt 0) or (t_fall lt 0) or (t_rise_time lt 0) or (t_fall_time lt 0) or (level lt 0)
+      let failed = failed + 1
+    end
+    let d_rise = t_rise - clk_fall - floor((t_rise - clk_fall)/period)*period
+    let d_fall = t_fall - clk_fall - floor((t_fall - clk_fall)/period)*period
+    echo "$gate edge $n: delay rise $&d_rise fall $&d_fall, rise time $&t_rise_time fall time $&t_fall_time, rising gate at fall start $&level"
+    let delay_rise_min = (d_rise lt delay_rise_min)*d_rise + (d_rise ge delay_rise_min)*delay_rise_min
+    let delay_rise_max = (d_rise gt delay_rise_max)*d_rise + (d_rise le delay_rise_max)*delay_rise_max
+    let delay_fall_min = (d_fall lt delay_fall_min)*d_fall + (d_fall ge delay_fall_min)*delay_fall_min
+    let delay_fall_max = (d_fall gt delay_fall_max)*d_fall + (d_fall le delay_fall_max)*delay_fall_max
+    let rise_min = (t_rise_time lt rise_min)*t_rise_time + (t_rise_time ge rise_min)*rise_min
+    let rise_max = (t_rise_time gt rise_max)*t_rise_time + (t_rise_time le rise_max)*rise_max
+    let fall_min = (t_fall_time lt fall_min)*t_fall_time + (t_fall_time ge fall_min)*fall_min
+    let fall_max = (t_fall_time gt fall_max)*t_fall_time + (t_fall_time le fall_max)*fall_max
+    let level_min = (level lt level_min)*level + (level ge level_min)*level_min
+    let level_max = (level gt level_max)*level + (level le level_max)*level_max
+  end
+end
+
+let sum_low = -1
+let max_low = -1
+let supply_current = 1
+meas tran sum_low min total from=9n to=85n
+meas tran max_low min max_all from=9n to=85n
+meas tran supply_current avg i(vdd) from=10n to=80n
+if (sum_low lt 0) or (max_low lt 0) or (supply_current gt 0)
+  let failed = failed + 1
+end
+
+let ps = 1e12
+let delay_rise_min_ps = delay_rise_min*ps
+let delay_rise_max_ps = delay_rise_max*ps
+let delay_rise_skew_ps = (delay_rise_max - delay_rise_min)*ps
+let delay_fall_min_ps = delay_fall_min*ps
+let delay_fall_max_ps = delay_fall_max*ps
+let rise_10_90_min_ps = rise_min*ps
+let rise_10_90_max_ps = rise_max*ps
+let fall_90_10_min_ps = fall_min*ps
+let fall_90_10_max_ps = fall_max*ps
+let level_min_ratio = level_min/vdd
+let level_max_ratio = level_max/vdd
+let sum_low_v = sum_low
+let max_low_ratio = max_low/vdd
+let energy_per_clock_pj = -supply_current*vdd*period*ps
+echo "clk_to_gate_rise_min_ps = $&delay_rise_min_ps"
+echo "clk_to_gate_rise_max_ps = $&delay_rise_max_ps"
+echo "clk_to_gate_rise_skew_ps = $&delay_rise_skew_ps"
+echo "clk_to_gate_fall_min_ps = $&delay_fall_min_ps"
+echo "clk_to_gate_fall_max_ps = $&delay_fall_max_ps"
+echo "gate_rise_10_90_min_ps = $&rise_10_90_min_ps"
+echo "gate_rise_10_90_max_ps = $&rise_10_90_max_ps"
+echo "gate_fall_90_10_min_ps = $&fall_90_10_min_ps"
+echo "gate_fall_90_10_max_ps = $&fall_90_10_max_ps"
+echo "rising_gate_at_fall_start_min = $&level_min_ratio"
+echo "rising_gate_at_fall_start_max = $&level_max_ratio"
+echo "gate_sum_min_v = $&sum_low_v"
+echo "gate_max_min_ratio = $&max_low_ratio"
+echo "energy_per_clock_pj = $&energy_per_clock_pj"
+echo "failed_measures = $&failed"
+
+* setup and hold: ctl moves off ps after the falling clk edge (negative is before)
+* Vectors do not survive a new plot, so the search keeps its state in variables.
+set setup_ps = none
+set hold_ps = none
+set all_new = 1
+set have_hold = 0
+foreach off -800 -600 -400 -300 -250 -200 -150 -100 -50 0 50 100 200
+  let t_change = 5n + $off*1p
+  alterparam tdec=$&t_change
+  reset
+  tran 2p 13n
+  let ap_now = -1
+  let bn_now = -1
+  meas tran ap_now find v(gate_ap) at=12.5n
+  meas tran bn_now find v(gate_bn) at=12.5n
+  let captured_new = (ap_now gt 0.9*vdd) and (bn_now lt 0.1*vdd) and (bn_now gt -0.5)
+  let captured_old = (ap_now lt 0.1*vdd) and (ap_now gt -0.5) and (bn_now gt 0.9*vdd)
+  echo "ctl edge at $off ps: new $&captured_new old $&captured_old"
+  if captured_new
+    if $all_new eq 1
+      let setup = -1*$off
+      set setup_ps = "$&setup"
+    end
+  else
+    set all_new = 0
+  end
+  if captured_old
+    if $have_hold eq 0
+      set hold_ps = $off
+      set have_hold = 1
+    end
+  else
+    set have_hold = 0
+  end
+end
+echo "setup_ps = $setup_ps"
+echo "hold_ps = $hold_ps"
+.endc
+
+.end

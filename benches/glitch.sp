@@ -1,0 +1,32 @@
+soaquad glitch: whole DAC, full-scale step, 0x7F to 0x80, held 0x80 and 0x80 to 0x81
+
+* typical models for runs by hand; sign-off supplies the corner's own
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.param vdd=1.2
+
+.include ../cells/soaquad_bias.spice
+.include ../cells/soaquad_array.spice
+.include ../cells/soaquad_driver.spice
+.include ../cells/soaquad_load.spice
+.include ../cells/soaquad.spice
+.include whole_dac.inc
+.include stimulus/glitch.inc
+
+.save v(out_p) v(out_n) v(iref)
+* areas of a fraction of a pV s, so a tight reltol and 50 ps steps
+.option reltol=1e-4
+.tran 5p 325n 0 50p
+
+.control
+run
+let vdiff = v(out_n) - v(out_p)
+let vbn = v(iref)
+set wr_singlescale
+set wr_vecnames
+wrdata glitch.dat vdiff vbn
+quit
+.endc
+
+.end

@@ -1,0 +1,200 @@
+* soaquad array: unit sources, segment cascodes, quad switches and gate dummies
+.subckt soaquad_array out_p out_n vbn vbc
++ gate0 gate1 gate2 gate3 gate4 gate5 gate6 gate7 gate8 gate9 gate10 gate11
++ gate12 gate13 gate14 gate15 gate16 gate17 gate18 gate19 gate20 gate21 gate22 gate23
++ gate24 gate25 gate26 gate27 gate28 gate29 gate30 gate31 gate32 gate33 gate34 gate35
++ gate36 gate37 gate38 gate39 gate40 gate41 gate42 gate43 gate44 gate45 gate46 gate47
++ vss
+* Sizes, one unit of 4 uA
+*   source  w=4u l=8u ng=2, 32 um2 for about 0.6 % sigma(I)/I at gm/Id 8.6; m counts the units
+*           so each segment is one mismatch draw scaled by 1/sqrt(m W L), as a real sum is
+*   cascode w=2u l=0.5u ng=2, short and wide for a small Vdsat within the 0.43 V common node
+*   switch  0.625 um per unit at l=0.13u, so every cell switches at one current density and its
+*           feedthrough follows its weight (20 um for an MSB, 0.63 um for the LSB)
+*   dummy   gate-only, tops each switch gate up to 20 um so all 12 drivers see one load
+
+
+* cell 0, binary, 1 unit
+xsrc0 src0 vbn vss vss sg13_lv_nmos w=4u l=8u ng=2 m=1
+xcas0 com0 vbc src0 vss sg13_lv_nmos w=2u l=0.5u ng=2 m=1
+xap0 out_p gate3 com0 vss sg13_lv_nmos w=0.63u l=0.13u ng=1
+xan0 out_n gate2 com0 vss sg13_lv_nmos w=0.63u l=0.13u ng=1
+xbp0 out_p gate1 com0 vss sg13_lv_nmos w=0.63u l=0.13u ng=1
+xbn0 out_n gate0 com0 vss sg13_lv_nmos w=0.63u l=0.13u ng=1
+xdumap0 vss gate3 vss vss sg13_lv_nmos w=19.37u l=0.13u ng=4
+xduman0 vss gate2 vss vss sg13_lv_nmos w=19.37u l=0.13u ng=4
+xdumbp0 vss gate1 vss vss sg13_lv_nmos w=19.37u l=0.13u ng=4
+xdumbn0 vss gate0 vss vss sg13_lv_nmos w=19.37u l=0.13u ng=4
+
+* cell 1, binary, 2 units
+xsrc1 src1 vbn vss vss sg13_lv_nmos w=4u l=8u ng=2 m=2
+xcas1 com1 vbc src1 vss sg13_lv_nmos w=2u l=0.5u ng=2 m=2
+xap1 out_p gate7 com1 vss sg13_lv_nmos w=1.25u l=0.13u ng=1
+xan1 out_n gate6 com1 vss sg13_lv_nmos w=1.25u l=0.13u ng=1
+xbp1 out_p gate5 com1 vss sg13_lv_nmos w=1.25u l=0.13u ng=1
+xbn1 out_n gate4 com1 vss sg13_lv_nmos w=1.25u l=0.13u ng=1
+xdumap1 vss gate7 vss vss sg13_lv_nmos w=18.75u l=0.13u ng=4
+xduman1 vss gate6 vss vss sg13_lv_nmos w=18.75u l=0.13u ng=4
+xdumbp1 vss gate5 vss vss sg13_lv_nmos w=18.75u l=0.13u ng=4
+xdumbn1 vss gate4 vss vss sg13_lv_nmos w=18.75u l=0.13u ng=4
+
+* cell 2, binary, 4 units
+xsrc2 src2 vbn vss vss sg13_lv_nmos w=4u l=8u ng=2 m=4
+xcas2 com2 vbc src2 vss sg13_lv_nmos w=2u l=0.5u ng=2 m=4
+xap2 out_p gate11 com2 vss sg13_lv_nmos w=2.5u l=0.13u ng=1
+xan2 out_n gate10 com2 vss sg13_lv_nmos w=2.5u l=0.13u ng=1
+xbp2 out_p gate9 com2 vss sg13_lv_nmos w=2.5u l=0.13u ng=1
+xbn2 out_n gate8 com2 vss sg13_lv_nmos w=2.5u l=0.13u ng=1
+xdumap2 vss gate11 vss vss sg13_lv_nmos w=17.5u l=0.13u ng=4
+xduman2 vss gate10 vss vss sg13_lv_nmos w=17.5u l=0.13u ng=4
+xdumbp2 vss gate9 vss vss sg13_lv_nmos w=17.5u l=0.13u ng=4
+xdumbn2 vss gate8 vss vss sg13_lv_nmos w=17.5u l=0.13u ng=4
+
+* cell 3, binary, 8 units
+xsrc3 src3 vbn vss vss sg13_lv_nmos w=4u l=8u ng=2 m=8
+xcas3 com3 vbc src3 vss sg13_lv_nmos w=2u l=0.5u ng=2 m=8
+xap3 out_p gate15 com3 vss sg13_lv_nmos w=5u l=0.13u ng=1
+xan3 out_n gate14 com3 vss sg13_lv_nmos w=5u l=0.13u ng=1
+xbp3 out_p gate13 com3 vss sg13_lv_nmos w=5u l=0.13u ng=1
+xbn3 out_n gate12 com3 vss sg13_lv_nmos w=5u l=0.13u ng=1
+xdumap3 vss gate15 vss vss sg13_lv_nmos w=15u l=0.13u ng=3
+xduman3 vss gate14 vss vss sg13_lv_nmos w=15u l=0.13u ng=3
+xdumbp3 vss gate13 vss vss sg13_lv_nmos w=15u l=0.13u ng=3
+xdumbn3 vss gate12 vss vss sg13_lv_nmos w=15u l=0.13u ng=3
+
+* cell 4, binary, 16 units
+xsrc4 src4 vbn vss vss sg13_lv_nmos w=4u l=8u ng=2 m=16
+xcas4 com4 vbc src4 vss sg13_lv_nmos w=2u l=0.5u ng=2 m=16
+xap4 out_p gate19 com4 vss sg13_lv_nmos w=10u l=0.13u ng=2
+xan4 out_n gate18 com4 vss sg13_lv_nmos w=10u l=0.13u ng=2
+xbp4 out_p gate17 com4 vss sg13_lv_nmos w=10u l=0.13u ng=2
+xbn4 out_n gate16 com4 vss sg13_lv_nmos w=10u l=0.13u ng=2
+xdumap4 vss gate19 vss vss sg13_lv_nmos w=10u l=0.13u ng=2
+xduman4 vss gate18 vss vss sg13_lv_nmos w=10u l=0.13u ng=2
+xdumbp4 vss gate17 vss vss sg13_lv_nmos w=10u l=0.13u ng=2
+xdumbn4 vss gate16 vss vss sg13_lv_nmos w=10u l=0.13u ng=2
+
+* cell 5, thermometer, 32 units
+xsrc5 src5 vbn vss vss sg13_lv_nmos w=4u l=8u ng=2 m=32
+xcas5 com5 vbc src5 vss sg13_lv_nmos w=2u l=0.5u ng=2 m=32
+xap5 out_p gate23 com5 vss sg13_lv_nmos w=20u l=0.13u ng=4
+xan5 out_n gate22 com5 vss sg13_lv_nmos w=20u l=0.13u ng=4
+xbp5 out_p gate21 com5 vss sg13_lv_nmos w=20u l=0.13u ng=4
+xbn5 out_n gate20 com5 vss sg13_lv_nmos w=20u l=0.13u ng=4
+
+* cell 6, thermometer, 32 units
+xsrc6 src6 vbn vss vss sg13_lv_nmos w=4u l=8u ng=2 m=32
+xcas6 com6 vbc src6 vss sg13_lv_nmos w=2u l=0.5u ng=2 m=32
+xap6 out_p gate27 com6 vss sg13_lv_nmos w=20u l=0.13u ng=4
+xan6 out_n gate26 com6 vss sg13_lv_nmos w=20u l=0.13u ng=4
+xbp6 out_p gate25 com6 vss sg13_lv_nmos w=20u l=0.13u ng=4
+xbn6 out_n gate24 com6 vss sg13_lv_nmos w=20u l=0.13u ng=4
+
+* cell 7, thermometer, 32 units
+xsrc7 src7 vbn vss vss sg13_lv_nmos w=4u l=8u ng=2 m=32
+xcas7 com7 vbc src7 vss sg13_lv_nmos w=2u l=0.5u ng=2 m=32
+xap7 out_p gate31 com7 vss sg13_lv_nmos w=20u l=0.13u ng=4
+xan7 out_n gate30 com7 vss sg13_lv_nmos w=20u l=0.13u ng=4
+xbp7 out_p gate29 com7 vss sg13_lv_nmos w=20u l=0.13u ng=4
+xbn7 out_n gate28 com7 vss sg13_lv_nmos w=20u l=0.13u ng=4
+
+* cell 8, thermometer, 32 units
+xsrc8 src8 vbn vss vss sg13_lv_nmos w=4u l=8u ng=2 m=32
+xcas8 com8 vbc src8 vss sg13_lv_nmos w=2u l=0.5u ng=2 m=32
+xap8 out_p gate35 com8 vss sg13_lv_nmos w=20u l=0.13u ng=4
+xan8 out_n gate34 com8 vss sg13_lv_nmos w=20u l=0.13u ng=4
+xbp8 out_p gate33 com8 vss sg13_lv_nmos w=20u l=0.13u ng=4
+xbn8 out_n gate32 com8 vss sg13_lv_nmos w=20u l=0.13u ng=4
+
+* cell 9, thermometer, 32 units
+xsrc9 src9 vbn vss vss sg13_lv_nmos w=4u l=8u ng=2 m=32
+xcas9 com9 vbc src9 vss sg13_lv_nmos w=2u l=0.5u ng=2 m=32
+xap9 out_p gate39 com9 vss sg13_lv_nmos w=20u l=0.13u ng=4
+xan9 out_n gate38 com9 vss sg13_lv_nmos w=20u l=0.13u ng=4
+xbp9 out_p gate37 com9 vss sg13_lv_nmos w=20u l=0.13u ng=4
+xbn9 out_n gate36 com9 vss sg13_lv_nmos w=20u l=0.13u ng=4
+
+* cell 10, thermometer, 32 units
+xsrc10 src10 vbn vss vss sg13_lv_nmos w=4u l=8u ng=2 m=32
+xcas10 com10 vbc src10 vss sg13_lv_nmos w=2u l=0.5u ng=2 m=32
+xap10 out_p gate43 com10 vss sg13_lv_nmos w=20u l=0.13u ng=4
+xan10 out_n gate42 com10 vss sg13_lv_nmos w=20u l=0.13u ng=4
+xbp10 out_p gate41 com10 vss sg13_lv_nmos w=20u l=0.13u ng=4
+xbn10 out_n gate40 com10 vss sg13_lv_nmos w=20u l=0.13u ng=4
+
+* cell 11, thermometer, 32 units
+xsrc11 src11 vbn vss vss sg13_lv_nmos w=4u l=8u ng=2 m=32
+xcas11 com11 vbc src11 vss sg13_lv_nmos w=2u l=0.5u ng=2 m=32
+xap11 out_p gate47 com11 vss sg13_lv_nmos w=20u l=0.13u ng=4
+xan11 out_n gate46 com11 vss sg13_lv_nmos w=20u l=0.13u ng=4
+xbp11 out_p gate45 com11 vss sg13_lv_nmos w=20u l=0.13u ng=4
+xbn11 out_n gate44 com11 vss sg13_lv_nmos w=20u l=0.13u ng=4
+
+* estimated wire loads, removed once the array is drawn
+cwout_p out_p vss 60f
+cwout_n out_n vss 60f
+cwvbn vbn vss 150f
+cwvbc vbc vss 80f
+cwcom0 com0 vss 2f
+cwcom1 com1 vss 2f
+cwcom2 com2 vss 2f
+cwcom3 com3 vss 2f
+cwcom4 com4 vss 2f
+cwcom5 com5 vss 4f
+cwcom6 com6 vss 4f
+cwcom7 com7 vss 4f
+cwcom8 com8 vss 4f
+cwcom9 com9 vss 4f
+cwcom10 com10 vss 4f
+cwcom11 com11 vss 4f
+* gate lines from the drivers, all of one length
+cwgate0 gate0 vss 8f
+cwgate1 gate1 vss 8f
+cwgate2 gate2 vss 8f
+cwgate3 gate3 vss 8f
+cwgate4 gate4 vss 8f
+cwgate5 gate5 vss 8f
+cwgate6 gate6 vss 8f
+cwgate7 gate7 vss 8f
+cwgate8 gate8 vss 8f
+cwgate9 gate9 vss 8f
+cwgate10 gate10 vss 8f
+cwgate11 gate11 vss 8f
+cwgate12 gate12 vss 8f
+cwgate13 gate13 vss 8f
+cwgate14 gate14 vss 8f
+cwgate15 gate15 vss 8f
+cwgate16 gate16 vss 8f
+cwgate17 gate17 vss 8f
+cwgate18 gate18 vss 8f
+cwgate19 gate19 vss 8f
+cwgate20 gate20 vss 8f
+cwgate21 gate21 vss 8f
+cwgate22 gate22 vss 8f
+cwgate23 gate23 vss 8f
+cwgate24 gate24 vss 8f
+cwgate25 gate25 vss 8f
+cwgate26 gate26 vss 8f
+cwgate27 gate27 vss 8f
+cwgate28 gate28 vss 8f
+cwgate29 gate29 vss 8f
+cwgate30 gate30 vss 8f
+cwgate31 gate31 vss 8f
+cwgate32 gate32 vss 8f
+cwgate33 gate33 vss 8f
+cwgate34 gate34 vss 8f
+cwgate35 gate35 vss 8f
+cwgate36 gate36 vss 8f
+cwgate37 gate37 vss 8f
+cwgate38 gate38 vss 8f
+cwgate39 gate39 vss 8f
+cwgate40 gate40 vss 8f
+cwgate41 gate41 vss 8f
+cwgate42 gate42 vss 8f
+cwgate43 gate43 vss 8f
+cwgate44 gate44 vss 8f
+cwgate45 gate45 vss 8f
+cwgate46 gate46 vss 8f
+cwgate47 gate47 vss 8f
+
+.ends soaquad_array

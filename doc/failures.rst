@@ -1,0 +1,56 @@
+Design failures
+===============
+
+Each failure met while building soaquad, with its cause and the fix that went
+in. The newest is at the end.
+
+Array off at the operating point
+--------------------------------
+
+The first DC sweep gave 76 nA of full scale. The bias had separate ports for
+iref and vbn, and nothing joined them, so the reference leg had no current and
+vbn sat at 0.3 mV. In a low-voltage cascode mirror the input node is the gate
+bus itself. The bias now has one port, vbn, into which iref is fed. A series
+resistor there was not used, because with the 80 pF of the unit gates it puts
+a second pole into the mirror's loop.
+
+Gmin stepping at every code of the DC sweep
+-------------------------------------------
+
+With the gate voltages jumping between rails from one code to the next, every
+point of the 256-code sweep needed gmin stepping, one needed source stepping,
+and a sweep took 2 min 40 s. The bits are now smooth functions that move over
+the half code after each transition, the sweep runs in quarter codes, and the
+post step takes the integer codes, where every gate is at its rail. A sweep
+takes 5 s.
+
+Every analysis ran twice
+------------------------
+
+In batch mode ngspice runs the control section, whose run command simulates
+once, and then simulates the netlist's analysis again. The second run found
+the decoder's Icarus simulation finished, left every ctl node at 0 V, and its
+power measure failed. Every deck now ends its control section with quit.
+
+Charge sharing in the driver's pull-down
+----------------------------------------
+
+A first driver shared one pull-down footer between the two gates of a pair.
+The gates shared charge through the footer node and bn fell to 0.6 V while it
+should have held vddd. Each output now has its own pull-down device.
+
+48-bit port in the decoder's cosimulation
+-----------------------------------------
+
+ngspice's Icarus interface takes ports of up to 32 bits. A 48-bit output hung
+ngspice at the first output change, and a 33-bit one put bit 0 on the wrong
+node. The wrapper now has two 24-bit outputs, which d_cosim joins most
+significant bit first, so the node list still reads ctl47 down to ctl0.
+
+Handover bench timed a crossing that never came
+-----------------------------------------------
+
+The handover bench timed the output at the zero crossing of v_diff, but the
+other 11 cells hold their current on out_n, so v_diff never crosses zero and
+the measures failed. The bench now times out_p at the midpoint of its two
+settled levels.

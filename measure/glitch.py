@@ -1,0 +1,113 @@
+"""Glitch post step: area-equivalent delay and the glitch areas of the 0x7F to 0x80 carry."""
+
+import argparse
+
+from measure.cli import note, positive_float, run, time_float
+from measure.stimulus import glitch_sequence, sample_time
+from measure.waveform import (
+    MeasureError,
+    drift_mv,
+    read_waveform,
+    require_span,
+    require_time_step,
+    window_integral,
+    window_mean,
+)
+
+NOMINAL_FULL_SCALE = 0.510
+FULL_SCALE_LIMITS = (0.7, 1.3)
+CARRY_LIMITS = (0.5, 1.5)
+SETTLE = 1e-9
+
+
+def window_bounds(edge, period):
+    """From the sampling edge to the handover after the one that applies the code."""
+    return edge, edge + 1.5 * period
+
+
+def settled_values(t, v, edge, period, settle=SETTLE):
+    """Mean of v just before the window opens and just before it closes."""
+    start, stop = window_bounds(edge, period)
+    return window_mean(t, v, start - settle, start), window_mean(t, v, stop - settle, stop)
+
+
+def area_delay(t, v, edge, period, settle=SETTLE):
+    """Return (delay from the edge, value before, value after) of a step in its window.
+
+    The delay puts an ideal step where it leaves the same area as the real one.
+    """
+    start, stop = window_bounds(edge, period)
+    before, after = settled_values(t, v, edge, period, settle)
+    if after == before:
+        raise MeasureError("no step in the window")
+    missing = after * (stop - start) - window_integral(t, v, start, stop)
+    return missing / (after - before), before, after
+
+
+def glitch_area(t, v, edge, period, delay, settle=SETTLE):
+    """Area of v less an ideal step placed delay after the edge, over the window."""
+    start, stop = window_bounds(edge, period)
+    before, after = settled_values(t, v, edge, period, settle)
+    ideal = before * delay + after * (stop - start - delay)
+    return window_integral(t, v, start, stop) - ideal, before, after
+
+
+def measure(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m measure.glitch", description="Glitch areas of the carry step and the held code."
+    )
+    parser.add_argument("file")
+    parser.add_argument("--t0", type=time_float, required=True, help="rising edge that samples the first code (s)")
+    parser.add_argument("--period", type=positive_float, required=True, help="clock period (s)")
+    args = parser.parse_args(argv)
+    period = args.period
+
+    wave = read_waveform(args.file, "time", ["vdiff", "vbn"])
+    t, v = wave["time"], wave["vdiff"]
+    _, indices = glitch_sequence()
+    edges = {name: sample_time(index, args.t0, period) for name, index in indices._asdict().items()}
+    for name, edge in edges.items():
+        start, stop = window_bounds(edge, period)
+        require_span(t, start - SETTLE, stop, f"{name} window")
+        require_time_step(t, start - SETTLE, stop, period / 32, f"{name} window")
+
+    # full-scale step
+    before, after = settled_values(t, v, edges["full_scale"], period)
+    full_scale = after - before
+    low, high = (limit * NOMINAL_FULL_SCALE for limit in FULL_SCALE_LIMITS)
+    if not low <= full_scale <= high:
+        raise MeasureError(
+            f"full-scale step is {full_scale * 1e3:.4g} mV, outside {low * 1e3:.4g} to {high * 1e3:.4g} mV"
+        )
+    delay, _, _ = area_delay(t, v, edges["full_scale"], period)
+    if not 0 < delay < 1.5 * period:
+        raise MeasureError(f"full-scale step delay {delay * 1e9:.4g} ns falls outside its window")
+    lsb = full_scale / 255
+
+    # windows
+    step, before, after = glitch_area(t, v, edges["carry"], period, delay)
+    carry = (after - before) / lsb
+    if not CARRY_LIMITS[0] <= carry <= CARRY_LIMITS[1]:
+        raise MeasureError(f"0x7F to 0x80 step is {carry:.4g} LSB, outside {CARRY_LIMITS[0]} to {CARRY_LIMITS[1]} LSB")
+    held, _, _ = glitch_area(t, v, edges["held"], period, delay)
+    step81, _, _ = glitch_area(t, v, edges["step81"], period, delay)
+
+    note("measure.glitch", f"full-scale step {full_scale * 1e3:.5g} mV, LSB {lsb * 1e3:.4g} mV")
+    return {
+        "delay_ns": delay * 1e9,
+        "step_area_pvs": step * 1e12,
+        "held_area_pvs": held * 1e12,
+        "area_delta_pvs": abs(step - held) * 1e12,
+        "step81_area_pvs": step81 * 1e12,
+        "step81_delta_pvs": abs(step81 - held) * 1e12,
+        "carry_step_lsb": carry,
+        "vbn_drift_mv": drift_mv(wave["vbn"]),
+    }
+
+
+def main(argv=None):
+    run("measure.glitch", measure, argv)
+
+
+if __name__ == "__main__":
+    main()

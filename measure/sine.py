@@ -1,0 +1,61 @@
+"""Whole-DAC bin-7 sine post step: SFDR of v_diff."""
+
+import argparse
+
+import numpy as np
+
+from measure.cli import note, positive_float, run, time_float
+from measure.spectrum import sfdr_dbc, tone_amplitude
+from measure.stimulus import SINE_CYCLES, SINE_LENGTH, SINE_WARMUP, handover_time
+from measure.waveform import MeasureError, drift_mv, read_waveform, require_span, require_time_step
+
+POINTS_PER_PERIOD = 32
+NOMINAL_AMPLITUDE = 0.255
+AMPLITUDE_LIMITS = (0.5, 1.5)
+LAST_BIN = SINE_LENGTH // 2
+
+
+def sample_times(t0, period):
+    """Uniform sampling instants over the 128 recorded periods.
+
+    We start half a sample after the handover of the first recorded code so
+    that no sample sits on a switching edge. The record then spans the hold
+    of each of the 128 codes once, and the warm-up codes make the transition
+    into the first one look like the wrap from the last.
+    """
+    interval = period / POINTS_PER_PERIOD
+    start = handover_time(SINE_WARMUP, t0, period) + interval / 2
+    return start + interval * np.arange(SINE_LENGTH * POINTS_PER_PERIOD)
+
+
+def measure(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m measure.sine", description="SFDR of the transient bin-7 sine.")
+    parser.add_argument("file")
+    parser.add_argument("--t0", type=time_float, required=True, help="rising edge that samples the first code (s)")
+    parser.add_argument("--period", type=positive_float, required=True, help="clock period (s)")
+    args = parser.parse_args(argv)
+
+    wave = read_waveform(args.file, "time", ["vdiff", "vbn"])
+    t = wave["time"]
+    times = sample_times(args.t0, args.period)
+    require_span(t, times[0], times[-1], "128-period sine record")
+    require_time_step(t, times[0], times[-1], args.period / POINTS_PER_PERIOD, "interpolation at 32 points a period")
+    samples = np.interp(times, t, wave["vdiff"])
+
+    amplitude = tone_amplitude(samples, SINE_CYCLES)
+    low, high = (limit * NOMINAL_AMPLITUDE for limit in AMPLITUDE_LIMITS)
+    if not low <= amplitude <= high:
+        raise MeasureError(
+            f"fundamental is {amplitude * 1e3:.4g} mV peak, outside {low * 1e3:.4g} to {high * 1e3:.4g} mV"
+        )
+    sfdr, spur_bin = sfdr_dbc(samples, SINE_CYCLES, LAST_BIN)
+    note("measure.sine", f"fundamental {amplitude * 1e3:.5g} mV peak")
+    return {"sfdr_dbc": sfdr, "spur_bin": spur_bin, "vbn_drift_mv": drift_mv(wave["vbn"])}
+
+
+def main(argv=None):
+    run("measure.sine", measure, argv)
+
+
+if __name__ == "__main__":
+    main()

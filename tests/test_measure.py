@@ -1,0 +1,533 @@
+"""Tests of the measure package on synthetic records with known answers."""
+
+import functools
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from measure import glitch, ramp, stimulus  # noqa: E402
+from measure.linearity import endpoint_inl_dnl  # noqa: E402
+from measure.spectrum import sfdr_dbc  # noqa: E402
+from measure.waveform import MeasureError, read_waveform  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+T0 = 20e-9
+PERIOD = 10e-9
+LSB_V = 2e-3
+LSB_A = 4e-6
+TIMING = ["--t0", "20e-9", "--period", "10e-9"]
+
+
+# helpers
+def write_wrdata(path, columns):
+    """Write columns the way ngspice wrdata does with wr_singlescale and wr_vecnames."""
+    header = "".join(f" {column:<15}" for column in columns)
+    np.savetxt(path, np.column_stack(list(columns.values())), fmt="% .8e", delimiter=" ", header=header, comments="")
+    return path
+
+
+def run_tool(tool, *arguments):
+    environment = dict(os.environ, OPENBLAS_NUM_THREADS="1", OMP_NUM_THREADS="1")
+    return subprocess.run(
+        [sys.executable, "-m", f"measure.{tool}", *map(str, arguments)],
+        cwd=ROOT,
+        capture_output=True,
+        text=True,
+        env=environment,
+        timeout=60,
+    )
+
+
+def figures(result):
+    assert result.returncode == 0, result.stderr
+    values = {}
+    for line in result.stdout.splitlines():
+        name, value = line.split(" = ")
+        values[name] = float(value)
+    return values
+
+
+def assert_fails(result, text=None):
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert len(result.stderr.strip().splitlines()) == 1
+    if text:
+        assert text in result.stderr
+
+
+def code_levels(codes, inl=None):
+    """v_diff of each code, 2 mV per LSB, with an optional INL in LSB per code."""
+    codes = np.asarray(codes, dtype=float)
+    if inl is not None:
+        codes = codes + np.asarray(inl)[codes.astype(int)]
+    return (codes - 127.5) * LSB_V
+
+
+def dac_record(
+    codes,
+    inl=None,
+    delay=0.2e-9,
+    tau=0.1e-9,
+    step=50e-12,
+    glitch_area=0.0,
+    extra_glitches=None,
+    drift=0.0,
+):
+    """Raw transient of an ideal DAC fed with the code sequence.
+
+    Every handover moves the output with an RC edge and adds a Gaussian glitch
+    of glitch_area; extra_glitches maps a sequence index to more area.
+    """
+    stop = stimulus.record_end(len(codes), T0, PERIOD)
+    rng = np.random.default_rng(1)
+    grid = np.arange(0.0, stop + step / 2, step)
+    t = np.unique(np.concatenate([grid, rng.uniform(0.0, stop, grid.size // 4)]))
+
+    levels = code_levels(codes, inl)
+    v = np.full_like(t, levels[0])
+    for index in range(1, len(codes)):
+        change = levels[index] - levels[index - 1]
+        if change:
+            x = t - (stimulus.handover_time(index, T0, PERIOD) + delay)
+            v += change * -np.expm1(-np.clip(x, 0.0, None) / tau)
+
+    sigma = 50e-12
+    extra_glitches = extra_glitches or {}
+    for index in range(len(codes)):
+        area = glitch_area + extra_glitches.get(index, 0.0)
+        if area:
+            x = t - (stimulus.handover_time(index, T0, PERIOD) + delay + 0.3e-9)
+            v += area * np.exp(-0.5 * (x / sigma) ** 2) / (sigma * np.sqrt(2 * np.pi))
+
+    vbn = 0.62 + drift * t / t[-1]
+    return t, v, vbn
+
+
+def write_record(path, t, v, vbn):
+    return write_wrdata(path, {"time": t, "vdiff": v, "vbn": vbn})
+
+
+# stimulus
+def test_ramp_sequence_holds_every_code_once_in_order():
+    codes = stimulus.ramp_sequence()
+    assert codes[: stimulus.RAMP_WARMUP] == [0] * stimulus.RAMP_WARMUP
+    assert codes[stimulus.RAMP_WARMUP:] == list(range(256))
+
+
+def test_sine_sequence_is_coherent_in_bin_7():
+    codes = np.array(stimulus.sine_codes(), dtype=float)
+    power = np.abs(np.fft.rfft(codes - codes.mean())) ** 2
+    assert int(np.argmax(power)) == 7
+    sfdr, _ = sfdr_dbc(codes, 7, 64)
+    assert sfdr == pytest.approx(57.41, abs=0.02)
+
+    sequence = stimulus.sine_sequence()
+    assert sequence[stimulus.SINE_WARMUP:] == list(codes.astype(int))
+    assert sequence[: stimulus.SINE_WARMUP] == list(codes.astype(int))[-stimulus.SINE_WARMUP:]
+
+
+def test_glitch_sequence_windows_share_the_pair_phase():
+    codes, edges = stimulus.glitch_sequence()
+    assert (edges.carry - edges.full_scale) % 2 == 0
+    assert (edges.held - edges.carry) % 2 == 0
+    assert (edges.step81 - edges.carry) % 2 == 0
+
+    assert (codes[edges.full_scale - 1], codes[edges.full_scale]) == (0x00, 0xFF)
+    assert (codes[edges.carry - 1], codes[edges.carry]) == (0x7F, 0x80)
+    assert codes[edges.held - 1] == codes[edges.held] == codes[edges.held + 1] == 0x80
+    assert (codes[edges.step81 - 1], codes[edges.step81]) == (0x80, 0x81)
+    assert len(codes) > edges.step81 + 1
+    for edge in (edges.full_scale, edges.carry, edges.step81):
+        assert len(set(codes[edge - 3:edge])) == 1
+    assert len(set(codes[edges.held - 3:edges.held + 2])) == 1
+
+
+def parse_pwl(path, vdd=1.0):
+    sources, name = {}, None
+    for line in Path(path).read_text().splitlines():
+        if line.startswith("vd"):
+            name = line.split()[0]
+            sources[name] = []
+        elif line.startswith("+") and name:
+            sources[name] += [token for token in line[1:].replace(")", " ").split()]
+    points = {}
+    for name, tokens in sources.items():
+        values = [vdd if token == "{vdd}" else float(token) for token in tokens]
+        points[name] = (np.array(values[0::2]), np.array(values[1::2]))
+    return points
+
+
+def test_stimulus_cli_presents_each_code_at_its_sampling_edge(tmp_path):
+    out = tmp_path / "glitch_stimulus.cir"
+    result = run_tool("stimulus", "glitch", *TIMING, "--out", out)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout == ""
+    first = out.read_text().splitlines()[0]
+    assert first.startswith("* Generated by python3 -m measure.stimulus glitch")
+    assert "Do not edit" in first
+
+    codes, _ = stimulus.glitch_sequence()
+    points = parse_pwl(out)
+    assert sorted(points) == [f"vd{bit}" for bit in range(8)]
+    for index, code in enumerate(codes):
+        sampled = sum(
+            int(round(np.interp(stimulus.sample_time(index, T0, PERIOD), *points[f"vd{bit}"]))) << bit
+            for bit in range(8)
+        )
+        assert sampled == code
+
+    # data must move half a period before the sampling edge, on the falling clock edge
+    change = stimulus.data_change_time(stimulus.glitch_sequence()[1].full_scale, T0, PERIOD)
+    assert np.interp(change, *points["vd7"]) == pytest.approx(0.5)
+
+
+# linearity
+def planted_inl():
+    inl = np.zeros(256)
+    inl[100] = 0.3
+    inl[200] = -0.45
+    return inl
+
+
+def test_endpoint_inl_dnl_finds_planted_errors_with_sign():
+    levels = code_levels(np.arange(256), planted_inl()) + 0.05
+    result = endpoint_inl_dnl(levels, 0.510)
+    assert result.inl[100] == pytest.approx(0.3, abs=1e-9)
+    assert result.inl[200] == pytest.approx(-0.45, abs=1e-9)
+    assert result.dnl[99] == pytest.approx(0.3, abs=1e-9)
+    assert result.dnl[100] == pytest.approx(-0.3, abs=1e-9)
+    assert result.dnl[199] == pytest.approx(-0.45, abs=1e-9)
+    assert result.dnl[200] == pytest.approx(0.45, abs=1e-9)
+    assert result.inl_worst == pytest.approx(0.45, abs=1e-9)
+    assert result.dnl_worst == pytest.approx(0.45, abs=1e-9)
+    assert result.lsb == pytest.approx(LSB_V)
+
+
+def test_endpoint_lsb_ignores_gain_error():
+    levels = code_levels(np.arange(256), planted_inl()) * 1.2
+    result = endpoint_inl_dnl(levels, 0.510)
+    assert result.inl_worst == pytest.approx(0.45, abs=1e-9)
+
+
+@pytest.mark.parametrize(
+    "levels",
+    [
+        np.zeros(256),
+        code_levels(np.arange(256)) * 0.5,
+        -code_levels(np.arange(256)),
+        code_levels(np.arange(255)),
+        np.where(np.arange(256) == 17, np.nan, code_levels(np.arange(256))),
+    ],
+    ids=["flat", "half span", "inverted", "255 codes", "nan"],
+)
+def test_endpoint_inl_dnl_rejects_dead_or_short_input(levels):
+    with pytest.raises(MeasureError):
+        endpoint_inl_dnl(levels, 0.510)
+
+
+def write_dc_sweep(path, inl=None, sweep="code", codes=None, swap=False):
+    codes = np.arange(256.0) if codes is None else codes
+    planted = np.zeros(256) if inl is None else inl
+    position = np.arange(256) + planted
+    ip = position * LSB_A + 2e-6
+    in_ = (255 - position) * LSB_A + 2e-6
+    if swap:
+        ip, in_ = in_, ip
+    return write_wrdata(path, {sweep: codes[: len(ip)], "ip": ip[: len(codes)], "in": in_[: len(codes)]})
+
+
+def test_linearity_cli_reports_planted_errors_and_full_scale(tmp_path):
+    path = write_dc_sweep(tmp_path / "dc_planted.txt", planted_inl())
+    values = figures(run_tool("linearity", path, "--nominal-span", "1.02e-3"))
+    assert values["inl_lsb"] == pytest.approx(0.45, abs=1e-5)
+    assert values["dnl_lsb"] == pytest.approx(0.45, abs=1e-5)
+    assert values["full_scale_ma"] == pytest.approx(1.02, abs=1e-5)
+
+
+def test_linearity_cli_takes_the_ngspice_sweep_name(tmp_path):
+    path = write_dc_sweep(tmp_path / "dc_vsweep.txt", sweep="v-sweep")
+    values = figures(run_tool("linearity", path, "--sweep", "v-sweep"))
+    assert values["inl_lsb"] == pytest.approx(0.0, abs=1e-5)
+    assert_fails(run_tool("linearity", path), "expected the scale 'code'")
+
+
+def test_linearity_cli_takes_the_integer_points_of_a_fine_sweep(tmp_path):
+    codes = np.arange(0, 255.25, 0.25)
+    position = codes + np.interp(codes, np.arange(256), planted_inl())
+    # Between codes the levels are far off, as while the gates move.
+    position = np.where(np.isclose(codes, np.round(codes)), position, position + 40)
+    ip = position * LSB_A + 2e-6
+    in_ = (255 - position) * LSB_A + 2e-6
+    path = write_wrdata(tmp_path / "dc_quarter.txt", {"v-sweep": codes, "ip": ip, "in": in_})
+    values = figures(run_tool("linearity", path, "--sweep", "v-sweep"))
+    assert values["inl_lsb"] == pytest.approx(0.45, abs=1e-5)
+    assert values["dnl_lsb"] == pytest.approx(0.45, abs=1e-5)
+
+
+@pytest.mark.parametrize(
+    "name, options",
+    [
+        ("dc_short.txt", {"codes": np.arange(255.0)}),
+        ("dc_fractional.txt", {"codes": np.linspace(0, 255, 256) * 1.001}),
+        ("dc_swapped.txt", {"swap": True}),
+    ],
+)
+def test_linearity_cli_rejects_bad_sweeps(tmp_path, name, options):
+    path = write_dc_sweep(tmp_path / name, **options)
+    assert_fails(run_tool("linearity", path))
+
+
+def test_linearity_cli_rejects_garbled_sweep(tmp_path):
+    path = write_dc_sweep(tmp_path / "dc_garbled.txt")
+    lines = path.read_text().splitlines()
+    lines[40] = lines[40].replace("e-04", "e-O4", 1)
+    path.write_text("\n".join(lines) + "\n")
+    assert_fails(run_tool("linearity", path, "--nominal-span", "1.02e-3"), "line 41 is garbled")
+
+
+# ramp
+@pytest.fixture(scope="module")
+def ramp_planted(tmp_path_factory):
+    inl = planted_inl()
+    inl[50] = 1.2
+    inl[150] = -0.9
+    t, v, vbn = dac_record(stimulus.ramp_sequence(), inl=inl, glitch_area=0.5e-12, drift=0.3e-3, step=100e-12)
+    return inl, t, v, write_record(tmp_path_factory.mktemp("ramp") / "ramp_planted.txt", t, v, vbn)
+
+
+def test_ramp_settled_levels_follow_the_codes(ramp_planted):
+    inl, t, v, _ = ramp_planted
+    levels = ramp.settled_levels(t, v, T0, PERIOD, 6.0e-9, 9.5e-9)
+    assert levels == pytest.approx(code_levels(np.arange(256), inl), abs=1e-9)
+
+
+def test_ramp_cli_counts_bad_steps(ramp_planted):
+    values = figures(run_tool("ramp", ramp_planted[3], *TIMING))
+    # steps of 2.2 LSB into code 50 and -0.2 LSB into code 51 are bad, 0.1 and 1.9 LSB around 150 are not
+    assert values["bad_steps"] == 2
+    assert values["inl_lsb"] == pytest.approx(1.2, abs=1e-4)
+    assert values["dnl_lsb"] == pytest.approx(1.2, abs=1e-4)
+    assert values["vbn_drift_mv"] == pytest.approx(0.3, abs=1e-4)
+
+
+def test_ramp_cli_clean_ramp(tmp_path):
+    t, v, vbn = dac_record(stimulus.ramp_sequence(), inl=planted_inl(), glitch_area=-0.8e-12, step=100e-12)
+    values = figures(run_tool("ramp", write_record(tmp_path / "ramp_clean.txt", t, v, vbn), *TIMING))
+    assert values["bad_steps"] == 0
+    assert values["inl_lsb"] == pytest.approx(0.45, abs=1e-4)
+    assert values["dnl_lsb"] == pytest.approx(0.45, abs=1e-4)
+
+
+def test_ramp_reads_late_in_the_hold_period():
+    # A 1 ns output time constant leaves 37 % of each step 1 ns after the
+    # handover, so only a window late in the hold gives the planted INL.
+    inl = planted_inl()
+    t, v, _ = dac_record(stimulus.ramp_sequence(), inl=inl, tau=1e-9, step=100e-12)
+    result = endpoint_inl_dnl(ramp.settled_levels(t, v, T0, PERIOD, 6.0e-9, 9.5e-9), 0.510)
+    assert result.inl == pytest.approx(inl, abs=0.01)
+
+
+@functools.cache
+def bad_ramps():
+    sequence = stimulus.ramp_sequence()
+    t, v, vbn = dac_record(sequence, step=200e-12)
+    nan = v.copy()
+    nan[len(v) // 2] = np.nan
+    _, stuck, _ = dac_record([0] * len(sequence), step=200e-12)
+    short = t < stimulus.handover_time(len(sequence) - 1, T0, PERIOD) + 5e-9
+    return {
+        "ramp_flat.txt": (t, np.zeros_like(t), vbn, "span"),
+        "ramp_stuck.txt": (t, stuck, vbn, "span"),
+        "ramp_nan.txt": (t, nan, vbn, "not finite"),
+        "ramp_short.txt": (t[short], v[short], vbn[short], "255 of the 256"),
+    }
+
+
+@pytest.mark.parametrize("name", sorted(bad_ramps()))
+def test_ramp_cli_rejects_dead_or_short_records(tmp_path, name):
+    t, v, vbn, text = bad_ramps()[name]
+    assert_fails(run_tool("ramp", write_record(tmp_path / name, t, v, vbn), *TIMING), text)
+
+
+# spectrum
+def tone(n=4096, spurs=(), offset=0.1):
+    index = np.arange(n)
+    samples = offset + 0.255 * np.sin(2 * np.pi * 7 * index / n + 0.3)
+    for spur_bin, level_dbc, phase in spurs:
+        samples += 0.255 * 10 ** (level_dbc / 20) * np.sin(2 * np.pi * spur_bin * index / n + phase)
+    return samples
+
+
+@pytest.mark.parametrize(
+    "spurs, expected",
+    [
+        ([(21, -50, 1.0), (35, -60, 0.2)], (50.0, 21)),
+        ([(21, -60, 1.0), (35, -50, 0.2)], (50.0, 35)),
+        ([(21, -58, 1.0), (100, -30, 0.0)], (58.0, 21)),
+    ],
+    ids=["bin 21 worst", "bin 35 worst", "beyond fs/2 ignored"],
+)
+def test_sfdr_of_planted_spurs(spurs, expected):
+    sfdr, spur_bin = sfdr_dbc(tone(spurs=spurs), 7, 64)
+    assert sfdr == pytest.approx(expected[0], abs=0.1)
+    assert spur_bin == expected[1]
+
+
+def test_sfdr_rejects_nan():
+    samples = tone()
+    samples[5] = np.nan
+    with pytest.raises(MeasureError):
+        sfdr_dbc(samples, 7, 64)
+
+
+def sine_record(amplitude=0.255, harmonic_dbc=-50.0, step=100e-12):
+    """Continuous bin-7 tone with a third harmonic, sampled on a raw ngspice-like grid."""
+    stop = stimulus.record_end(len(stimulus.sine_sequence()), T0, PERIOD)
+    rng = np.random.default_rng(2)
+    grid = np.arange(0.0, stop + step / 2, step)
+    t = np.unique(np.concatenate([grid, rng.uniform(0.0, stop, grid.size // 4)]))
+    frequency = 7 / (128 * PERIOD)
+    v = 0.02 + amplitude * np.sin(2 * np.pi * frequency * t + 0.4)
+    v += amplitude * 10 ** (harmonic_dbc / 20) * np.sin(2 * np.pi * 3 * frequency * t + 1.1)
+    vbn = 0.62 - 0.2e-3 * t / t[-1]
+    return t, v, vbn
+
+
+def test_sine_cli_reports_planted_harmonic(tmp_path):
+    path = write_record(tmp_path / "sine_harmonic.txt", *sine_record())
+    values = figures(run_tool("sine", path, *TIMING))
+    assert values["sfdr_dbc"] == pytest.approx(50.0, abs=0.1)
+    assert values["spur_bin"] == 21
+    assert values["vbn_drift_mv"] == pytest.approx(0.2, abs=1e-4)
+
+
+def test_sine_cli_on_quantised_dac(tmp_path):
+    t, v, vbn = dac_record(stimulus.sine_sequence(), delay=0.2e-9, tau=0.05e-9, glitch_area=1e-12)
+    values = figures(run_tool("sine", write_record(tmp_path / "sine_dac.txt", t, v, vbn), *TIMING))
+    assert 55.0 < values["sfdr_dbc"] < 62.0
+
+
+@functools.cache
+def bad_sines():
+    t, v, vbn = sine_record()
+    nan = v.copy()
+    nan[1000] = np.nan
+    short = t < stimulus.record_end(len(stimulus.sine_sequence()), T0, PERIOD) - 2 * PERIOD
+    return {
+        "sine_short.txt": (t[short], v[short], vbn[short], "needs"),
+        "sine_nan.txt": (t, nan, vbn, "not finite"),
+        "sine_sparse.txt": (*sine_record(step=500e-12), "time step"),
+        "sine_flat.txt": (t, np.full_like(t, 0.1), vbn, "fundamental"),
+        "sine_double.txt": (*sine_record(amplitude=0.51), "fundamental"),
+    }
+
+
+@pytest.mark.parametrize("name", sorted(bad_sines()))
+def test_sine_cli_rejects_bad_records(tmp_path, name):
+    t, v, vbn, text = bad_sines()[name]
+    assert_fails(run_tool("sine", write_record(tmp_path / name, t, v, vbn), *TIMING), text)
+
+
+# glitch
+def test_area_delay_of_rc_step():
+    edge, start, tau = 100e-9, 5.2e-9, 0.4e-9
+    extra = np.random.default_rng(3).uniform(90e-9, 120e-9, 300)
+    t = np.unique(np.concatenate([np.arange(90e-9, 120e-9, 20e-12), extra]))
+    x = np.clip(t - edge - start, 0.0, None)
+    v = -0.255 + 0.51 * -np.expm1(-x / tau)
+    delay, before, after = glitch.area_delay(t, v, edge, PERIOD)
+    assert delay == pytest.approx(start + tau, rel=0.01)
+    assert (before, after) == pytest.approx((-0.255, 0.255), abs=1e-6)
+
+
+def glitch_case(step_area, held_area, common=0.6e-12, step81_area=0.0, codes=None):
+    sequence, edges = stimulus.glitch_sequence()
+    extra = {edges.carry: step_area, edges.held: held_area, edges.step81: step81_area}
+    codes = sequence if codes is None else codes
+    return dac_record(codes, glitch_area=common, extra_glitches=extra, drift=-0.1e-3, step=20e-12)
+
+
+@pytest.mark.parametrize("step_area, held_area", [(3e-12, 1e-12), (1e-12, 3e-12), (-1.5e-12, 0.5e-12)])
+def test_glitch_cli_areas_in_both_orders(tmp_path, step_area, held_area):
+    common, extra81 = 0.6e-12, 0.8e-12
+    t, v, vbn = glitch_case(step_area, held_area, common, extra81)
+    values = figures(run_tool("glitch", write_record(tmp_path / "glitch.txt", t, v, vbn), *TIMING))
+
+    # The handover glitch in the full-scale window moves the area-equivalent
+    # delay by common / 510 mV, which leaves common / 255 off a 1 LSB step.
+    step_expected = (step_area + common * (1 - 1 / 255)) * 1e12
+    held_expected = (held_area + common) * 1e12
+    assert values["delay_ns"] == pytest.approx(5.0 + 0.2 + 0.1 - common / 0.51 * 1e9, abs=1e-3)
+    assert values["step_area_pvs"] == pytest.approx(step_expected, abs=0.01)
+    assert values["held_area_pvs"] == pytest.approx(held_expected, abs=0.01)
+    assert values["area_delta_pvs"] == pytest.approx(abs(step_expected - held_expected), abs=0.01)
+    assert values["step81_area_pvs"] == pytest.approx((extra81 + common * (1 - 1 / 255)) * 1e12, abs=0.01)
+    assert values["carry_step_lsb"] == pytest.approx(1.0, abs=1e-3)
+    assert values["vbn_drift_mv"] == pytest.approx(0.1, abs=1e-4)
+
+
+@functools.cache
+def bad_glitches():
+    sequence, edges = stimulus.glitch_sequence()
+    no_full_scale = [0x00 if code == 0xFF else code for code in sequence]
+    big_carry = [0x81 if code == 0x80 else code for code in sequence]
+    t, v, vbn = glitch_case(1e-12, 1e-12)
+    return {
+        "glitch_no_full_scale.txt": (*glitch_case(1e-12, 1e-12, codes=no_full_scale), "full-scale step"),
+        "glitch_flat.txt": (t, np.zeros_like(t), vbn, "full-scale step"),
+        "glitch_inverted.txt": (t, -v, vbn, "full-scale step"),
+        "glitch_carry_2lsb.txt": (*glitch_case(1e-12, 1e-12, codes=big_carry), "LSB"),
+        "glitch_short.txt": (t[t < 250e-9], v[t < 250e-9], vbn[t < 250e-9], "needs"),
+    }
+
+
+@pytest.mark.parametrize("name", sorted(bad_glitches()))
+def test_glitch_cli_rejects_bad_records(tmp_path, name):
+    t, v, vbn, text = bad_glitches()[name]
+    assert_fails(run_tool("glitch", write_record(tmp_path / name, t, v, vbn), *TIMING), text)
+
+
+# waveform files
+@pytest.mark.parametrize(
+    "name, message",
+    [
+        ("empty.txt", "empty"),
+        ("header_only.txt", "data rows"),
+        ("no_header.txt", "header"),
+        ("garbled.txt", "line 3 is garbled"),
+        ("wrong_columns.txt", "line 3 has 2 columns"),
+        ("infinite.txt", "not finite"),
+        ("backwards.txt", "backwards"),
+        ("no_vbn.txt", "no column 'vbn'"),
+    ],
+)
+def test_reader_rejects_bad_files(name, message):
+    with pytest.raises(MeasureError, match=message):
+        read_waveform(CASES / name, "time", ["vdiff", "vbn"])
+
+
+def test_reader_rejects_missing_file():
+    with pytest.raises(MeasureError, match="no such file"):
+        read_waveform(CASES / "missing.txt", "time", ["vdiff"])
+
+
+def test_reader_returns_named_columns(tmp_path):
+    columns = {"time": [0.0, 1e-12, 3e-12], "vbn": [0.6, 0.61, 0.62], "vdiff": [1.0, 2.0, 3.0]}
+    path = write_wrdata(tmp_path / "reader.txt", {name: np.array(values) for name, values in columns.items()})
+    columns = read_waveform(path, "time", ["vdiff", "vbn"])
+    assert columns["vdiff"] == pytest.approx([1.0, 2.0, 3.0])
+    assert columns["vbn"] == pytest.approx([0.6, 0.61, 0.62])
+
+
+@pytest.mark.parametrize("tool", ["ramp", "sine", "glitch", "linearity"])
+@pytest.mark.parametrize("case", ["missing.txt", "empty.txt", "garbled.txt", "wrong_columns.txt"])
+def test_cli_fails_without_figures_on_bad_files(tool, case):
+    arguments = [CASES / case] + ([] if tool == "linearity" else TIMING)
+    assert_fails(run_tool(tool, *arguments))
