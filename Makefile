@@ -10,7 +10,7 @@ PERIOD   := 10e-9
 STIMULI  := benches/stimulus/ramp.inc benches/stimulus/sine.inc benches/stimulus/glitch.inc
 DECODER  := build/soaquad_decoder.vvp
 
-.PHONY: all build typ corners glitch handover linearity test stimulus clean
+.PHONY: all build typ corners glitch handover driver cosim linearity test stimulus clean
 
 all: build
 
@@ -40,6 +40,12 @@ glitch: build
 
 handover: build
 	$(SIGNOFF) sim $(CONFIG) handover --corner slow_cold
+
+driver:
+	$(SIGNOFF) sim $(CONFIG) driver --corner slow_cold,fast_hot
+
+cosim: build
+	$(SIGNOFF) sim $(CONFIG) cosim --corner typ
 
 linearity:
 	$(SIGNOFF) sim $(CONFIG) linearity

@@ -97,7 +97,7 @@ compose codes values 0 127 128 255 1 32 90 165 195 224
 compose weight values 1 2 4 8 16 32
 
 * Every meas result is sent to /dev/null, so only the figures at the end are printed.
-* A failed meas keeps its value, so each one starts from -1 and is counted if still negative.
+* A failed meas keeps its value, so each one starts from -1 and is counted if it is still there.
 
 * levels 3 ns after each rising edge
 * The first two edges fall in reset and must show the reset code (code 0 in pair B).
@@ -128,7 +128,7 @@ repeat 12
       let expected = pair * (odd * on + (1 - odd) * (1 - on))
       let level = -1
       meas tran level find v(ctl$&node) at=$&tsample > /dev/null
-      if level lt 0
+      if level lt -0.5
         let failed = failed + 1
       else
         if (level gt vhalf) ne expected

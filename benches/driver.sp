@@ -1,13 +1,12 @@
 soaquad driver testbench, four MSB switch gates
 
-* corner (typ, slow_cold: mos_ss res_wcs cap_wcs 1.08 -40, fast_hot: mos_ff res_bcs cap_bcs 1.32 85)
+* typical models for runs by hand; sign-off supplies the corner's own
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .param vdd=1.2
-.temp 27
 
-.include /work/main/cells/soaquad_driver.spice
+.include ../cells/soaquad_driver.spice
 .option method=gear reltol=1e-4
 
 * decoder output delay after the rising clk edge (50 % to 50 %)

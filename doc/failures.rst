@@ -54,3 +54,11 @@ The handover bench timed the output at the zero crossing of v_diff, but the
 other 11 cells hold their current on out_n, so v_diff never crosses zero and
 the measures failed. The bench now times out_p at the midpoint of its two
 settled levels.
+
+Tiny negative levels counted as failed measures
+-----------------------------------------------
+
+The check deck of the decoder's cosimulation counted a measure as failed when
+its result was still negative, as each starts from -1. With gear integration a
+ctl node at 0 V reads about -1e-104 V, so 120 of 576 levels were counted as
+failed. A level now counts as failed only below -0.5 V.

@@ -1,6 +1,7 @@
 """Coherent-FFT SFDR."""
 
 import numpy as np
+from scipy import fft
 
 from measure.waveform import MeasureError
 
@@ -9,7 +10,7 @@ def power_spectrum(samples):
     samples = np.asarray(samples, dtype=float)
     if samples.ndim != 1 or not np.isfinite(samples).all():
         raise MeasureError("samples must be one finite record")
-    return np.abs(np.fft.rfft(samples)) ** 2
+    return np.abs(fft.rfft(samples)) ** 2
 
 
 def tone_amplitude(samples, tone_bin):

@@ -1,6 +1,7 @@
 """Reader for ngspice wrdata files and the window arithmetic shared by the post steps."""
 
 import numpy as np
+from scipy import integrate
 
 
 class MeasureError(Exception):
@@ -96,7 +97,8 @@ def require_time_step(t, start, stop, max_step, purpose):
     first = max(int(np.searchsorted(t, start, side="right")) - 1, 0)
     last = min(int(np.searchsorted(t, stop, side="left")), len(t) - 1)
     steps = np.diff(t[first:last + 1])
-    if len(steps) and steps.max() > max_step:
+    # A transient run with tmax equal to the limit takes steps that exceed it in the last digits.
+    if len(steps) and steps.max() > max_step * (1 + 1e-6):
         where = first + int(np.argmax(steps))
         raise MeasureError(
             f"time step of {steps.max() * 1e12:.4g} ps at {t[where]:.6g} s is longer than the "
@@ -112,7 +114,7 @@ def window_integral(t, v, start, stop):
     last = int(np.searchsorted(t, stop, side="left"))
     times = np.concatenate(([start], t[first:last], [stop]))
     values = np.concatenate(([np.interp(start, t, v)], v[first:last], [np.interp(stop, t, v)]))
-    return float(np.sum(np.diff(times) * (values[1:] + values[:-1])) / 2)
+    return float(integrate.trapezoid(values, times))
 
 
 def window_mean(t, v, start, stop):

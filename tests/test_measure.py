@@ -531,3 +531,13 @@ def test_reader_returns_named_columns(tmp_path):
 def test_cli_fails_without_figures_on_bad_files(tool, case):
     arguments = [CASES / case] + ([] if tool == "linearity" else TIMING)
     assert_fails(run_tool(tool, *arguments))
+
+
+def test_time_step_at_the_limit_passes_and_above_it_fails():
+    from measure.waveform import require_time_step
+
+    # ngspice's steps at tmax carry rounding in their last digits
+    t = np.arange(0, 101) * 1e-9 * (1 + 1e-12)
+    require_time_step(t, 10e-9, 90e-9, 1e-9, "ramp")
+    with pytest.raises(MeasureError):
+        require_time_step(t * 1.01, 10e-9, 90e-9, 1e-9, "ramp")

@@ -1,0 +1,68 @@
+Run time
+========
+
+The whole-DAC benches are long transients of about 1470 PSP devices (12
+drivers of 114 transistors, the array's 92 devices and the bias), so their CPU
+time sets the time of CI. Every run is one ngspice process on one core.
+
+Sixteen sine periods
+--------------------
+
+benches/sine.sp was cut to 180 ns (the 2 reset periods and 16 sine periods) and
+run by hand at typical with the deck's own settings (gear, default reltol,
+250 ps largest step), while seven other ngspice runs shared the 8 cores. It took
+217 s: 44 s for the operating point (source stepping, 2959 of 14597 Newton
+iterations) and 173 s for the 18 periods, 9.6 s a period at 197 time points
+and 3.3 iterations a point. An iteration costs about 15 ms, nearly all of it in
+the PSP model's evaluation.
+
+Extrapolated at 9.6 s a period, the ramp (262.5 periods) takes 42 min, the
+sine (138.5 periods) 22 min and the glitch bench (32.5 periods, but with
+reltol 1e-4 and a 50 ps largest step, about 2.5 times the cost a period)
+13 min, at each corner.
+
+Measured runs
+-------------
+
+Times of the benches as run by ``signoff sim`` on signoff/soaquad.toml, with
+two to eight runs sharing the 8 cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - typ
+     - slow_cold
+     - fast_hot
+   * - ramp
+     - 1809 s
+     - RAMP_SLOW
+     - 1815 s
+   * - sine
+     - 1107 s
+     - 1835 s
+     - 1106 s
+   * - glitch
+     - 625 s
+     - 1069 s
+     - 587 s
+   * - linearity, one seed
+     - 7 s
+     - 5 s
+     - 6 s
+
+The extrapolation from 16 periods overestimates the typical runs by about a
+third, because the cores were less loaded then. slow_cold takes 1.6 to 1.7
+times as long as typical. The ramp, sine and glitch runs add up to about
+TOTAL_CPU of CPU, and the 63 DC sweeps to about 6 min.
+
+Whole CI
+--------
+
+CI_RUN
+
+On a machine of 2 cores, signoff runs two benches at a time, so the wall time
+is about half the CPU time above, TWO_CORE. That is within the 120 min that CI
+may take but above the 30 min that the specification aims at. The ramp at
+slow_cold is the longest single run, so more cores shorten CI only down to
+about its length.
