@@ -62,3 +62,12 @@ The check deck of the decoder's cosimulation counted a measure as failed when
 its result was still negative, as each starts from -1. With gear integration a
 ctl node at 0 V reads about -1e-104 V, so 120 of 576 levels were counted as
 failed. A level now counts as failed only below -0.5 V.
+
+Ramp record refused at its own step limit
+-----------------------------------------
+
+The ramp deck runs with a largest time step of 1 ns, which is also the limit
+that the ramp's post step allows. ngspice's steps of 1 ns carry rounding in
+their last digits, so the post step refused the first typical ramp after a
+30 min run. The limit now allows a relative excess of 1e-6, with a test of a
+step at the limit and one 1 % above it.

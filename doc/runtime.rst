@@ -36,7 +36,7 @@ two to eight runs sharing the 8 cores.
      - fast_hot
    * - ramp
      - 1809 s
-     - RAMP_SLOW
+     - 3193 s
      - 1815 s
    * - sine
      - 1107 s
@@ -54,7 +54,7 @@ two to eight runs sharing the 8 cores.
 The extrapolation from 16 periods overestimates the typical runs by about a
 third, because the cores were less loaded then. slow_cold takes 1.6 to 1.7
 times as long as typical. The ramp, sine and glitch runs add up to about
-TOTAL_CPU of CPU, and the 63 DC sweeps to about 6 min.
+219 min of CPU, and the 63 DC sweeps to about 6 min.
 
 Whole CI
 --------

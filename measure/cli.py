@@ -1,5 +1,6 @@
 """Command-line plumbing shared by the post steps."""
 
+import argparse
 import math
 import sys
 
@@ -44,3 +45,12 @@ def time_float(text):
     if not math.isfinite(value) or value < 0:
         raise ValueError(text)
     return value
+
+
+def transient_parser(tool, description):
+    """Arguments of a post step that reads a whole-DAC transient record."""
+    parser = argparse.ArgumentParser(prog=f"python3 -m measure.{tool}", description=description)
+    parser.add_argument("file")
+    parser.add_argument("--t0", type=time_float, required=True, help="rising edge that samples the first code (s)")
+    parser.add_argument("--period", type=positive_float, required=True, help="clock period (s)")
+    return parser

@@ -1,8 +1,7 @@
 """Glitch post step: area-equivalent delay and the glitch areas of the 0x7F to 0x80 carry."""
 
-import argparse
 
-from measure.cli import note, positive_float, run, time_float
+from measure.cli import note, run, transient_parser
 from measure.stimulus import glitch_sequence, sample_time
 from measure.waveform import (
     MeasureError,
@@ -53,12 +52,7 @@ def glitch_area(t, v, edge, period, delay, settle=SETTLE):
 
 
 def measure(argv=None):
-    parser = argparse.ArgumentParser(
-        prog="python3 -m measure.glitch", description="Glitch areas of the carry step and the held code."
-    )
-    parser.add_argument("file")
-    parser.add_argument("--t0", type=time_float, required=True, help="rising edge that samples the first code (s)")
-    parser.add_argument("--period", type=positive_float, required=True, help="clock period (s)")
+    parser = transient_parser("glitch", "Glitch areas of the carry step and the held code.")
     args = parser.parse_args(argv)
     period = args.period
 

@@ -1,10 +1,9 @@
 """Whole-DAC ramp post step: settled level of every code, bad steps, INL and DNL."""
 
-import argparse
 
 import numpy as np
 
-from measure.cli import note, positive_float, run, time_float
+from measure.cli import note, positive_float, run, time_float, transient_parser
 from measure.linearity import CODES, endpoint_inl_dnl
 from measure.stimulus import RAMP_WARMUP, handover_time
 from measure.waveform import MeasureError, drift_mv, read_waveform, require_time_step, window_mean
@@ -28,12 +27,7 @@ def settled_levels(t, v, t0, period, settle_start, settle_stop):
 
 
 def measure(argv=None):
-    parser = argparse.ArgumentParser(
-        prog="python3 -m measure.ramp", description="Bad steps, INL and DNL of the transient ramp."
-    )
-    parser.add_argument("file")
-    parser.add_argument("--t0", type=time_float, required=True, help="rising edge that samples the first code (s)")
-    parser.add_argument("--period", type=positive_float, required=True, help="clock period (s)")
+    parser = transient_parser("ramp", "Bad steps, INL and DNL of the transient ramp.")
     parser.add_argument("--settle-start", type=time_float, default=6.0e-9, help="window start after the handover (s)")
     parser.add_argument("--settle-stop", type=positive_float, default=9.5e-9, help="window stop after the handover (s)")
     args = parser.parse_args(argv)

@@ -1,10 +1,9 @@
 """Whole-DAC bin-7 sine post step: SFDR of v_diff."""
 
-import argparse
 
 import numpy as np
 
-from measure.cli import note, positive_float, run, time_float
+from measure.cli import note, run, transient_parser
 from measure.spectrum import sfdr_dbc, tone_amplitude
 from measure.stimulus import SINE_CYCLES, SINE_LENGTH, SINE_WARMUP, handover_time
 from measure.waveform import MeasureError, drift_mv, read_waveform, require_span, require_time_step
@@ -29,10 +28,7 @@ def sample_times(t0, period):
 
 
 def measure(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m measure.sine", description="SFDR of the transient bin-7 sine.")
-    parser.add_argument("file")
-    parser.add_argument("--t0", type=time_float, required=True, help="rising edge that samples the first code (s)")
-    parser.add_argument("--period", type=positive_float, required=True, help="clock period (s)")
+    parser = transient_parser("sine", "SFDR of the transient bin-7 sine.")
     args = parser.parse_args(argv)
 
     wave = read_waveform(args.file, "time", ["vdiff", "vbn"])

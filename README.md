@@ -18,7 +18,30 @@ iref (10 µA from the bench) ─► bias (cascode NMOS mirror) ── vbn, vbc �
 
 Every figure comes from the schematic with estimated wire loads (the array is not drawn yet), simulated by `signoff sim` on the configuration signoff/soaquad.toml with the bench and corner named. Corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs) and fast_hot (ff, 1.32 V, 85 C, bcs). Linearity figures are the worst of 20 mismatch seeds at each corner. Transient benches are mismatch-free.
 
-RESULTS_TABLE
+| row | limit | typ | slow_cold | fast_hot | bench |
+|---|---|---|---|---|---|
+| \|INL\|, worst of 20 seeds | 0.8 LSB | 0.144 | 0.168 | 0.131 | linearity |
+| \|DNL\|, worst of 20 seeds | 0.5 LSB | 0.173 | 0.203 | 0.155 | linearity |
+| full-scale current | 0.9 to 1.1 mA | 1.022 | 1.020 | 1.027 | linearity |
+| glitch, \|0x7F to 0x80 step less held 0x80\| | 2 pV s | 0.142 | 0.043 | 0.335 | glitch |
+| SFDR, 128-sample sine in bin 7 | 48 dBc min | 58.98 | 59.01 | 58.97 | sine |
+| power of vdda and vddd | 3.5 mW (typical) | 1.60 | 1.39 | 1.84 | sine |
+| ramp steps outside 0 to 2 LSB | 0 | 0 | 0 | 0 | ramp |
+| SFDR at 0.45 fs, and the model's agreement | 45 dBc, 3 dB | not built | not built | not built | model |
+
+Other figures of the same runs, which the specification does not bound:
+
+| figure | typ | slow_cold | fast_hot | bench |
+|---|---|---|---|---|
+| \|INL\| / \|DNL\| of the transient ramp, mismatch-free (LSB) | 0.022 / 0.002 | 0.010 / 0.002 | 0.014 / 0.002 | ramp |
+| 0x80 to 0x81 step less held 0x80 (pV s) | 0.093 | 0.064 | 0.098 | glitch |
+| delay from the sampling edge to the output, area-equivalent (ns) | 5.62 | 5.81 | 5.51 | glitch |
+| largest vbn drift over a record (mV, plan: under 0.5) | 0.032 | 0.009 | 0.026 | ramp, sine, glitch |
+| lowest common node through a handover (V, plan: 0.40 or more) | | 0.417 | | handover |
+| clock to gate, rise / fall (ps) | | 399-404 / 631-655 | 182-184 / 288-292 | driver |
+| driver setup / hold around the falling edge (ps) | | 200 / 0 | 100 / 0 | driver |
+
+The ideal 8-bit DAC gives 59.0 dBc through the same sine measurement (its held output has the sinc droop), so the transistor circuit adds no visible spur at bin 7.
 
 ## Ports
 
@@ -68,4 +91,4 @@ make build
 
 ## Not built yet
 
-The behavioural model, the decoder's self-checking bench, reset test and flow, the drawn array with its extracted runs, the four planted faults and the datasheet are listed in signoff/pending with their reasons.
+The behavioural model, the decoder's self-checking bench, reset test and flow, the drawn array with its extracted runs, the four planted faults and the datasheet are listed in signoff/pending with their reasons. Two rules already bind the parts to come. The model will take each cell's glitch area for both directions of a flip and for both handovers (A to B and B to A), measured against one common delay, and select them by the pair phase, because a skew between the two handovers makes a spur near fs/2 - f that the bin-7 sine cannot show. The decoder's SDC will give data a maximum input delay of 7.0 ns and a minimum of 0.1 ns, matching the port timing above, so that the setup and hold rows cover data as well as ctl.
