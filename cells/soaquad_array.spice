@@ -15,13 +15,13 @@
 
 
 * cell 0, binary, 1 unit
-xsrc0 src0 vbn vss vss sg13_lv_nmos w=4u l=8u ng=2 m=1
-xcas0 com0 vbc src0 vss sg13_lv_nmos w=2u l=0.5u ng=2 m=1
-xap0 out_p gate3 com0 vss sg13_lv_nmos w=0.63u l=0.13u ng=1
+xsrc0 src0 vbn vss vss sg13_lv_nmos w=4u l=8u ng=2 m=1   ; one unit of 4 uA
+xcas0 com0 vbc src0 vss sg13_lv_nmos w=2u l=0.5u ng=2 m=1   ; 0.15 V of Vds left at slow_cold
+xap0 out_p gate3 com0 vss sg13_lv_nmos w=0.63u l=0.13u ng=1   ; 0.625 um rounded to the 10 nm grid
 xan0 out_n gate2 com0 vss sg13_lv_nmos w=0.63u l=0.13u ng=1
 xbp0 out_p gate1 com0 vss sg13_lv_nmos w=0.63u l=0.13u ng=1
 xbn0 out_n gate0 com0 vss sg13_lv_nmos w=0.63u l=0.13u ng=1
-xdumap0 vss gate3 vss vss sg13_lv_nmos w=19.37u l=0.13u ng=4
+xdumap0 vss gate3 vss vss sg13_lv_nmos w=19.37u l=0.13u ng=4   ; 20 um less the switch
 xduman0 vss gate2 vss vss sg13_lv_nmos w=19.37u l=0.13u ng=4
 xdumbp0 vss gate1 vss vss sg13_lv_nmos w=19.37u l=0.13u ng=4
 xdumbn0 vss gate0 vss vss sg13_lv_nmos w=19.37u l=0.13u ng=4
@@ -75,9 +75,9 @@ xdumbp4 vss gate17 vss vss sg13_lv_nmos w=10u l=0.13u ng=2
 xdumbn4 vss gate16 vss vss sg13_lv_nmos w=10u l=0.13u ng=2
 
 * cell 5, thermometer, 32 units
-xsrc5 src5 vbn vss vss sg13_lv_nmos w=4u l=8u ng=2 m=32
+xsrc5 src5 vbn vss vss sg13_lv_nmos w=4u l=8u ng=2 m=32   ; 32 units, one draw scaled by 1/sqrt(m)
 xcas5 com5 vbc src5 vss sg13_lv_nmos w=2u l=0.5u ng=2 m=32
-xap5 out_p gate23 com5 vss sg13_lv_nmos w=20u l=0.13u ng=4
+xap5 out_p gate23 com5 vss sg13_lv_nmos w=20u l=0.13u ng=4   ; 5 um fingers, 128 uA
 xan5 out_n gate22 com5 vss sg13_lv_nmos w=20u l=0.13u ng=4
 xbp5 out_p gate21 com5 vss sg13_lv_nmos w=20u l=0.13u ng=4
 xbn5 out_n gate20 com5 vss sg13_lv_nmos w=20u l=0.13u ng=4

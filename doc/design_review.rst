@@ -43,7 +43,7 @@ column names the test or run that now covers each finding.
      - serious
      - Budget rewritten from a timed run, linearity is one DC sweep, no long
        warm-up, bridges with a series resistor instead of standard cells.
-     - timed runs in the section on run time of the datasheet
+     - the timed runs in Run time, sections Sixteen sine periods and Whole CI
    * - R4
      - A raised crossing at 75 % of vddd lets the common node of a switching
        cell fall to about 0.2 V at slow_cold, so cascode and source enter
