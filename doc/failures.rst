@@ -71,3 +71,16 @@ that the ramp's post step allows. ngspice's steps of 1 ns carry rounding in
 their last digits, so the post step refused the first typical ramp after a
 30 min run. The limit now allows a relative excess of 1e-6, with a test of a
 step at the limit and one 1 % above it.
+
+Operating point by the transient fallback
+-----------------------------------------
+
+In the first whole CI run the glitch bench at slow_cold found no operating
+point by gmin or source stepping, and ngspice fell back to a transient
+operating point, which can leave the drivers' latches between states. The
+figures agreed with an earlier run, but nothing guaranteed it. Nodes between
+two off devices in the drivers' stacks have no DC path but junction leakage,
+which is negligible at -40 C. Every simulation now has rshunt = 1 Tohm from
+each node to ground (1 pA at 1 V, far below the 4 uA of an LSB) and a DC
+iteration limit of 500, with which the operating point converges by gmin
+stepping at slow_cold and by source stepping at typ and fast_hot.

@@ -59,10 +59,14 @@ times as long as typical. The ramp, sine and glitch runs add up to about
 Whole CI
 --------
 
-CI_RUN
+``bash .ci/run`` on a clean clone, with an empty HOME and a copy of the shared
+folder beside it, took 3151 s (52.5 min) on this 8-core machine, and ended in
+SIGNOFF OPEN with every failing row listed as open. pytest took 49 s and the
+spec check 3092 s. signoff starts the DC sweeps first and the ramps last, so
+the slow_cold ramp started about 2 min into the check and set its end.
 
 On a machine of 2 cores, signoff runs two benches at a time, so the wall time
-is about half the CPU time above, TWO_CORE. That is within the 120 min that CI
+is about half the CPU time above, about 110 min by the times above, which were measured with more runs sharing the memory of the machine than two would. That is within the 120 min that CI
 may take but above the 30 min that the specification aims at. The ramp at
 slow_cold is the longest single run, so more cores shorten CI only down to
 about its length.
