@@ -65,6 +65,11 @@ SIGNOFF OPEN with every failing row listed as open. pytest took 49 s and the
 spec check 3092 s. signoff starts the DC sweeps first and the ramps last, so
 the slow_cold ramp started about 2 min into the check and set its end.
 
+Once rshunt and the higher DC iteration limit went into the configuration, the
+same run on a clean clone took 2428 s (40.5 min), the spec check 2386 s. Every
+operating point now converges by gmin or source stepping, and the ramps at
+typ and slow_cold both ended about 31 min into the check.
+
 On a machine of 2 cores, signoff runs two benches at a time, so the wall time
 is about half the CPU time above, about 110 min by the times above, which were measured with more runs sharing the memory of the machine than two would. That is within the 120 min that CI
 may take but above the 30 min that the specification aims at. The ramp at

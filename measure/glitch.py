@@ -1,6 +1,5 @@
 """Glitch post step: area-equivalent delay and the glitch areas of the 0x7F to 0x80 carry."""
 
-
 from measure.cli import note, run, transient_parser
 from measure.stimulus import glitch_sequence, sample_time
 from measure.waveform import (

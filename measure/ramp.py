@@ -1,6 +1,5 @@
 """Whole-DAC ramp post step: settled level of every code, bad steps, INL and DNL."""
 
-
 import numpy as np
 
 from measure.cli import note, positive_float, run, time_float, transient_parser

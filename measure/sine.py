@@ -1,6 +1,5 @@
 """Whole-DAC bin-7 sine post step: SFDR of v_diff."""
 
-
 import numpy as np
 
 from measure.cli import note, run, transient_parser
