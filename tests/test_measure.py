@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 from measure import glitch, ramp, stimulus  # noqa: E402
 from measure.linearity import endpoint_inl_dnl  # noqa: E402
 from measure.spectrum import sfdr_dbc  # noqa: E402
-from measure.waveform import MeasureError, read_waveform  # noqa: E402
+from measure.waveform import MeasureError, read_waveform, require_time_step  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 T0 = 20e-9
@@ -534,8 +534,6 @@ def test_cli_fails_without_figures_on_bad_files(tool, case):
 
 
 def test_time_step_at_the_limit_passes_and_above_it_fails():
-    from measure.waveform import require_time_step
-
     # ngspice's steps at tmax carry rounding in their last digits
     t = np.arange(0, 101) * 1e-9 * (1 + 1e-12)
     require_time_step(t, 10e-9, 90e-9, 1e-9, "ramp")
