@@ -5,132 +5,124 @@
 + gate24 gate25 gate26 gate27 gate28 gate29 gate30 gate31 gate32 gate33 gate34 gate35
 + gate36 gate37 gate38 gate39 gate40 gate41 gate42 gate43 gate44 gate45 gate46 gate47
 + vss
-* Sizes, one unit of 4 uA
-*   source  w=4u l=8u ng=2, 32 um2 for about 0.6 % sigma(I)/I at gm/Id 8.6; m counts the units
-*           so each segment is one mismatch draw scaled by 1/sqrt(m W L), as a real sum is
-*   cascode w=2u l=0.5u ng=2, short and wide for a small Vdsat within the 0.43 V common node
-*   switch  0.625 um per unit at l=0.13u, so every cell switches at one current density and its
-*           feedthrough follows its weight (20 um for an MSB, 0.63 um for the LSB)
-*   dummy   gate-only, tops each switch gate up to 20 um so all 12 drivers see one load
-
 
 * cell 0, binary, 1 unit
-xsrc0 src0 vbn vss vss sg13_lv_nmos w=4u l=8u ng=2 m=1   ; one unit of 4 uA
-xcas0 com0 vbc src0 vss sg13_lv_nmos w=2u l=0.5u ng=2 m=1   ; 0.15 V of Vds left at slow_cold
-xap0 out_p gate3 com0 vss sg13_lv_nmos w=0.63u l=0.13u ng=1   ; 0.625 um rounded to the 10 nm grid
-xan0 out_n gate2 com0 vss sg13_lv_nmos w=0.63u l=0.13u ng=1
-xbp0 out_p gate1 com0 vss sg13_lv_nmos w=0.63u l=0.13u ng=1
-xbn0 out_n gate0 com0 vss sg13_lv_nmos w=0.63u l=0.13u ng=1
-xdumap0 vss gate3 vss vss sg13_lv_nmos w=19.37u l=0.13u ng=4   ; 20 um less the switch
-xduman0 vss gate2 vss vss sg13_lv_nmos w=19.37u l=0.13u ng=4
-xdumbp0 vss gate1 vss vss sg13_lv_nmos w=19.37u l=0.13u ng=4
-xdumbn0 vss gate0 vss vss sg13_lv_nmos w=19.37u l=0.13u ng=4
+xsrc0 src0 vbn vss vss sg13_lv_nmos w=8u l=4u ng=2 m=1   ; 32 um2 a unit, W/L 2 keeps Vdsat under 0.18 V hot
+xcas0 com0 vbc src0 vss sg13_lv_nmos w=2u l=0.5u ng=2 m=1   ; short and wide, Vdsat near 0.11 V
+xap0 out_p gate3 com0 vss sg13_lv_nmos w=1.25u l=0.13u ng=1   ; 1.25 um a unit, one current density in every cell
+xan0 out_n gate2 com0 vss sg13_lv_nmos w=1.25u l=0.13u ng=1
+xbp0 out_p gate1 com0 vss sg13_lv_nmos w=1.25u l=0.13u ng=1
+xbn0 out_n gate0 com0 vss sg13_lv_nmos w=1.25u l=0.13u ng=1
+xdumap0 com0 gate3 com0 vss sg13_lv_nmos w=38.75u l=0.13u ng=5   ; tops the gate to 40 um, channel at the switch's own source
+xduman0 com0 gate2 com0 vss sg13_lv_nmos w=38.75u l=0.13u ng=5
+xdumbp0 com0 gate1 com0 vss sg13_lv_nmos w=38.75u l=0.13u ng=5
+xdumbn0 com0 gate0 com0 vss sg13_lv_nmos w=38.75u l=0.13u ng=5
 
 * cell 1, binary, 2 units
-xsrc1 src1 vbn vss vss sg13_lv_nmos w=4u l=8u ng=2 m=2
+xsrc1 src1 vbn vss vss sg13_lv_nmos w=8u l=4u ng=2 m=2
 xcas1 com1 vbc src1 vss sg13_lv_nmos w=2u l=0.5u ng=2 m=2
-xap1 out_p gate7 com1 vss sg13_lv_nmos w=1.25u l=0.13u ng=1
-xan1 out_n gate6 com1 vss sg13_lv_nmos w=1.25u l=0.13u ng=1
-xbp1 out_p gate5 com1 vss sg13_lv_nmos w=1.25u l=0.13u ng=1
-xbn1 out_n gate4 com1 vss sg13_lv_nmos w=1.25u l=0.13u ng=1
-xdumap1 vss gate7 vss vss sg13_lv_nmos w=18.75u l=0.13u ng=4
-xduman1 vss gate6 vss vss sg13_lv_nmos w=18.75u l=0.13u ng=4
-xdumbp1 vss gate5 vss vss sg13_lv_nmos w=18.75u l=0.13u ng=4
-xdumbn1 vss gate4 vss vss sg13_lv_nmos w=18.75u l=0.13u ng=4
+xap1 out_p gate7 com1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1
+xan1 out_n gate6 com1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1
+xbp1 out_p gate5 com1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1
+xbn1 out_n gate4 com1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1
+xdumap1 com1 gate7 com1 vss sg13_lv_nmos w=37.5u l=0.13u ng=5
+xduman1 com1 gate6 com1 vss sg13_lv_nmos w=37.5u l=0.13u ng=5
+xdumbp1 com1 gate5 com1 vss sg13_lv_nmos w=37.5u l=0.13u ng=5
+xdumbn1 com1 gate4 com1 vss sg13_lv_nmos w=37.5u l=0.13u ng=5
 
 * cell 2, binary, 4 units
-xsrc2 src2 vbn vss vss sg13_lv_nmos w=4u l=8u ng=2 m=4
+xsrc2 src2 vbn vss vss sg13_lv_nmos w=8u l=4u ng=2 m=4
 xcas2 com2 vbc src2 vss sg13_lv_nmos w=2u l=0.5u ng=2 m=4
-xap2 out_p gate11 com2 vss sg13_lv_nmos w=2.5u l=0.13u ng=1
-xan2 out_n gate10 com2 vss sg13_lv_nmos w=2.5u l=0.13u ng=1
-xbp2 out_p gate9 com2 vss sg13_lv_nmos w=2.5u l=0.13u ng=1
-xbn2 out_n gate8 com2 vss sg13_lv_nmos w=2.5u l=0.13u ng=1
-xdumap2 vss gate11 vss vss sg13_lv_nmos w=17.5u l=0.13u ng=4
-xduman2 vss gate10 vss vss sg13_lv_nmos w=17.5u l=0.13u ng=4
-xdumbp2 vss gate9 vss vss sg13_lv_nmos w=17.5u l=0.13u ng=4
-xdumbn2 vss gate8 vss vss sg13_lv_nmos w=17.5u l=0.13u ng=4
+xap2 out_p gate11 com2 vss sg13_lv_nmos w=5u l=0.13u ng=1
+xan2 out_n gate10 com2 vss sg13_lv_nmos w=5u l=0.13u ng=1
+xbp2 out_p gate9 com2 vss sg13_lv_nmos w=5u l=0.13u ng=1
+xbn2 out_n gate8 com2 vss sg13_lv_nmos w=5u l=0.13u ng=1
+xdumap2 com2 gate11 com2 vss sg13_lv_nmos w=35u l=0.13u ng=7
+xduman2 com2 gate10 com2 vss sg13_lv_nmos w=35u l=0.13u ng=7
+xdumbp2 com2 gate9 com2 vss sg13_lv_nmos w=35u l=0.13u ng=7
+xdumbn2 com2 gate8 com2 vss sg13_lv_nmos w=35u l=0.13u ng=7
 
 * cell 3, binary, 8 units
-xsrc3 src3 vbn vss vss sg13_lv_nmos w=4u l=8u ng=2 m=8
+xsrc3 src3 vbn vss vss sg13_lv_nmos w=8u l=4u ng=2 m=8
 xcas3 com3 vbc src3 vss sg13_lv_nmos w=2u l=0.5u ng=2 m=8
-xap3 out_p gate15 com3 vss sg13_lv_nmos w=5u l=0.13u ng=1
-xan3 out_n gate14 com3 vss sg13_lv_nmos w=5u l=0.13u ng=1
-xbp3 out_p gate13 com3 vss sg13_lv_nmos w=5u l=0.13u ng=1
-xbn3 out_n gate12 com3 vss sg13_lv_nmos w=5u l=0.13u ng=1
-xdumap3 vss gate15 vss vss sg13_lv_nmos w=15u l=0.13u ng=3
-xduman3 vss gate14 vss vss sg13_lv_nmos w=15u l=0.13u ng=3
-xdumbp3 vss gate13 vss vss sg13_lv_nmos w=15u l=0.13u ng=3
-xdumbn3 vss gate12 vss vss sg13_lv_nmos w=15u l=0.13u ng=3
+xap3 out_p gate15 com3 vss sg13_lv_nmos w=10u l=0.13u ng=2
+xan3 out_n gate14 com3 vss sg13_lv_nmos w=10u l=0.13u ng=2
+xbp3 out_p gate13 com3 vss sg13_lv_nmos w=10u l=0.13u ng=2
+xbn3 out_n gate12 com3 vss sg13_lv_nmos w=10u l=0.13u ng=2
+xdumap3 com3 gate15 com3 vss sg13_lv_nmos w=30u l=0.13u ng=6
+xduman3 com3 gate14 com3 vss sg13_lv_nmos w=30u l=0.13u ng=6
+xdumbp3 com3 gate13 com3 vss sg13_lv_nmos w=30u l=0.13u ng=6
+xdumbn3 com3 gate12 com3 vss sg13_lv_nmos w=30u l=0.13u ng=6
 
 * cell 4, binary, 16 units
-xsrc4 src4 vbn vss vss sg13_lv_nmos w=4u l=8u ng=2 m=16
+xsrc4 src4 vbn vss vss sg13_lv_nmos w=8u l=4u ng=2 m=16
 xcas4 com4 vbc src4 vss sg13_lv_nmos w=2u l=0.5u ng=2 m=16
-xap4 out_p gate19 com4 vss sg13_lv_nmos w=10u l=0.13u ng=2
-xan4 out_n gate18 com4 vss sg13_lv_nmos w=10u l=0.13u ng=2
-xbp4 out_p gate17 com4 vss sg13_lv_nmos w=10u l=0.13u ng=2
-xbn4 out_n gate16 com4 vss sg13_lv_nmos w=10u l=0.13u ng=2
-xdumap4 vss gate19 vss vss sg13_lv_nmos w=10u l=0.13u ng=2
-xduman4 vss gate18 vss vss sg13_lv_nmos w=10u l=0.13u ng=2
-xdumbp4 vss gate17 vss vss sg13_lv_nmos w=10u l=0.13u ng=2
-xdumbn4 vss gate16 vss vss sg13_lv_nmos w=10u l=0.13u ng=2
+xap4 out_p gate19 com4 vss sg13_lv_nmos w=20u l=0.13u ng=4
+xan4 out_n gate18 com4 vss sg13_lv_nmos w=20u l=0.13u ng=4
+xbp4 out_p gate17 com4 vss sg13_lv_nmos w=20u l=0.13u ng=4
+xbn4 out_n gate16 com4 vss sg13_lv_nmos w=20u l=0.13u ng=4
+xdumap4 com4 gate19 com4 vss sg13_lv_nmos w=20u l=0.13u ng=4
+xduman4 com4 gate18 com4 vss sg13_lv_nmos w=20u l=0.13u ng=4
+xdumbp4 com4 gate17 com4 vss sg13_lv_nmos w=20u l=0.13u ng=4
+xdumbn4 com4 gate16 com4 vss sg13_lv_nmos w=20u l=0.13u ng=4
 
 * cell 5, thermometer, 32 units
-xsrc5 src5 vbn vss vss sg13_lv_nmos w=4u l=8u ng=2 m=32   ; 32 units, one draw scaled by 1/sqrt(m)
+xsrc5 src5 vbn vss vss sg13_lv_nmos w=8u l=4u ng=2 m=32   ; one mismatch draw for the segment
 xcas5 com5 vbc src5 vss sg13_lv_nmos w=2u l=0.5u ng=2 m=32
-xap5 out_p gate23 com5 vss sg13_lv_nmos w=20u l=0.13u ng=4   ; 5 um fingers, 128 uA
-xan5 out_n gate22 com5 vss sg13_lv_nmos w=20u l=0.13u ng=4
-xbp5 out_p gate21 com5 vss sg13_lv_nmos w=20u l=0.13u ng=4
-xbn5 out_n gate20 com5 vss sg13_lv_nmos w=20u l=0.13u ng=4
+xap5 out_p gate23 com5 vss sg13_lv_nmos w=40u l=0.13u ng=8   ; 5 um fingers, 128 uA
+xan5 out_n gate22 com5 vss sg13_lv_nmos w=40u l=0.13u ng=8
+xbp5 out_p gate21 com5 vss sg13_lv_nmos w=40u l=0.13u ng=8
+xbn5 out_n gate20 com5 vss sg13_lv_nmos w=40u l=0.13u ng=8
 
 * cell 6, thermometer, 32 units
-xsrc6 src6 vbn vss vss sg13_lv_nmos w=4u l=8u ng=2 m=32
+xsrc6 src6 vbn vss vss sg13_lv_nmos w=8u l=4u ng=2 m=32
 xcas6 com6 vbc src6 vss sg13_lv_nmos w=2u l=0.5u ng=2 m=32
-xap6 out_p gate27 com6 vss sg13_lv_nmos w=20u l=0.13u ng=4
-xan6 out_n gate26 com6 vss sg13_lv_nmos w=20u l=0.13u ng=4
-xbp6 out_p gate25 com6 vss sg13_lv_nmos w=20u l=0.13u ng=4
-xbn6 out_n gate24 com6 vss sg13_lv_nmos w=20u l=0.13u ng=4
+xap6 out_p gate27 com6 vss sg13_lv_nmos w=40u l=0.13u ng=8
+xan6 out_n gate26 com6 vss sg13_lv_nmos w=40u l=0.13u ng=8
+xbp6 out_p gate25 com6 vss sg13_lv_nmos w=40u l=0.13u ng=8
+xbn6 out_n gate24 com6 vss sg13_lv_nmos w=40u l=0.13u ng=8
 
 * cell 7, thermometer, 32 units
-xsrc7 src7 vbn vss vss sg13_lv_nmos w=4u l=8u ng=2 m=32
+xsrc7 src7 vbn vss vss sg13_lv_nmos w=8u l=4u ng=2 m=32
 xcas7 com7 vbc src7 vss sg13_lv_nmos w=2u l=0.5u ng=2 m=32
-xap7 out_p gate31 com7 vss sg13_lv_nmos w=20u l=0.13u ng=4
-xan7 out_n gate30 com7 vss sg13_lv_nmos w=20u l=0.13u ng=4
-xbp7 out_p gate29 com7 vss sg13_lv_nmos w=20u l=0.13u ng=4
-xbn7 out_n gate28 com7 vss sg13_lv_nmos w=20u l=0.13u ng=4
+xap7 out_p gate31 com7 vss sg13_lv_nmos w=40u l=0.13u ng=8
+xan7 out_n gate30 com7 vss sg13_lv_nmos w=40u l=0.13u ng=8
+xbp7 out_p gate29 com7 vss sg13_lv_nmos w=40u l=0.13u ng=8
+xbn7 out_n gate28 com7 vss sg13_lv_nmos w=40u l=0.13u ng=8
 
 * cell 8, thermometer, 32 units
-xsrc8 src8 vbn vss vss sg13_lv_nmos w=4u l=8u ng=2 m=32
+xsrc8 src8 vbn vss vss sg13_lv_nmos w=8u l=4u ng=2 m=32
 xcas8 com8 vbc src8 vss sg13_lv_nmos w=2u l=0.5u ng=2 m=32
-xap8 out_p gate35 com8 vss sg13_lv_nmos w=20u l=0.13u ng=4
-xan8 out_n gate34 com8 vss sg13_lv_nmos w=20u l=0.13u ng=4
-xbp8 out_p gate33 com8 vss sg13_lv_nmos w=20u l=0.13u ng=4
-xbn8 out_n gate32 com8 vss sg13_lv_nmos w=20u l=0.13u ng=4
+xap8 out_p gate35 com8 vss sg13_lv_nmos w=40u l=0.13u ng=8
+xan8 out_n gate34 com8 vss sg13_lv_nmos w=40u l=0.13u ng=8
+xbp8 out_p gate33 com8 vss sg13_lv_nmos w=40u l=0.13u ng=8
+xbn8 out_n gate32 com8 vss sg13_lv_nmos w=40u l=0.13u ng=8
 
 * cell 9, thermometer, 32 units
-xsrc9 src9 vbn vss vss sg13_lv_nmos w=4u l=8u ng=2 m=32
+xsrc9 src9 vbn vss vss sg13_lv_nmos w=8u l=4u ng=2 m=32
 xcas9 com9 vbc src9 vss sg13_lv_nmos w=2u l=0.5u ng=2 m=32
-xap9 out_p gate39 com9 vss sg13_lv_nmos w=20u l=0.13u ng=4
-xan9 out_n gate38 com9 vss sg13_lv_nmos w=20u l=0.13u ng=4
-xbp9 out_p gate37 com9 vss sg13_lv_nmos w=20u l=0.13u ng=4
-xbn9 out_n gate36 com9 vss sg13_lv_nmos w=20u l=0.13u ng=4
+xap9 out_p gate39 com9 vss sg13_lv_nmos w=40u l=0.13u ng=8
+xan9 out_n gate38 com9 vss sg13_lv_nmos w=40u l=0.13u ng=8
+xbp9 out_p gate37 com9 vss sg13_lv_nmos w=40u l=0.13u ng=8
+xbn9 out_n gate36 com9 vss sg13_lv_nmos w=40u l=0.13u ng=8
 
 * cell 10, thermometer, 32 units
-xsrc10 src10 vbn vss vss sg13_lv_nmos w=4u l=8u ng=2 m=32
+xsrc10 src10 vbn vss vss sg13_lv_nmos w=8u l=4u ng=2 m=32
 xcas10 com10 vbc src10 vss sg13_lv_nmos w=2u l=0.5u ng=2 m=32
-xap10 out_p gate43 com10 vss sg13_lv_nmos w=20u l=0.13u ng=4
-xan10 out_n gate42 com10 vss sg13_lv_nmos w=20u l=0.13u ng=4
-xbp10 out_p gate41 com10 vss sg13_lv_nmos w=20u l=0.13u ng=4
-xbn10 out_n gate40 com10 vss sg13_lv_nmos w=20u l=0.13u ng=4
+xap10 out_p gate43 com10 vss sg13_lv_nmos w=40u l=0.13u ng=8
+xan10 out_n gate42 com10 vss sg13_lv_nmos w=40u l=0.13u ng=8
+xbp10 out_p gate41 com10 vss sg13_lv_nmos w=40u l=0.13u ng=8
+xbn10 out_n gate40 com10 vss sg13_lv_nmos w=40u l=0.13u ng=8
 
 * cell 11, thermometer, 32 units
-xsrc11 src11 vbn vss vss sg13_lv_nmos w=4u l=8u ng=2 m=32
+xsrc11 src11 vbn vss vss sg13_lv_nmos w=8u l=4u ng=2 m=32
 xcas11 com11 vbc src11 vss sg13_lv_nmos w=2u l=0.5u ng=2 m=32
-xap11 out_p gate47 com11 vss sg13_lv_nmos w=20u l=0.13u ng=4
-xan11 out_n gate46 com11 vss sg13_lv_nmos w=20u l=0.13u ng=4
-xbp11 out_p gate45 com11 vss sg13_lv_nmos w=20u l=0.13u ng=4
-xbn11 out_n gate44 com11 vss sg13_lv_nmos w=20u l=0.13u ng=4
+xap11 out_p gate47 com11 vss sg13_lv_nmos w=40u l=0.13u ng=8
+xan11 out_n gate46 com11 vss sg13_lv_nmos w=40u l=0.13u ng=8
+xbp11 out_p gate45 com11 vss sg13_lv_nmos w=40u l=0.13u ng=8
+xbn11 out_n gate44 com11 vss sg13_lv_nmos w=40u l=0.13u ng=8
 
-* estimated wire loads, removed once the array is drawn
+* estimated wire loads, until the array is drawn
 cwout_p out_p vss 60f
 cwout_n out_n vss 60f
 cwvbn vbn vss 150f
