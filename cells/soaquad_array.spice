@@ -122,71 +122,4 @@ xan11 out_n gate46 com11 vss sg13_lv_nmos w=40u l=0.13u ng=8
 xbp11 out_p gate45 com11 vss sg13_lv_nmos w=40u l=0.13u ng=8
 xbn11 out_n gate44 com11 vss sg13_lv_nmos w=40u l=0.13u ng=8
 
-* estimated wire loads, until the array is drawn
-cwout_p out_p vss 60f
-cwout_n out_n vss 60f
-cwvbn vbn vss 150f
-cwvbc vbc vss 80f
-cwcom0 com0 vss 2f
-cwcom1 com1 vss 2f
-cwcom2 com2 vss 2f
-cwcom3 com3 vss 2f
-cwcom4 com4 vss 2f
-cwcom5 com5 vss 4f
-cwcom6 com6 vss 4f
-cwcom7 com7 vss 4f
-cwcom8 com8 vss 4f
-cwcom9 com9 vss 4f
-cwcom10 com10 vss 4f
-cwcom11 com11 vss 4f
-* gate lines from the drivers, all of one length
-cwgate0 gate0 vss 8f
-cwgate1 gate1 vss 8f
-cwgate2 gate2 vss 8f
-cwgate3 gate3 vss 8f
-cwgate4 gate4 vss 8f
-cwgate5 gate5 vss 8f
-cwgate6 gate6 vss 8f
-cwgate7 gate7 vss 8f
-cwgate8 gate8 vss 8f
-cwgate9 gate9 vss 8f
-cwgate10 gate10 vss 8f
-cwgate11 gate11 vss 8f
-cwgate12 gate12 vss 8f
-cwgate13 gate13 vss 8f
-cwgate14 gate14 vss 8f
-cwgate15 gate15 vss 8f
-cwgate16 gate16 vss 8f
-cwgate17 gate17 vss 8f
-cwgate18 gate18 vss 8f
-cwgate19 gate19 vss 8f
-cwgate20 gate20 vss 8f
-cwgate21 gate21 vss 8f
-cwgate22 gate22 vss 8f
-cwgate23 gate23 vss 8f
-cwgate24 gate24 vss 8f
-cwgate25 gate25 vss 8f
-cwgate26 gate26 vss 8f
-cwgate27 gate27 vss 8f
-cwgate28 gate28 vss 8f
-cwgate29 gate29 vss 8f
-cwgate30 gate30 vss 8f
-cwgate31 gate31 vss 8f
-cwgate32 gate32 vss 8f
-cwgate33 gate33 vss 8f
-cwgate34 gate34 vss 8f
-cwgate35 gate35 vss 8f
-cwgate36 gate36 vss 8f
-cwgate37 gate37 vss 8f
-cwgate38 gate38 vss 8f
-cwgate39 gate39 vss 8f
-cwgate40 gate40 vss 8f
-cwgate41 gate41 vss 8f
-cwgate42 gate42 vss 8f
-cwgate43 gate43 vss 8f
-cwgate44 gate44 vss 8f
-cwgate45 gate45 vss 8f
-cwgate46 gate46 vss 8f
-cwgate47 gate47 vss 8f
-
 .ends soaquad_array

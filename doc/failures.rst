@@ -84,3 +84,26 @@ which is negligible at -40 C. Every simulation now has rshunt = 1 Tohm from
 each node to ground (1 pA at 1 V, far below the 4 uA of an LSB) and a DC
 iteration limit of 500, with which the operating point converges by gmin
 stepping at slow_cold and by source stepping at typ and fast_hot.
+
+Unit sources out of saturation when hot
+---------------------------------------
+
+A DC scan of every corner and crossing, with the Vdsat that the kit's model
+reports, showed the unit sources (4/8 um, W/L 0.5) 10 mV above Vdsat at
+fast_hot and 10 mV below it at ff, 1.08 V and 85 C. Their Vdsat grows from
+0.18 V cold to 0.25 V hot, while the cascode bias holds their Vds near 0.26 V
+at every corner. The units are now 8/4 um, with the same 32 um2, so their
+Vdsat is 0.12 V cold and 0.17 V hot, and the bias resistor went from 25 to
+24 kohm. The smallest source margin is now 72 mV (ff, 1.08 V, 85 C). The
+units' gm/Id rose from 9 to 15 /V, so their current mismatch rose to about
+1 %, which the plan's matching budget allows.
+
+LSB cascode with 37 mV of margin
+--------------------------------
+
+At slow_cold the LSB cell's common node sat at 0.407 V against 0.447 V for an
+MSB cell, because its 0.63 um switch has a higher threshold, and its cascode
+was only 37 mV above Vdsat before any handover dip. Every switch is now twice
+as wide (1.25 um a unit, 40 um for an MSB), so the widths still follow the
+cell weights, and the LSB cell's common node sits at 0.454 V with 86 mV of
+cascode margin. The drivers carry twice the gate load.

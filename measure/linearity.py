@@ -1,6 +1,7 @@
 """Endpoint INL and DNL, and the block-level DC sweep post step."""
 
 import argparse
+import re
 from typing import NamedTuple
 
 import numpy as np
@@ -10,6 +11,8 @@ from measure.waveform import MeasureError, read_waveform
 
 CODES = 256
 SPAN_LIMITS = (0.7, 1.3)
+PAIRS = ("a", "b")
+TRANSIENT_OP = re.compile(r"transient op", re.IGNORECASE)
 
 
 class Linearity(NamedTuple):
@@ -62,29 +65,96 @@ def integer_codes(sweep):
     return rows
 
 
+def require_no_transient_op(path):
+    """Fail if the simulator's log shows a transient operating point.
+
+    ngspice falls back to a transient run when gmin and source stepping both
+    fail ("Transient op started"), and a point found that way need not be the
+    DC solution, so no figure of such a sweep is trusted.
+    """
+    try:
+        with open(path, encoding="utf-8", errors="strict") as handle:
+            lines = handle.read().splitlines()
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: no such file") from None
+    except UnicodeDecodeError:
+        raise MeasureError(f"{path}: not a text file") from None
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
+    if not any(line.strip() for line in lines):
+        raise MeasureError(f"{path}: simulator log is empty")
+    for number, line in enumerate(lines, 1):
+        if TRANSIENT_OP.search(line):
+            raise MeasureError(
+                f"{path}: line {number} shows a transient operating point ({line.strip()[:60]}), "
+                "so a sweep point is not a DC solution"
+            )
+
+
+def pair_figures(wave, rows, pair, nominal_span):
+    """Linearity and full scale of the sweep through one switch pair.
+
+    Half the differential current has the full-scale current as its span and
+    rejects the common mode of the two loads.
+    """
+    ip, im = wave[f"ip_{pair}"][rows], wave[f"in_{pair}"][rows]
+    try:
+        result = endpoint_inl_dnl((ip - im) / 2, nominal_span)
+    except MeasureError as error:
+        raise MeasureError(f"pair {pair.upper()}: {error}") from None
+    return result, float(ip[-1] - ip[0])
+
+
+def worst_full_scale(full_scales, nominal_span):
+    """The full scale further from the nominal span.
+
+    Both pairs steer the same sources, so their full scales differ only by what
+    the switches add (leakage, and the output resistance seen through each
+    pair). Full scale is the DAC's gain, and its error is the distance from the
+    nominal, so we report the pair with the larger gain error and print both.
+    """
+    return max(full_scales, key=lambda value: abs(value - nominal_span))
+
+
 def measure(argv=None):
     parser = argparse.ArgumentParser(
-        prog="python3 -m measure.linearity", description="INL, DNL and full scale from the DC sweep."
+        prog="python3 -m measure.linearity",
+        description="INL, DNL and full scale from the DC sweeps through pair A and pair B, the worse of the two.",
     )
     parser.add_argument("file")
+    parser.add_argument("--run-log", required=True, help="simulator log, checked for a transient operating point")
     parser.add_argument("--nominal-span", type=positive_float, default=1.02e-3, help="nominal full-scale current (A)")
     parser.add_argument("--sweep", default="code", help="name of the sweep column (ngspice writes v-sweep)")
     args = parser.parse_args(argv)
 
-    wave = read_waveform(args.file, args.sweep, ["ip", "in"], min_rows=CODES)
+    require_no_transient_op(args.run_log)
+    columns = [f"{current}_{pair}" for pair in PAIRS for current in ("ip", "in")]
+    wave = read_waveform(args.file, args.sweep, columns + ["code_b"], min_rows=CODES)
     sweep = wave[args.sweep.lower()]
+    # pair B's sweep ran first and was copied beside pair A's, row for row
+    apart = np.flatnonzero(np.abs(wave["code_b"] - sweep) > 1e-6)
+    if apart.size:
+        row = int(apart[0])
+        raise MeasureError(
+            f"pair B's sweep is at code {wave['code_b'][row]:g} where pair A's is at {sweep[row]:g}, "
+            "so the two sweeps do not line up"
+        )
     picked = integer_codes(sweep)
 
-    # Half the differential current has the full-scale current as its span and
-    # rejects the common mode of the two loads.
-    ip, im = wave["ip"][picked], wave["in"][picked]
-    levels = (ip - im) / 2
-    result = endpoint_inl_dnl(levels, args.nominal_span)
-    note("measure.linearity", f"LSB {result.lsb * 1e6:.4g} uA, worst INL at code {int(np.argmax(np.abs(result.inl)))}")
+    results, full_scales = {}, {}
+    for pair in PAIRS:
+        results[pair], full_scales[pair] = pair_figures(wave, picked, pair, args.nominal_span)
+    for pair, result in results.items():
+        worst = int(np.argmax(np.abs(result.inl)))
+        note("measure.linearity", f"pair {pair.upper()}: LSB {result.lsb * 1e6:.4g} uA, worst INL at code {worst}")
+
     return {
-        "inl_lsb": result.inl_worst,
-        "dnl_lsb": result.dnl_worst,
-        "full_scale_ma": float(ip[-1] - ip[0]) * 1e3,
+        "inl_lsb": max(result.inl_worst for result in results.values()),
+        "dnl_lsb": max(result.dnl_worst for result in results.values()),
+        "full_scale_ma": worst_full_scale(full_scales.values(), args.nominal_span) * 1e3,
+        **{f"inl_{pair}_lsb": results[pair].inl_worst for pair in PAIRS},
+        **{f"dnl_{pair}_lsb": results[pair].dnl_worst for pair in PAIRS},
+        **{f"full_scale_{pair}_ma": full_scales[pair] * 1e3 for pair in PAIRS},
     }
 
 

@@ -1,10 +1,10 @@
-"""Whole-DAC bin-7 sine post step: SFDR of v_diff."""
+"""Whole-DAC bin-7 sine post step: SFDR of v_diff, and the spur the circuit adds to the held codes."""
 
 import numpy as np
 
 from measure.cli import note, run, transient_parser
-from measure.spectrum import sfdr_dbc, tone_amplitude
-from measure.stimulus import SINE_CYCLES, SINE_LENGTH, SINE_WARMUP, handover_time
+from measure.spectrum import circuit_spur_dbc, sfdr_dbc, tone_amplitude
+from measure.stimulus import SINE_CYCLES, SINE_LENGTH, SINE_WARMUP, handover_time, sine_codes
 from measure.waveform import MeasureError, drift_mv, read_waveform, require_span, require_time_step
 
 POINTS_PER_PERIOD = 32
@@ -26,6 +26,11 @@ def sample_times(t0, period):
     return start + interval * np.arange(SINE_LENGTH * POINTS_PER_PERIOD)
 
 
+def held_codes():
+    """The bench's codes as an ideal DAC holds them, at the instants of sample_times."""
+    return np.repeat(np.array(sine_codes(), dtype=float), POINTS_PER_PERIOD)
+
+
 def measure(argv=None):
     parser = transient_parser("sine", "SFDR of the transient bin-7 sine.")
     args = parser.parse_args(argv)
@@ -44,8 +49,19 @@ def measure(argv=None):
             f"fundamental is {amplitude * 1e3:.4g} mV peak, outside {low * 1e3:.4g} to {high * 1e3:.4g} mV"
         )
     sfdr, spur_bin = sfdr_dbc(samples, SINE_CYCLES, LAST_BIN)
-    note("measure.sine", f"fundamental {amplitude * 1e3:.5g} mV peak")
-    return {"sfdr_dbc": sfdr, "spur_bin": spur_bin, "vbn_drift_mv": drift_mv(wave["vbn"])}
+    spur = circuit_spur_dbc(samples, held_codes(), SINE_CYCLES, LAST_BIN)
+    note(
+        "measure.sine",
+        f"fundamental {amplitude * 1e3:.5g} mV peak; held codes fitted at {spur.gain * 1e3:.5g} mV a code, "
+        f"{spur.delay * args.period / POINTS_PER_PERIOD * 1e9:.4g} ns late",
+    )
+    return {
+        "sfdr_dbc": sfdr,
+        "spur_bin": spur_bin,
+        "circuit_spur_dbc": spur.level_dbc,
+        "circuit_spur_bin": spur.spur_bin,
+        "vbn_drift_mv": drift_mv(wave["vbn"]),
+    }
 
 
 def main(argv=None):

@@ -12,9 +12,9 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure import glitch, ramp, stimulus  # noqa: E402
+from measure import glitch, ramp, sine, stimulus  # noqa: E402
 from measure.linearity import endpoint_inl_dnl  # noqa: E402
-from measure.spectrum import sfdr_dbc  # noqa: E402
+from measure.spectrum import circuit_spur_dbc, sfdr_dbc, tone_amplitude  # noqa: E402
 from measure.waveform import MeasureError, read_waveform, require_time_step  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
@@ -232,20 +232,33 @@ def test_endpoint_inl_dnl_rejects_dead_or_short_input(levels):
         endpoint_inl_dnl(levels, 0.510)
 
 
-def write_dc_sweep(path, inl=None, sweep="code", codes=None, swap=False):
+def write_dc_sweep(path, inl=None, sweep="code", codes=None, swap=False, inl_b=None, gains=(1.0, 1.0), codes_b=None):
+    """Sweeps through pair A and pair B as the bench writes them; inl goes into both unless inl_b is given."""
     codes = np.arange(256.0) if codes is None else codes
+    codes_b = codes if codes_b is None else codes_b
     planted = np.zeros(256) if inl is None else inl
-    position = np.arange(256) + planted
-    ip = position * LSB_A + 2e-6
-    in_ = (255 - position) * LSB_A + 2e-6
-    if swap:
-        ip, in_ = in_, ip
-    return write_wrdata(path, {sweep: codes[: len(ip)], "ip": ip[: len(codes)], "in": in_[: len(codes)]})
+    planted_b = planted if inl_b is None else inl_b
+    columns = {sweep: codes}
+    for pair, pair_inl, gain in (("a", planted, gains[0]), ("b", planted_b, gains[1])):
+        position = (np.arange(256) + pair_inl) * gain
+        ip = position * LSB_A + 2e-6
+        in_ = (255 - position) * LSB_A + 2e-6
+        if swap:
+            ip, in_ = in_, ip
+        columns[f"ip_{pair}"] = ip[: len(codes)]
+        columns[f"in_{pair}"] = in_[: len(codes)]
+        if pair == "a":
+            columns["code_b"] = codes_b[: len(codes)]
+    return write_wrdata(path, {name: columns[name] for name in (sweep, "ip_a", "in_a", "code_b", "ip_b", "in_b")})
+
+
+def run_linearity(path, *arguments, log=CASES / "run_clean.log"):
+    return run_tool("linearity", path, "--run-log", log, *arguments)
 
 
 def test_linearity_cli_reports_planted_errors_and_full_scale(tmp_path):
     path = write_dc_sweep(tmp_path / "dc_planted.txt", planted_inl())
-    values = figures(run_tool("linearity", path, "--nominal-span", "1.02e-3"))
+    values = figures(run_linearity(path, "--nominal-span", "1.02e-3"))
     assert values["inl_lsb"] == pytest.approx(0.45, abs=1e-5)
     assert values["dnl_lsb"] == pytest.approx(0.45, abs=1e-5)
     assert values["full_scale_ma"] == pytest.approx(1.02, abs=1e-5)
@@ -253,9 +266,9 @@ def test_linearity_cli_reports_planted_errors_and_full_scale(tmp_path):
 
 def test_linearity_cli_takes_the_ngspice_sweep_name(tmp_path):
     path = write_dc_sweep(tmp_path / "dc_vsweep.txt", sweep="v-sweep")
-    values = figures(run_tool("linearity", path, "--sweep", "v-sweep"))
+    values = figures(run_linearity(path, "--sweep", "v-sweep"))
     assert values["inl_lsb"] == pytest.approx(0.0, abs=1e-5)
-    assert_fails(run_tool("linearity", path), "expected the scale 'code'")
+    assert_fails(run_linearity(path), "expected the scale 'code'")
 
 
 def test_linearity_cli_takes_the_integer_points_of_a_fine_sweep(tmp_path):
@@ -265,8 +278,9 @@ def test_linearity_cli_takes_the_integer_points_of_a_fine_sweep(tmp_path):
     position = np.where(np.isclose(codes, np.round(codes)), position, position + 40)
     ip = position * LSB_A + 2e-6
     in_ = (255 - position) * LSB_A + 2e-6
-    path = write_wrdata(tmp_path / "dc_quarter.txt", {"v-sweep": codes, "ip": ip, "in": in_})
-    values = figures(run_tool("linearity", path, "--sweep", "v-sweep"))
+    columns = {"v-sweep": codes, "ip_a": ip, "in_a": in_, "code_b": codes, "ip_b": ip, "in_b": in_}
+    path = write_wrdata(tmp_path / "dc_quarter.txt", columns)
+    values = figures(run_linearity(path, "--sweep", "v-sweep"))
     assert values["inl_lsb"] == pytest.approx(0.45, abs=1e-5)
     assert values["dnl_lsb"] == pytest.approx(0.45, abs=1e-5)
 
@@ -281,7 +295,7 @@ def test_linearity_cli_takes_the_integer_points_of_a_fine_sweep(tmp_path):
 )
 def test_linearity_cli_rejects_bad_sweeps(tmp_path, name, options):
     path = write_dc_sweep(tmp_path / name, **options)
-    assert_fails(run_tool("linearity", path))
+    assert_fails(run_linearity(path))
 
 
 def test_linearity_cli_rejects_garbled_sweep(tmp_path):
@@ -289,7 +303,73 @@ def test_linearity_cli_rejects_garbled_sweep(tmp_path):
     lines = path.read_text().splitlines()
     lines[40] = lines[40].replace("e-04", "e-O4", 1)
     path.write_text("\n".join(lines) + "\n")
-    assert_fails(run_tool("linearity", path, "--nominal-span", "1.02e-3"), "line 41 is garbled")
+    assert_fails(run_linearity(path, "--nominal-span", "1.02e-3"), "line 41 is garbled")
+
+
+def bowed_inl(peak):
+    """A smooth bow of the given INL at mid-scale, whose DNL stays under 0.01 LSB."""
+    x = np.arange(256) / 255
+    return 4 * peak * x * (1 - x)
+
+
+@pytest.mark.parametrize("bowed_pair", ["a", "b"])
+def test_linearity_cli_takes_inl_and_dnl_from_the_worse_pair_each(tmp_path, bowed_pair):
+    # One pair has the larger INL, the other the larger DNL, so each worst comes from its own pair.
+    spike = np.zeros(256)
+    spike[77] = 0.3
+    inl = {"a": bowed_inl(0.6), "b": spike} if bowed_pair == "a" else {"a": spike, "b": bowed_inl(0.6)}
+    path = write_dc_sweep(tmp_path / "dc_pairs.txt", inl["a"], inl_b=inl["b"])
+    values = figures(run_linearity(path))
+    other = "b" if bowed_pair == "a" else "a"
+    assert values["inl_lsb"] == pytest.approx(0.6, abs=1e-5)
+    assert values["dnl_lsb"] == pytest.approx(0.3, abs=1e-5)
+    assert values[f"inl_{bowed_pair}_lsb"] == pytest.approx(0.6, abs=1e-5)
+    assert values[f"inl_{other}_lsb"] == pytest.approx(0.3, abs=1e-5)
+    assert values[f"dnl_{bowed_pair}_lsb"] < 0.01
+    assert values[f"dnl_{other}_lsb"] == pytest.approx(0.3, abs=1e-5)
+
+
+@pytest.mark.parametrize(
+    "gains, expected",
+    [((1.05, 0.99), 1.071), ((0.99, 1.05), 1.071), ((0.95, 1.01), 0.969), ((1.01, 0.95), 0.969)],
+    ids=["A high", "B high", "A low", "B low"],
+)
+def test_linearity_cli_full_scale_is_the_pair_further_from_nominal(tmp_path, gains, expected):
+    path = write_dc_sweep(tmp_path / "dc_gains.txt", gains=gains)
+    values = figures(run_linearity(path, "--nominal-span", "1.02e-3"))
+    assert values["full_scale_ma"] == pytest.approx(expected, abs=1e-6)
+    assert values["full_scale_a_ma"] == pytest.approx(1.02 * gains[0], abs=1e-6)
+    assert values["full_scale_b_ma"] == pytest.approx(1.02 * gains[1], abs=1e-6)
+    assert values["inl_lsb"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_linearity_cli_fails_on_a_transient_operating_point(tmp_path):
+    path = write_dc_sweep(tmp_path / "dc_clean.txt")
+    assert_fails(run_linearity(path, log=CASES / "run_transient_op.log"), "line 16 shows a transient operating point")
+
+
+@pytest.mark.parametrize(
+    "log, text", [("missing.log", "no such file"), ("empty.txt", "log is empty")], ids=["missing", "empty"]
+)
+def test_linearity_cli_needs_the_run_log(tmp_path, log, text):
+    path = write_dc_sweep(tmp_path / "dc_clean.txt")
+    assert_fails(run_linearity(path, log=CASES / log), text)
+
+
+def test_linearity_cli_rejects_sweeps_of_the_pairs_that_do_not_line_up(tmp_path):
+    path = write_dc_sweep(tmp_path / "dc_apart.txt", codes_b=np.arange(256.0) + np.where(np.arange(256) > 99, 1, 0))
+    assert_fails(run_linearity(path), "do not line up")
+
+
+def test_linearity_cli_names_the_dead_pair(tmp_path):
+    path = write_dc_sweep(tmp_path / "dc_dead_b.txt", gains=(1.0, 0.5))
+    assert_fails(run_linearity(path), "pair B: span")
+
+
+def test_linearity_cli_rejects_a_single_pair_sweep(tmp_path):
+    columns = {"code": np.arange(256.0), "ip": np.arange(256.0) * LSB_A, "in": np.zeros(256)}
+    path = write_wrdata(tmp_path / "dc_one_pair.txt", columns)
+    assert_fails(run_linearity(path), "no column 'ip_a'")
 
 
 # ramp
@@ -435,6 +515,103 @@ def test_sine_cli_rejects_bad_records(tmp_path, name):
     assert_fails(run_tool("sine", write_record(tmp_path / name, t, v, vbn), *TIMING), text)
 
 
+# circuit spur
+def output_spectrum_case(shift=3, gain=2e-3, spurs=()):
+    """Held codes moved by whole samples and scaled, with sine spurs in dBc of the output's fundamental."""
+    ideal = sine.held_codes()
+    samples = gain * np.roll(ideal, shift) + 0.02
+    fundamental = abs(gain) * tone_amplitude(ideal, 7)
+    index = np.arange(len(ideal))
+    for spur_bin, level_dbc, phase in spurs:
+        samples += fundamental * 10 ** (level_dbc / 20) * np.sin(2 * np.pi * spur_bin * index / len(ideal) + phase)
+    return samples, ideal
+
+
+@pytest.mark.parametrize(
+    "spurs, expected",
+    [
+        ([(21, -70, 1.0), (35, -80, 0.2)], (-70.0, 21)),
+        ([(21, -80, 1.0), (35, -70, 0.2)], (-70.0, 35)),
+        ([(21, -75, 1.0), (100, -40, 0.0)], (-75.0, 21)),
+    ],
+    ids=["bin 21 worst", "bin 35 worst", "beyond fs/2 ignored"],
+)
+def test_circuit_spur_of_planted_spurs(spurs, expected):
+    spur = circuit_spur_dbc(*output_spectrum_case(spurs=spurs), 7, 64)
+    assert spur.level_dbc == pytest.approx(expected[0], abs=0.05)
+    assert spur.spur_bin == expected[1]
+
+
+@pytest.mark.parametrize(
+    "shift, gain",
+    [(0, 1.0), (2, 2e-3), (13, 1.6e-3), (-5, 2.4e-3), (3, -2e-3)],
+    ids=["identical", "late", "later and low", "early and high", "inverted"],
+)
+def test_circuit_spur_fits_gain_and_delay(shift, gain):
+    spur = circuit_spur_dbc(*output_spectrum_case(shift, gain), 7, 64)
+    assert spur.level_dbc < -100
+    assert spur.gain == pytest.approx(gain, rel=1e-9)
+    assert spur.delay == pytest.approx(shift, abs=1e-6)
+
+
+def test_circuit_spur_of_an_edge_between_samples():
+    # An edge that one sample catches halfway is a filter, not a whole-sample delay.
+    ideal = sine.held_codes()
+    samples = 2e-3 * (0.3 * np.roll(ideal, 2) + 0.7 * np.roll(ideal, 3))
+    assert circuit_spur_dbc(samples, ideal, 7, 64).level_dbc < -100
+
+
+@pytest.mark.parametrize(
+    "ideal", [sine.held_codes()[:-1], np.where(np.arange(4096) == 9, np.nan, sine.held_codes())], ids=["short", "nan"]
+)
+def test_circuit_spur_rejects_a_bad_ideal(ideal):
+    with pytest.raises(MeasureError):
+        circuit_spur_dbc(sine.held_codes(), ideal, 7, 64)
+
+
+def staircase_record(gain=LSB_V, delay=0.42e-9, edge=0.1e-9, harmonic_dbc=None, step=100e-12):
+    """The bench's sine codes held with straight edges, on a raw grid that holds every corner.
+
+    np.interp then gives the waveform exactly at the sampling instants. With
+    the default delay one sample falls halfway up each edge.
+    """
+    codes = np.array(stimulus.sine_sequence(), dtype=float)
+    stop = stimulus.record_end(len(codes), T0, PERIOD)
+    levels = (codes - 127.5) * gain
+    starts = stimulus.handover_time(np.arange(1, len(codes)), T0, PERIOD) + delay
+    corner_t = np.concatenate(([0.0], np.column_stack([starts, starts + edge]).ravel(), [stop]))
+    corner_v = np.concatenate(([levels[0]], np.column_stack([levels[:-1], levels[1:]]).ravel(), [levels[-1]]))
+    rng = np.random.default_rng(4)
+    t = np.unique(np.concatenate([np.arange(0.0, stop + step / 2, step), corner_t, rng.uniform(0.0, stop, 2000)]))
+    v = np.interp(t, corner_t, corner_v)
+    if harmonic_dbc is not None:
+        fundamental = gain * tone_amplitude(sine.held_codes(), 7)
+        frequency = 21 / (128 * PERIOD)
+        v += fundamental * 10 ** (harmonic_dbc / 20) * np.sin(2 * np.pi * frequency * t + 1.1)
+    return t, v, np.full_like(t, 0.62)
+
+
+@pytest.mark.parametrize(
+    "gain, delay",
+    [(LSB_V, 0.42e-9), (1.7e-3, 3.23e-9), (2.6e-3, 0.05e-9)],
+    ids=["bench gain and delay", "low and late", "high and early"],
+)
+def test_sine_cli_circuit_spur_of_held_codes(tmp_path, gain, delay):
+    path = write_record(tmp_path / "sine_held.txt", *staircase_record(gain, delay))
+    values = figures(run_tool("sine", path, *TIMING))
+    assert values["circuit_spur_dbc"] < -100
+    # the quantisation floor is still there for SFDR
+    assert values["sfdr_dbc"] == pytest.approx(59.0, abs=0.1)
+
+
+def test_sine_cli_circuit_spur_reads_a_planted_harmonic(tmp_path):
+    path = write_record(tmp_path / "sine_held_hd3.txt", *staircase_record(harmonic_dbc=-70.0))
+    values = figures(run_tool("sine", path, *TIMING))
+    assert values["circuit_spur_dbc"] == pytest.approx(-70.0, abs=0.5)
+    assert values["circuit_spur_bin"] == 21
+    assert values["sfdr_dbc"] == pytest.approx(59.0, abs=0.2)
+
+
 # glitch
 def test_area_delay_of_rc_step():
     edge, start, tau = 100e-9, 5.2e-9, 0.4e-9
@@ -529,7 +706,7 @@ def test_reader_returns_named_columns(tmp_path):
 @pytest.mark.parametrize("tool", ["ramp", "sine", "glitch", "linearity"])
 @pytest.mark.parametrize("case", ["missing.txt", "empty.txt", "garbled.txt", "wrong_columns.txt"])
 def test_cli_fails_without_figures_on_bad_files(tool, case):
-    arguments = [CASES / case] + ([] if tool == "linearity" else TIMING)
+    arguments = [CASES / case] + (["--run-log", CASES / "run_clean.log"] if tool == "linearity" else TIMING)
     assert_fails(run_tool(tool, *arguments))
 
 

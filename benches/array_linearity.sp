@@ -1,0 +1,14 @@
+soaquad array linearity: DC sweep of all 256 codes through each switch pair, drawn array with the schematic bias and loads
+
+* typical models for runs by hand; sign-off supplies the corner's own
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.param vdd=1.2
+.include ../cells/soaquad_bias.spice
+.include ../cells/soaquad_array.spice
+.include ../cells/soaquad_load.spice
+
+.include array_sweep.inc
+
+.end

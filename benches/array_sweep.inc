@@ -1,0 +1,100 @@
+* DC sweep of all 256 codes through each switch pair in turn, array with its bias and loads
+
+* tolerances
+* The default reltol allows 1 uA on the 1 mA ammeter currents, a quarter LSB. At these
+* settings a tenfold tighter run moved no figure by 0.0001 LSB. itl2 gives a sweep point
+* more Newton steps before ngspice falls back to gmin stepping.
+.options reltol=1e-5 abstol=1e-13 vntol=1e-8 itl2=200
+
+* supplies and reference
+vvdda vdda 0 {vdd}
+iiref vdda vbn 10u
+
+xbias vbn vbc vdda 0 soaquad_bias
+xarray out_p out_n vbn vbc
++ g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11
++ g12 g13 g14 g15 g16 g17 g18 g19 g20 g21 g22 g23
++ g24 g25 g26 g27 g28 g29 g30 g31 g32 g33 g34 g35
++ g36 g37 g38 g39 g40 g41 g42 g43 g44 g45 g46 g47
++ 0 soaquad_array
+xload load_p load_n vdda 0 soaquad_load
+
+* ammeters between loads and array, next stage on each output
+vmeasp load_p out_p 0
+vmeasn load_n out_n 0
+cnextp out_p 0 0.5p
+cnextn out_n 0 0.5p
+
+* smooth bit functions
+* Each bit moves over the half code after its transition, so the sweep in quarter codes
+* converges without gmin stepping, and every integer code sees its gates at the rails.
+.func held(x, n) {floor((x+0.5)/n) - 2*floor((x+0.5)/(2*n))}
+.func ramp(x, n) {min(1, ((x+0.5)/n - floor((x+0.5)/n))*n/0.5)}
+.func bit(x, n) {held(x, n)*ramp(x, n) + (1-held(x, n))*(1-ramp(x, n))}
+.func therm(x, k) {max(0, min(1, (x - 32*k + 0.5)/0.5))}
+
+* switch gates of one cell
+* A static driver holds a rail in DC, so each gate sits at its rail behind a driver's
+* output resistance. The active pair's p gate carries the bit and its n gate the inverse,
+* and the other pair's gates sit at 0 V. pair is 0 for pair B active, 1 for pair A.
+.subckt sweep_gates bit pair ap an bp bn
+bap dap 0 v={vdd}*v(bit)*v(pair)
+ban dan 0 v={vdd}*(1-v(bit))*v(pair)
+bbp dbp 0 v={vdd}*v(bit)*(1-v(pair))
+bbn dbn 0 v={vdd}*(1-v(bit))*(1-v(pair))
+rap dap ap 500
+ran dan an 500
+rbp dbp bp 500
+rbn dbn bn 500
+.ends sweep_gates
+
+* code and pair sources
+vcode code 0 0
+vpair pair 0 0
+
+* cells: gates 4k to 4k+3 are bn, bp, an and ap of cell k
+bbit0 bit0 0 v=bit(v(code),1)
+bbit1 bit1 0 v=bit(v(code),2)
+bbit2 bit2 0 v=bit(v(code),4)
+bbit3 bit3 0 v=bit(v(code),8)
+bbit4 bit4 0 v=bit(v(code),16)
+bbit5 bit5 0 v=therm(v(code),1)
+bbit6 bit6 0 v=therm(v(code),2)
+bbit7 bit7 0 v=therm(v(code),3)
+bbit8 bit8 0 v=therm(v(code),4)
+bbit9 bit9 0 v=therm(v(code),5)
+bbit10 bit10 0 v=therm(v(code),6)
+bbit11 bit11 0 v=therm(v(code),7)
+xgates0 bit0 pair g3 g2 g1 g0 sweep_gates
+xgates1 bit1 pair g7 g6 g5 g4 sweep_gates
+xgates2 bit2 pair g11 g10 g9 g8 sweep_gates
+xgates3 bit3 pair g15 g14 g13 g12 sweep_gates
+xgates4 bit4 pair g19 g18 g17 g16 sweep_gates
+xgates5 bit5 pair g23 g22 g21 g20 sweep_gates
+xgates6 bit6 pair g27 g26 g25 g24 sweep_gates
+xgates7 bit7 pair g31 g30 g29 g28 sweep_gates
+xgates8 bit8 pair g35 g34 g33 g32 sweep_gates
+xgates9 bit9 pair g39 g38 g37 g36 sweep_gates
+xgates10 bit10 pair g43 g42 g41 g40 sweep_gates
+xgates11 bit11 pair g47 g46 g45 g44 sweep_gates
+
+* pair B, then pair A, into one file
+* The pair B columns are copied from the first sweep with its own code column, so the
+* post step can check that the two sweeps line up.
+.control
+dc vcode 0 255 0.25
+let ip_b = i(vmeasp)
+let in_b = i(vmeasn)
+let code_b = v(code)
+alter vpair dc=1
+dc vcode 0 255 0.25
+let ip_a = i(vmeasp)
+let in_a = i(vmeasn)
+let code_b = dc1.code_b
+let ip_b = dc1.ip_b
+let in_b = dc1.in_b
+set wr_singlescale
+set wr_vecnames
+wrdata linearity.dat ip_a in_a code_b ip_b in_b
+quit
+.endc
