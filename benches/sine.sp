@@ -15,6 +15,10 @@ soaquad sine: whole DAC, 128-sample coherent sine in bin 7 at 100 MS/s
 .include stimulus/sine.inc
 
 .save v(out_p) v(out_n) v(iref) i(vvdda) i(vvddd)
+* ngspice holds trtol at 1 while the decoder's XSPICE devices are present. xtrtol=7
+* restores the default and takes a fifth off the run. The glitch deck stays at 1,
+* because there xtrtol=7 moved the slow_cold area by 0.026 pV s.
+.option xtrtol=7
 .tran 10p 1.385u 0 250p
 
 * power over the 128 recorded periods, from their first handover at 105 ns

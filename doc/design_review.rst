@@ -139,3 +139,96 @@ A second reading of the plan and the specification gave two more cases.
        in the SDC, so that both slack rows cover data.
      - the flow is not built yet; the port timing is in the README and the
        case is listed in signoff/pending
+
+Third review
+------------
+
+A review of the landed netlists and of the revised plan gave eight more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 26 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R13
+     - At slow_cold the LSB cell's common node sat at 0.407 V against
+       0.447 V for an MSB cell, because its 0.63 um switch has a higher
+       threshold, so its cascode was 37 mV above Vdsat before any handover
+       dip. The handover bench switched cell 11 alone.
+     - serious
+     - Every switch is twice as wide (1.25 um a unit), which keeps the widths
+       in proportion to the cell weights and the major carry balanced.
+       Widening only the small switches would cost about 0.25 pV s a
+       micrometre at the major carry, and lowering vbc would take the margin
+       from the unit sources. The units became 8/4 um for a lower Vdsat when
+       hot (Design failures, Unit sources out of saturation when hot).
+     - handover bench on cells 0, 4 and 11 with cascode and source margins,
+       make handover and make crossed
+   * - R14
+     - A common-centroid segment spread over the matrix would give a common
+       node of 300 to 500 um of Metal2, 50 to 85 fF against the 2 to 4 fF
+       estimated.
+     - serious
+     - Each segment's cascode stands beside its quad switch, so the long bus
+       is on the cascode's source. Before drawing, glitch and handover were
+       rerun with 60 fF on each MSB and 15 fF on each LSB common node.
+     - the heavier-load runs in doc/runs/common_node_loads.txt; every row on
+       the extracted array
+   * - R15
+     - The DC sweep held pair A off at every code, so the A switches had no
+       static check with mismatch.
+     - moderate
+     - The sweep runs once through each pair and reports the worse of the
+       two for INL, DNL and full scale.
+     - linearity and array_linearity at every corner, 20 seeds
+   * - R16
+     - A fault on a model row reruns the model bench, with its transistor
+       sine, at every corner. The drivers are 93 % of the PSP instances, and
+       the 8-core time is set by the slow_cold ramp alone.
+     - serious
+     - No fault reruns a whole-DAC transient bench. Slimmer drivers, KLU and a
+       merged extraction bring the cost down.
+     - Run time, sections Sixteen sine periods and Whole CI
+   * - R17
+     - Gate-only dummies with source and drain on vss invert from about
+       0.45 V, while the switches invert near 1 V, so the small cells' gates
+       would rise 10 to 20 ps late.
+     - serious
+     - The dummies' source and drain sit on the cell's own common node.
+     - handover bench: clock to gate of cells 0, 4 and 11 with their real
+       loads, cell_skew_rise_ps and cell_skew_fall_ps
+   * - R18
+     - With rst_n pulled low while bp is high, bn rose at once but bp fell
+       only through the keeper, so both B gates were high for 3.7 ns at
+       slow_cold.
+     - minor
+     - The reset pulls every gate to its reset level directly.
+     - driver bench, reset asserted during operation
+   * - R19
+     - A merged extraction is not exact in mismatch, because the kit draws
+       dW and dL as absolute values that m does not scale, and a merge that
+       drops pre_layout=0 raises every overlap capacitance.
+     - minor
+     - Identical fingers are merged with m only, every capacitor, the
+       junction areas and pre_layout=0 are kept, and the key is blanked when
+       extracting. The mismatch error is pessimistic.
+     - inl, dnl and array_inl on the merged netlist; Run time, section
+       Merged extraction
+   * - R20
+     - The DC sweep ran at the default reltol of 1e-3, about 1 uA on the
+       1 mA ammeter currents, and one crossed-corner sweep point fell back to
+       a transient operating point.
+     - serious
+     - Tolerances tightened until a tenfold tighter run moved no figure by
+       0.01 LSB, and a sweep whose log shows a transient operating point
+       fails.
+     - doc/runs/linearity_tolerance.txt; pytest on a log with a transient
+       operating point
+
+The plan gave 55.4 to 61.9 dBc for the quantised 128-sample sine over its
+start phase. A scan of every phase gave 56.3 to 61.9 dBc, and the bench's
+fixed phase gives 57.4 dBc (59.0 dBc through the held-output measurement).
