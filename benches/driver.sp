@@ -13,12 +13,17 @@ soaquad driver testbench, four MSB switch gates
 .param tdec=0.3n
 .csparam vdd={vdd}
 
+* reset pulses during operation, off in the handover run
+.param treset=200n
+
 Vdd vddd 0 {vdd}
 
 * clk rises at 5 ns + k 10 ns and falls 5 ns later
 Vclk clk_source 0 PULSE(0 {vdd} 4.975n 50p 50p 4.95n 10n)
 Rclk clk_source clk 50
-Vrst rst_source 0 PWL(0 0 3n 0 3.05n {vdd})
+Vrst rst_source 0 PWL(0 0 3n 0 3.05n {vdd}
++ {treset} {vdd} {treset+50p} 0 {treset+1.5n} 0 {treset+1.55n} {vdd}
++ {treset+36n} {vdd} {treset+36.05n} 0 {treset+39.5n} 0 {treset+39.55n} {vdd})
 Rrst rst_source rst_n 50
 
 * quad code, data 1 1 0 0 0 1 1 0 from the reset code (bn)
@@ -36,26 +41,28 @@ Xdriver clk rst_n ctl_ap ctl_an ctl_bp ctl_bn gate_ap gate_an gate_bp gate_bn vd
 * MSB switch gates, channel held at the common-node level
 Vcommon common_source 0 0.4
 Rcommon common_source common 1k
-Xsw_ap common gate_ap common 0 sg13_lv_nmos w=20u l=0.13u ng=4
-Xsw_an common gate_an common 0 sg13_lv_nmos w=20u l=0.13u ng=4
-Xsw_bp common gate_bp common 0 sg13_lv_nmos w=20u l=0.13u ng=4
-Xsw_bn common gate_bn common 0 sg13_lv_nmos w=20u l=0.13u ng=4
-Cwire_ap gate_ap 0 5f
-Cwire_an gate_an 0 5f
-Cwire_bp gate_bp 0 5f
-Cwire_bn gate_bn 0 5f
+Xsw_ap common gate_ap common 0 sg13_lv_nmos w=40u l=0.13u ng=8
+Xsw_an common gate_an common 0 sg13_lv_nmos w=40u l=0.13u ng=8
+Xsw_bp common gate_bp common 0 sg13_lv_nmos w=40u l=0.13u ng=8
+Xsw_bn common gate_bn common 0 sg13_lv_nmos w=40u l=0.13u ng=8
+Cwire_ap gate_ap 0 8f
+Cwire_an gate_an 0 8f
+Cwire_bp gate_bp 0 8f
+Cwire_bn gate_bn 0 8f
 
 .control
 let v10 = 0.1*vdd
 let v50 = 0.5*vdd
 let v90 = 0.9*vdd
 let v95 = 0.95*vdd
+let ps = 1e12
+let period = 10n
 
 * operating point with rst_n low
 op
 let reset_code_ok = (v(gate_bn) gt v90) and (v(gate_ap) lt v10) and (v(gate_an) lt v10) and (v(gate_bp) lt v10)
 let latch_max_mid = 0
-foreach node xdriver.xreg_ap.master xdriver.slave_ap xdriver.xreg_an.master xdriver.slave_an xdriver.xreg_bp.master xdriver.slave_bp xdriver.xreg_bn.master xdriver.slave_bn
+foreach node gate_ap gate_an gate_bp gate_bn xdriver.m_ap xdriver.m_an xdriver.m_bp xdriver.m_bn xdriver.clkd xdriver.busy_a xdriver.busy_b xdriver.idle_a xdriver.idle_b
   let level = v($node)/vdd
   let mid = 0.5 - mag(level - 0.5)
   if mid gt latch_max_mid
@@ -76,7 +83,6 @@ tran 2p 85n
 let vclk = v(clk)
 let clk_fall = -1
 meas tran clk_fall when vclk=$&v50 fall=1
-let period = 10n
 let failed = 0
 if clk_fall lt 0
   let failed = failed + 1
@@ -140,7 +146,6 @@ if (sum_low lt 0) or (max_low lt 0) or (supply_current gt 0)
   let failed = failed + 1
 end
 
-let ps = 1e12
 let delay_rise_min_ps = delay_rise_min*ps
 let delay_rise_max_ps = delay_rise_max*ps
 let delay_rise_skew_ps = (delay_rise_max - delay_rise_min)*ps
@@ -169,7 +174,119 @@ echo "rising_gate_at_fall_start_max = $&level_max_ratio"
 echo "gate_sum_min_v = $&sum_low_v"
 echo "gate_max_min_ratio = $&max_low_ratio"
 echo "energy_per_clock_pj = $&energy_per_clock_pj"
-echo "failed_measures = $&failed"
+
+* hold of the high gate while clk is high
+* The area of the high gate's departure from vddd, from each rising clk edge to
+* the next falling one, shows how long the clocked pull-up's release lingers.
+let hold_error = mag(max_all - vdd)
+let hold_area_max = 0
+foreach start 15n 25n 35n 45n 55n 65n 75n
+  let window_end = $start + 5n
+  let hold_area = -1
+  meas tran hold_area integ hold_error from=$start to=$&window_end
+  if hold_area lt 0
+    let failed = failed + 1
+  end
+  let hold_area_max = (hold_area gt hold_area_max)*hold_area + (hold_area le hold_area_max)*hold_area_max
+end
+let hold_area_mv_ns = hold_area_max*1e12
+echo "gate_hold_area_mv_ns = $&hold_area_mv_ns"
+set failed_count = "$&failed"
+
+* reset during operation
+* rst_n is pulled low while gate_bp is high, once with clk high and once with
+* clk low, and released with clk high. ctl runs on as if the decoder were not
+* reset. The overlap is the time both gates of a pair are above vddd/2 within
+* 1.4 ns of the assertion, when every gate must be at its reset value.
+alterparam treset=26.5n
+reset
+save clk rst_n gate_ap gate_an gate_bp gate_bn
+tran 5p 75n
+let failed = 0
+let overlap_max = 0
+let settle_max = 0
+foreach start 26.5n 62.5n
+  let window_end = $start + 1.4n
+  let both_a = (v(gate_ap) gt v50) and (v(gate_an) gt v50)
+  let both_b = (v(gate_bp) gt v50) and (v(gate_bn) gt v50)
+  let overlap_a = -1
+  let overlap_b = -1
+  let t_assert = -1
+  let t_bp_low = -1
+  let t_bn_high = -1
+  meas tran overlap_a integ both_a from=$start to=$&window_end
+  meas tran overlap_b integ both_b from=$start to=$&window_end
+  meas tran t_assert when v(rst_n)=$&v50 fall=1 from=$start
+  meas tran t_bp_low when v(gate_bp)=$&v10 fall=1 from=$start
+  meas tran t_bn_high when v(gate_bn)=$&v90 rise=1 from=$start
+  let ap_end = -1
+  let an_end = -1
+  let bp_end = -1
+  let bn_end = -1
+  meas tran ap_end find v(gate_ap) at=$&window_end
+  meas tran an_end find v(gate_an) at=$&window_end
+  meas tran bp_end find v(gate_bp) at=$&window_end
+  meas tran bn_end find v(gate_bn) at=$&window_end
+  if (overlap_a lt 0) or (overlap_b lt 0) or (t_assert lt 0) or (t_bp_low lt 0) or (t_bn_high lt 0)
+    let failed = failed + 1
+  end
+  if (ap_end lt -0.5) or (an_end lt -0.5) or (bp_end lt -0.5) or (bn_end lt -0.5)
+    let failed = failed + 1
+  end
+  let wrong = (ap_end gt v10) + (an_end gt v10) + (bp_end gt v10) + (bn_end lt v90)
+  let overlap = (overlap_a + overlap_b)*ps
+  let settle = (t_bp_low - t_assert)*ps
+  let settle_bn = (t_bn_high - t_assert)*ps
+  let settle = (settle_bn gt settle)*settle_bn + (settle_bn le settle)*settle
+  echo "reset at $start: pair A overlap $&overlap_a, pair B overlap $&overlap_b, settled after $&settle ps, $&wrong gates off their reset value"
+  let failed = failed + wrong
+  let overlap_max = (overlap gt overlap_max)*overlap + (overlap le overlap_max)*overlap_max
+  let settle_max = (settle gt settle_max)*settle + (settle le settle_max)*settle_max
+end
+echo "reset_pair_overlap_ps = $&overlap_max"
+echo "reset_settle_ps = $&settle_max"
+let failed_count = $failed_count + failed
+set failed_count = "$&failed_count"
+
+* capture with ctl early and late in the period
+* With ctl 50 ps after the rising edge a master-slave race would show the new
+* code within that clk-high phase; with ctl 4 ns after it a short setup would
+* keep the old code after the falling edge. The gate of each period's code is
+* checked 3 ns after every falling edge and 1 ns after the next rising edge.
+alterparam treset=200n
+set capture_errors = 0
+foreach delay 50p 4n
+  alterparam tdec=$delay
+  reset
+  save gate_ap gate_an gate_bp gate_bn
+  tran 10p 87n
+  let total = v(gate_ap) + v(gate_an) + v(gate_bp) + v(gate_bn)
+  let errors = 0
+  let failed = 0
+  let k = 0
+  foreach code gate_ap gate_bp gate_an gate_bn gate_an gate_bp gate_ap gate_bn
+    let rest = total - v($code)
+    foreach after 3n 6n
+      let t_check = 10n + k*10n + $after
+      let high = -1
+      let low = -1
+      meas tran high find v($code) at=$&t_check
+      meas tran low find rest at=$&t_check
+      if (high lt -0.5) or (low lt -0.5)
+        let failed = failed + 1
+      end
+      let errors = errors + ((high lt v90) or (low gt v10))
+    end
+    let k = k + 1
+  end
+  echo "ctl $delay after the rising edge: $&errors capture errors"
+  let capture_errors = $capture_errors + errors
+  set capture_errors = "$&capture_errors"
+  let failed_count = $failed_count + failed
+  set failed_count = "$&failed_count"
+end
+echo "capture_errors = $capture_errors"
+echo "failed_measures = $failed_count"
 
 * setup and hold: ctl moves off ps after the falling clk edge (negative is before)
 * Vectors do not survive a new plot, so the search keeps its state in variables.

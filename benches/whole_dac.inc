@@ -1,6 +1,10 @@
 * soaquad whole-DAC harness: supplies, clock, reset, data, decoder, DUT and next stage
 * Needs .param vdd and the 8 data sources vd0..vd7 (nodes d0_src..d7_src) of a stimulus file.
 
+* KLU takes about a quarter off these transients. The DC sweeps keep the default solver,
+* with which every seed converges: one slow_cold seed found no operating point with KLU.
+.option klu
+
 * supplies and reference
 vvdda vdda 0 {vdd}
 vvddd vddd 0 {vdd}

@@ -13,10 +13,10 @@ xap0 out_p gate3 com0 vss sg13_lv_nmos w=1.25u l=0.13u ng=1   ; 1.25 um a unit, 
 xan0 out_n gate2 com0 vss sg13_lv_nmos w=1.25u l=0.13u ng=1
 xbp0 out_p gate1 com0 vss sg13_lv_nmos w=1.25u l=0.13u ng=1
 xbn0 out_n gate0 com0 vss sg13_lv_nmos w=1.25u l=0.13u ng=1
-xdumap0 com0 gate3 com0 vss sg13_lv_nmos w=38.75u l=0.13u ng=5   ; tops the gate to 40 um, channel at the switch's own source
-xduman0 com0 gate2 com0 vss sg13_lv_nmos w=38.75u l=0.13u ng=5
-xdumbp0 com0 gate1 com0 vss sg13_lv_nmos w=38.75u l=0.13u ng=5
-xdumbn0 com0 gate0 com0 vss sg13_lv_nmos w=38.75u l=0.13u ng=5
+xdumap0 vss gate3 vss vss sg13_lv_nmos w=28.5u l=0.13u ng=5   ; 0.74 of the missing width, an MSB gate's charge at mid swing, channel charge to ground
+xduman0 vss gate2 vss vss sg13_lv_nmos w=28.5u l=0.13u ng=5
+xdumbp0 vss gate1 vss vss sg13_lv_nmos w=28.5u l=0.13u ng=5
+xdumbn0 vss gate0 vss vss sg13_lv_nmos w=28.5u l=0.13u ng=5
 
 * cell 1, binary, 2 units
 xsrc1 src1 vbn vss vss sg13_lv_nmos w=8u l=4u ng=2 m=2
@@ -25,10 +25,10 @@ xap1 out_p gate7 com1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1
 xan1 out_n gate6 com1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1
 xbp1 out_p gate5 com1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1
 xbn1 out_n gate4 com1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1
-xdumap1 com1 gate7 com1 vss sg13_lv_nmos w=37.5u l=0.13u ng=5
-xduman1 com1 gate6 com1 vss sg13_lv_nmos w=37.5u l=0.13u ng=5
-xdumbp1 com1 gate5 com1 vss sg13_lv_nmos w=37.5u l=0.13u ng=5
-xdumbn1 com1 gate4 com1 vss sg13_lv_nmos w=37.5u l=0.13u ng=5
+xdumap1 vss gate7 vss vss sg13_lv_nmos w=27.5u l=0.13u ng=5
+xduman1 vss gate6 vss vss sg13_lv_nmos w=27.5u l=0.13u ng=5
+xdumbp1 vss gate5 vss vss sg13_lv_nmos w=27.5u l=0.13u ng=5
+xdumbn1 vss gate4 vss vss sg13_lv_nmos w=27.5u l=0.13u ng=5
 
 * cell 2, binary, 4 units
 xsrc2 src2 vbn vss vss sg13_lv_nmos w=8u l=4u ng=2 m=4
@@ -37,10 +37,10 @@ xap2 out_p gate11 com2 vss sg13_lv_nmos w=5u l=0.13u ng=1
 xan2 out_n gate10 com2 vss sg13_lv_nmos w=5u l=0.13u ng=1
 xbp2 out_p gate9 com2 vss sg13_lv_nmos w=5u l=0.13u ng=1
 xbn2 out_n gate8 com2 vss sg13_lv_nmos w=5u l=0.13u ng=1
-xdumap2 com2 gate11 com2 vss sg13_lv_nmos w=35u l=0.13u ng=7
-xduman2 com2 gate10 com2 vss sg13_lv_nmos w=35u l=0.13u ng=7
-xdumbp2 com2 gate9 com2 vss sg13_lv_nmos w=35u l=0.13u ng=7
-xdumbn2 com2 gate8 com2 vss sg13_lv_nmos w=35u l=0.13u ng=7
+xdumap2 vss gate11 vss vss sg13_lv_nmos w=25.5u l=0.13u ng=5
+xduman2 vss gate10 vss vss sg13_lv_nmos w=25.5u l=0.13u ng=5
+xdumbp2 vss gate9 vss vss sg13_lv_nmos w=25.5u l=0.13u ng=5
+xdumbn2 vss gate8 vss vss sg13_lv_nmos w=25.5u l=0.13u ng=5
 
 * cell 3, binary, 8 units
 xsrc3 src3 vbn vss vss sg13_lv_nmos w=8u l=4u ng=2 m=8
@@ -49,10 +49,10 @@ xap3 out_p gate15 com3 vss sg13_lv_nmos w=10u l=0.13u ng=2
 xan3 out_n gate14 com3 vss sg13_lv_nmos w=10u l=0.13u ng=2
 xbp3 out_p gate13 com3 vss sg13_lv_nmos w=10u l=0.13u ng=2
 xbn3 out_n gate12 com3 vss sg13_lv_nmos w=10u l=0.13u ng=2
-xdumap3 com3 gate15 com3 vss sg13_lv_nmos w=30u l=0.13u ng=6
-xduman3 com3 gate14 com3 vss sg13_lv_nmos w=30u l=0.13u ng=6
-xdumbp3 com3 gate13 com3 vss sg13_lv_nmos w=30u l=0.13u ng=6
-xdumbn3 com3 gate12 com3 vss sg13_lv_nmos w=30u l=0.13u ng=6
+xdumap3 vss gate15 vss vss sg13_lv_nmos w=22u l=0.13u ng=4
+xduman3 vss gate14 vss vss sg13_lv_nmos w=22u l=0.13u ng=4
+xdumbp3 vss gate13 vss vss sg13_lv_nmos w=22u l=0.13u ng=4
+xdumbn3 vss gate12 vss vss sg13_lv_nmos w=22u l=0.13u ng=4
 
 * cell 4, binary, 16 units
 xsrc4 src4 vbn vss vss sg13_lv_nmos w=8u l=4u ng=2 m=16
@@ -61,10 +61,10 @@ xap4 out_p gate19 com4 vss sg13_lv_nmos w=20u l=0.13u ng=4
 xan4 out_n gate18 com4 vss sg13_lv_nmos w=20u l=0.13u ng=4
 xbp4 out_p gate17 com4 vss sg13_lv_nmos w=20u l=0.13u ng=4
 xbn4 out_n gate16 com4 vss sg13_lv_nmos w=20u l=0.13u ng=4
-xdumap4 com4 gate19 com4 vss sg13_lv_nmos w=20u l=0.13u ng=4
-xduman4 com4 gate18 com4 vss sg13_lv_nmos w=20u l=0.13u ng=4
-xdumbp4 com4 gate17 com4 vss sg13_lv_nmos w=20u l=0.13u ng=4
-xdumbn4 com4 gate16 com4 vss sg13_lv_nmos w=20u l=0.13u ng=4
+xdumap4 vss gate19 vss vss sg13_lv_nmos w=15u l=0.13u ng=3
+xduman4 vss gate18 vss vss sg13_lv_nmos w=15u l=0.13u ng=3
+xdumbp4 vss gate17 vss vss sg13_lv_nmos w=15u l=0.13u ng=3
+xdumbn4 vss gate16 vss vss sg13_lv_nmos w=15u l=0.13u ng=3
 
 * cell 5, thermometer, 32 units
 xsrc5 src5 vbn vss vss sg13_lv_nmos w=8u l=4u ng=2 m=32   ; one mismatch draw for the segment

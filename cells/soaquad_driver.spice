@@ -1,109 +1,100 @@
 * soaquad switch driver, one per DAC cell
 .subckt soaquad_driver clk rst_n ctl_ap ctl_an ctl_bp ctl_bn gate_ap gate_an gate_bp gate_bn vddd vss
 
-* local clock buffer
-Xclk_inv_p clkb clk vddd vddd sg13_lv_pmos w=2u l=0.13u     ; the only gate on clk
-Xclk_inv_n clkb clk vss vss sg13_lv_nmos w=1u l=0.13u       ; half the pmos
-Xclk_buf_p clkd clkb vddd vddd sg13_lv_pmos w=2u l=0.13u    ; 8 register gates, about 5 um
-Xclk_buf_n clkd clkb vss vss sg13_lv_nmos w=1u l=0.13u      ; half the pmos
+* local clock, held low by reset
+Xclk_nand_p1 clkb clk vddd vddd sg13_lv_pmos w=1u l=0.13u             ; the only gate on clk
+Xclk_nand_p2 clkb rst_n vddd vddd sg13_lv_pmos w=1u l=0.13u           ; as p1
+Xclk_nand_n1 clkb clk clk_stack vss sg13_lv_nmos w=1u l=0.13u         ; series pair, about one 0.5 um device
+Xclk_nand_n2 clk_stack rst_n vss vss sg13_lv_nmos w=1u l=0.13u        ; as n1
+Xclk_inv_p clkd clkb vddd vddd sg13_lv_pmos w=4u l=0.13u ng=2         ; 4 pull-up clock gates and the masters, about 100 fF
+Xclk_inv_n clkd clkb vss vss sg13_lv_nmos w=2u l=0.13u                ; its fall starts every rising gate
 
-* reset, active high copy
-Xrst_inv_p rst rst_n vddd vddd sg13_lv_pmos w=0.3u l=0.13u  ; static, minimum
-Xrst_inv_n rst rst_n vss vss sg13_lv_nmos w=0.15u l=0.13u   ; static, minimum
+* reset
+Xrst_inv_p rst rst_n vddd vddd sg13_lv_pmos w=1u l=0.13u              ; drives 6 reset gates, about 8 fF
+Xrst_inv_n rst rst_n vss vss sg13_lv_nmos w=0.5u l=0.13u             ; half the pmos
 
-* retiming registers
-Xreg_ap ctl_ap clkd clkb rst rst_n slave_ap drive_ap vddd vss soaquad_driver_reg0
-Xreg_an ctl_an clkd clkb rst rst_n slave_an drive_an vddd vss soaquad_driver_reg0
-Xreg_bp ctl_bp clkd clkb rst rst_n slave_bp drive_bp vddd vss soaquad_driver_reg0
-Xreg_bn ctl_bn clkd clkb rst rst_n slave_bn drive_bn vddd vss soaquad_driver_reg1
+* masters
+* A master node falls only while clk is high and rises only while clk is low,
+* so the old gate's pull-up is still on when clkd falls and takes that edge's
+* feedthrough. ctl sits next to the node to keep the clocked devices' charge
+* off it.
+Xm_ap_clk m_ap_up clkd vddd vddd sg13_lv_pmos w=2u l=0.13u            ; turns the old pull-up off well before its pull-down starts
+Xm_ap_ctl_p m_ap ctl_ap m_ap_up vddd sg13_lv_pmos w=2u l=0.13u        ; series with m_ap_clk
+Xm_ap_ctl_n m_ap ctl_ap m_ap_down vss sg13_lv_nmos w=1u l=0.13u       ; sets the setup, 100 ps at slow_cold on about 45 fF
+Xm_ap_clk_n m_ap_down clkd vss vss sg13_lv_nmos w=1u l=0.13u          ; series with m_ap_ctl_n
+Xm_ap_rst m_ap rst_n vddd vddd sg13_lv_pmos w=2u l=0.13u              ; in reset the master only pulls up, so nothing fights it
 
-* pair sensing
-* A gate may only be pulled down while a gate of the other pair is high. If the
-* old switch let go first, the common node would lose its path and drop, which
-* puts the cascode and the unit source in triode on every clock.
-Xsense_a gate_ap gate_an idle_a vddd vss soaquad_driver_sense
-Xsense_b gate_bp gate_bn idle_b vddd vss soaquad_driver_sense
+Xm_an_clk m_an_up clkd vddd vddd sg13_lv_pmos w=2u l=0.13u
+Xm_an_ctl_p m_an ctl_an m_an_up vddd sg13_lv_pmos w=2u l=0.13u
+Xm_an_ctl_n m_an ctl_an m_an_down vss sg13_lv_nmos w=1u l=0.13u
+Xm_an_clk_n m_an_down clkd vss vss sg13_lv_nmos w=1u l=0.13u
+Xm_an_rst m_an rst_n vddd vddd sg13_lv_pmos w=2u l=0.13u
+
+Xm_bp_clk m_bp_up clkd vddd vddd sg13_lv_pmos w=2u l=0.13u
+Xm_bp_ctl_p m_bp ctl_bp m_bp_up vddd sg13_lv_pmos w=2u l=0.13u
+Xm_bp_ctl_n m_bp ctl_bp m_bp_down vss sg13_lv_nmos w=1u l=0.13u
+Xm_bp_clk_n m_bp_down clkd vss vss sg13_lv_nmos w=1u l=0.13u
+Xm_bp_rst m_bp rst_n vddd vddd sg13_lv_pmos w=2u l=0.13u
+
+* bn resets to on, so reset also cuts its pull-up
+Xm_bn_clk m_bn_up clkd vddd vddd sg13_lv_pmos w=3u l=0.13u            ; three in series match the others' pair
+Xm_bn_cut m_bn_mid rst m_bn_up vddd sg13_lv_pmos w=3u l=0.13u         ; open in reset, so reset never fights ctl_bn
+Xm_bn_ctl_p m_bn ctl_bn m_bn_mid vddd sg13_lv_pmos w=3u l=0.13u       ; as m_bn_clk
+Xm_bn_ctl_n m_bn ctl_bn m_bn_down vss sg13_lv_nmos w=1u l=0.13u
+Xm_bn_clk_n m_bn_down clkd vss vss sg13_lv_nmos w=1u l=0.13u
+Xm_bn_rst m_bn rst vss vss sg13_lv_nmos w=1u l=0.13u                  ; as the others' reset pull-ups
 
 * output stages
-Xout_ap drive_ap slave_ap idle_b gate_ap vddd vss soaquad_driver_out
-Xout_an drive_an slave_an idle_b gate_an vddd vss soaquad_driver_out
-Xout_bp drive_bp slave_bp idle_a gate_bp vddd vss soaquad_driver_out
-Xout_bn drive_bn slave_bn idle_a gate_bn vddd vss soaquad_driver_out
+Xout_ap m_ap clkd busy_b gate_an gate_ap vddd vss soaquad_driver_out
+Xout_an m_an clkd busy_b gate_ap gate_an vddd vss soaquad_driver_out
+Xout_bp m_bp clkd busy_a gate_bn gate_bp vddd vss soaquad_driver_out
+Xout_bn m_bn clkd busy_a gate_bp gate_bn vddd vss soaquad_driver_out
+
+* pair sensing
+* busy_a is high while a gate of pair A is high. A gate of the other pair only
+* falls once busy is up, which comes two stages after the new gate has crossed
+* the sensing NOR, and by then the new gate is above 0.9 vddd.
+Xidle_a_rp idle_a_top rst vddd vddd sg13_lv_pmos w=1.2u l=0.13u     ; cuts the pull-up in reset, wide to stay out of the way
+Xidle_a_p1 idle_a_mid gate_ap idle_a_top vddd sg13_lv_pmos w=0.6u l=0.13u   ; small, so either gate trips it alike
+Xidle_a_p2 idle_a gate_an idle_a_mid vddd sg13_lv_pmos w=0.6u l=0.13u ; as p1
+Xidle_a_n1 idle_a gate_ap vss vss sg13_lv_nmos w=0.3u l=0.13u         ; slow pull on busy's input, the handover delay
+Xidle_a_n2 idle_a gate_an vss vss sg13_lv_nmos w=0.3u l=0.13u         ; as n1
+Xidle_a_rn idle_a rst vss vss sg13_lv_nmos w=1u l=0.13u           ; in reset busy comes up before bn does
+Xbusy_a_p busy_a idle_a vddd vddd sg13_lv_pmos w=4u l=0.13u ng=2      ; two 5 um pull-down gates and a 4 um hold pull-up
+Xbusy_a_n busy_a idle_a vss vss sg13_lv_nmos w=2u l=0.13u             ; half the pmos
+
+Xidle_b_rp idle_b_top rst vddd vddd sg13_lv_pmos w=1.2u l=0.13u
+Xidle_b_p1 idle_b_mid gate_bp idle_b_top vddd sg13_lv_pmos w=0.6u l=0.13u
+Xidle_b_p2 idle_b gate_bn idle_b_mid vddd sg13_lv_pmos w=0.6u l=0.13u
+Xidle_b_n1 idle_b gate_bp vss vss sg13_lv_nmos w=0.3u l=0.13u
+Xidle_b_n2 idle_b gate_bn vss vss sg13_lv_nmos w=0.3u l=0.13u
+Xidle_b_rn idle_b rst vss vss sg13_lv_nmos w=1u l=0.13u
+Xbusy_b_p busy_b idle_b vddd vddd sg13_lv_pmos w=4u l=0.13u ng=2
+Xbusy_b_n busy_b idle_b vss vss sg13_lv_nmos w=2u l=0.13u
+
+* hold pull-ups of the high gate while clk is high
+* When clkd rises the clocked pull-up lets go and its channel charge lifts the
+* high gate by about 20 mV. A weak keeper (0.3 um) took 1.5 ns to bring it
+* back, and every cell's common node and output followed. These return it in
+* about 100 ps at typ. They let go when the other pair gets busy, as the
+* pull-down starts.
+Xkeep_a keep_a busy_b vddd vddd sg13_lv_pmos w=4u l=0.13u ng=2        ; off in reset and once the other pair is busy
+Xkeep_ap gate_ap gate_an keep_a vddd sg13_lv_pmos w=4u l=0.13u ng=2   ; on while the partner is low
+Xkeep_an gate_an gate_ap keep_a vddd sg13_lv_pmos w=4u l=0.13u ng=2   ; as keep_ap
+Xkeep_b keep_b busy_a vddd vddd sg13_lv_pmos w=4u l=0.13u ng=2
+Xkeep_bp gate_bp gate_bn keep_b vddd sg13_lv_pmos w=4u l=0.13u ng=2
+Xkeep_bn gate_bn gate_bp keep_b vddd sg13_lv_pmos w=4u l=0.13u ng=2
 .ends soaquad_driver
 
-* master-slave register, loads on the falling clk edge, reset clears the gate
-* Reset enters only through the weak hold gates, so the forward path is the same
-* in all four registers and both loops have one operating point with rst_n low.
-.subckt soaquad_driver_reg0 d clkd clkb rst rst_n slave drive vddd vss
-Xmi_p1 mi_p d vddd vddd sg13_lv_pmos w=1u l=0.13u              ; master input, beats the hold gate
-Xmi_p2 master clkb mi_p vddd sg13_lv_pmos w=1u l=0.13u         ; series with mi_p1
-Xmi_n2 master clkd mi_n vss sg13_lv_nmos w=0.5u l=0.13u        ; half the pmos
-Xmi_n1 mi_n d vss vss sg13_lv_nmos w=0.5u l=0.13u              ; half the pmos
-Xmo_p master_q master vddd vddd sg13_lv_pmos w=2u l=0.13u      ; charges the slave node
-Xmo_n master_q master vss vss sg13_lv_nmos w=1u l=0.13u        ; half the pmos
-
-* master hold, nand(master_q, rst_n)
-Xmf_p1 master master_q vddd vddd sg13_lv_pmos w=0.15u l=2u     ; weak, loses to the input
-Xmf_p2 master rst_n vddd vddd sg13_lv_pmos w=0.15u l=2u        ; weak reset
-Xmf_n1 master master_q mf_n vss sg13_lv_nmos w=0.15u l=1u      ; series pair matches one l=2u
-Xmf_n2 mf_n rst_n vss vss sg13_lv_nmos w=0.15u l=1u            ; series pair matches one l=2u
-
-Xsg_n slave clkb master_q vss sg13_lv_nmos w=1.5u l=0.13u      ; slave gate, sets the clock delay
-Xsg_p slave clkd master_q vddd sg13_lv_pmos w=1.5u l=0.13u     ; same as the nmos
-Xso_p drive slave vddd vddd sg13_lv_pmos w=3u l=0.13u          ; drives 6 um pull-up
-Xso_n drive slave vss vss sg13_lv_nmos w=1.5u l=0.13u          ; half the pmos
-
-* slave hold, nor(drive, rst)
-Xsf_p1 sf_p drive vddd vddd sg13_lv_pmos w=0.15u l=1u          ; series pair matches one l=2u
-Xsf_p2 slave rst sf_p vddd sg13_lv_pmos w=0.15u l=1u           ; series pair matches one l=2u
-Xsf_n1 slave drive vss vss sg13_lv_nmos w=0.15u l=2u           ; weak, loses to the slave gate
-Xsf_n2 slave rst vss vss sg13_lv_nmos w=0.15u l=2u             ; weak reset
-.ends soaquad_driver_reg0
-
-* as reg0, but reset sets the gate
-.subckt soaquad_driver_reg1 d clkd clkb rst rst_n slave drive vddd vss
-Xmi_p1 mi_p d vddd vddd sg13_lv_pmos w=1u l=0.13u              ; master input, beats the hold gate
-Xmi_p2 master clkb mi_p vddd sg13_lv_pmos w=1u l=0.13u         ; series with mi_p1
-Xmi_n2 master clkd mi_n vss sg13_lv_nmos w=0.5u l=0.13u        ; half the pmos
-Xmi_n1 mi_n d vss vss sg13_lv_nmos w=0.5u l=0.13u              ; half the pmos
-Xmo_p master_q master vddd vddd sg13_lv_pmos w=2u l=0.13u      ; charges the slave node
-Xmo_n master_q master vss vss sg13_lv_nmos w=1u l=0.13u        ; half the pmos
-
-* master hold, nor(master_q, rst)
-Xmf_p1 mf_p master_q vddd vddd sg13_lv_pmos w=0.15u l=1u       ; series pair matches one l=2u
-Xmf_p2 master rst mf_p vddd sg13_lv_pmos w=0.15u l=1u          ; series pair matches one l=2u
-Xmf_n1 master master_q vss vss sg13_lv_nmos w=0.15u l=2u       ; weak, loses to the input
-Xmf_n2 master rst vss vss sg13_lv_nmos w=0.15u l=2u            ; weak reset
-
-Xsg_n slave clkb master_q vss sg13_lv_nmos w=1.5u l=0.13u      ; slave gate, sets the clock delay
-Xsg_p slave clkd master_q vddd sg13_lv_pmos w=1.5u l=0.13u     ; same as the nmos
-Xso_p drive slave vddd vddd sg13_lv_pmos w=3u l=0.13u          ; drives 6 um pull-up
-Xso_n drive slave vss vss sg13_lv_nmos w=1.5u l=0.13u          ; half the pmos
-
-* slave hold, nand(drive, rst_n)
-Xsf_p1 slave drive vddd vddd sg13_lv_pmos w=0.15u l=2u         ; weak, loses to the slave gate
-Xsf_p2 slave rst_n vddd vddd sg13_lv_pmos w=0.15u l=2u         ; weak reset
-Xsf_n1 slave drive sf_n vss sg13_lv_nmos w=0.15u l=1u          ; series pair matches one l=2u
-Xsf_n2 sf_n rst_n vss vss sg13_lv_nmos w=0.15u l=1u            ; series pair matches one l=2u
-.ends soaquad_driver_reg1
-
-* nor of one pair's gates, low while that pair has a gate high
-.subckt soaquad_driver_sense gate_p gate_n idle vddd vss
-Xp1 mid gate_p vddd vddd sg13_lv_pmos w=0.8u l=0.13u           ; series pull-up, keeps the threshold high
-Xp2 idle gate_n mid vddd sg13_lv_pmos w=0.8u l=0.13u           ; series pull-up, keeps the threshold high
-Xn1 idle gate_p vss vss sg13_lv_nmos w=0.6u l=0.13u            ; fast fall, small load on the gate
-Xn2 idle gate_n vss vss sg13_lv_nmos w=0.6u l=0.13u            ; fast fall, small load on the gate
-.ends soaquad_driver_sense
-
-* output stage
-* The pull-down waits for its own register (slave low) and for the other pair
-* (idle low). A weak keeper holds the low gate of the active pair.
-.subckt soaquad_driver_out drive slave idle gate vddd vss
-Xpull_up gate drive vddd vddd sg13_lv_pmos w=6u l=0.13u ng=3   ; 60 fF in about 70 ps
-Xpull_down gate pull vss vss sg13_lv_nmos w=4u l=0.13u ng=2    ; 60 fF in about 50 ps
-Xkeep gate drive vss vss sg13_lv_nmos w=0.15u l=1u             ; leakage only
-Xnor_p1 nor_mid idle vddd vddd sg13_lv_pmos w=1.5u l=0.13u     ; fast turn-on of the pull-down
-Xnor_p2 pull slave nor_mid vddd sg13_lv_pmos w=1.5u l=0.13u    ; series with nor_p1
-Xnor_n1 pull idle vss vss sg13_lv_nmos w=0.3u l=0.13u          ; minimum, idle only rises after a handover
-Xnor_n2 pull slave vss vss sg13_lv_nmos w=0.3u l=0.13u         ; releases a rising gate
+* output stage, the slave of its register
+* The pull-up conducts while clkd is low and the master is low. The pull-down
+* waits for the master and for the other pair (busy) or this pair's other gate
+* (partner). The next gate of the idle pair floats low on its gate capacitance
+* (about 130 fF) while clk is high, after its master has fallen.
+.subckt soaquad_driver_out master clkd busy partner gate vddd vss
+Xup_data up master vddd vddd sg13_lv_pmos w=16u l=0.13u ng=4          ; at the rail, keeps the master off the gate's swing
+Xup_clock gate clkd up vddd sg13_lv_pmos w=8u l=0.13u ng=2            ; half the data device, halves the feedthrough dip
+Xdown_busy gate busy down vss sg13_lv_nmos w=5u l=0.13u ng=2          ; 130 fF in about 100 ps at typ
+Xdown_partner gate partner down vss sg13_lv_nmos w=6u l=0.13u ng=2    ; holds the active pair's low gate while the other pair is idle
+Xdown_data down master vss vss sg13_lv_nmos w=5u l=0.13u ng=2         ; as down_busy
 .ends soaquad_driver_out

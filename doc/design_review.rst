@@ -176,8 +176,8 @@ A review of the landed netlists and of the revised plan gave eight more cases.
      - Each segment's cascode stands beside its quad switch, so the long bus
        is on the cascode's source. Before drawing, glitch and handover were
        rerun with 60 fF on each MSB and 15 fF on each LSB common node.
-     - the heavier-load runs in doc/runs/common_node_loads.txt; every row on
-       the extracted array
+     - the heavier-load runs kept in doc/runs; every row on the extracted
+       array
    * - R15
      - The DC sweep held pair A off at every code, so the A switches had no
        static check with mismatch.
@@ -198,9 +198,15 @@ A review of the landed netlists and of the revised plan gave eight more cases.
        0.45 V, while the switches invert near 1 V, so the small cells' gates
        would rise 10 to 20 ps late.
      - serious
-     - The dummies' source and drain sit on the cell's own common node.
+     - The dummies' source and drain were put on the cell's own common node,
+       and the glitch bench at typ then read 2.4 pV s with the first
+       driver, against 0.34 pV s with them on vss, because the dummies'
+       channel charge left and rejoined the common node at different
+       instants and so reached the outputs with the data (Design failures,
+       Dummies on the common node). The dummies are back on vss, and the
+       skew they cause is measured.
      - handover bench: clock to gate of cells 0, 4 and 11 with their real
-       loads, cell_skew_rise_ps and cell_skew_fall_ps
+       loads (cell_skew_rise_ps, cell_skew_fall_ps); glitch at every corner
    * - R18
      - With rst_n pulled low while bp is high, bn rose at once but bp fell
        only through the keeper, so both B gates were high for 3.7 ns at
@@ -226,8 +232,8 @@ A review of the landed netlists and of the revised plan gave eight more cases.
      - Tolerances tightened until a tenfold tighter run moved no figure by
        0.01 LSB, and a sweep whose log shows a transient operating point
        fails.
-     - doc/runs/linearity_tolerance.txt; pytest on a log with a transient
-       operating point
+     - the tolerance check kept in doc/runs; pytest on a log with a
+       transient operating point
 
 The plan gave 55.4 to 61.9 dBc for the quantised 128-sample sine over its
 start phase. A scan of every phase gave 56.3 to 61.9 dBc, and the bench's

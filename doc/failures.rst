@@ -20,7 +20,7 @@ Gmin stepping at every code of the DC sweep
 With the gate voltages jumping between rails from one code to the next, every
 point of the 256-code sweep needed gmin stepping, one needed source stepping,
 and a sweep took 2 min 40 s. The bits are now smooth functions that move over
-the half code after each transition, the sweep runs in quarter codes, and the
+the half code before each integer code, the sweep runs in quarter codes, and the
 post step takes the integer codes, where every gate is at its rail. A sweep
 takes 5 s.
 
@@ -107,3 +107,110 @@ was only 37 mV above Vdsat before any handover dip. Every switch is now twice
 as wide (1.25 um a unit, 40 um for an MSB), so the widths still follow the
 cell weights, and the LSB cell's common node sits at 0.454 V with 86 mV of
 cascode margin. The drivers carry twice the gate load.
+
+Clock feedthrough on the held gate of the slim driver
+-----------------------------------------------------
+
+The first slim driver held its high gate with a 0.3 um keeper. When the
+clocked pull-up let go at the rising clk edge, its channel charge lifted the
+gate by about 50 mV, which took 1.5 ns to recover, and every common node and
+output followed on each clock. The whole-DAC glitch bench at typ read a held
+area of -4.2 pV s and a step delta of 2.03 pV s. Each pair now has 4 um hold
+pull-ups that return the gate in about 100 ps at typ.
+
+Dip on the old gate at the falling edge
+---------------------------------------
+
+In a first cut of the slim driver the old gate's pull-up was already off when
+the clock fell, and the clocked PMOS beside the gate pulled it 83 mV low, so
+the driver bench saw the old gate start to fall before the new one rose. The
+master node now rises only while clk is low, which keeps the old pull-up on
+through the clock edge.
+
+Charge sharing in the driver's master
+-------------------------------------
+
+With the clock devices next to the master node, a floating internal node
+shared charge with it and lifted bn's master to 0.26 V, so bn rose 9 ps later
+than the other gates. The ctl devices now sit next to the master node and the
+clock devices at the rails.
+
+Code-dependent fall delay
+-------------------------
+
+The fall delay of a gate depended on which gate of the other pair rose, by 25
+to 40 ps, through the middle node of the sensing NOR's series pull-up. Smaller
+series PMOS devices (0.6 um) cut the spread to 6 to 14 ps.
+
+Both gates of a pair high in a reset
+------------------------------------
+
+With reset acting only through the masters, bp fell through its partner path
+once bn had risen, an overlap of 150 ps at slow_cold. Reset now also forces
+the sensing NORs, so both pairs are idle at once and no pair has two gates
+high.
+
+vbn shorted to vss in the layout
+--------------------------------
+
+A vbn join on Metal4 between track groups landed next to the dummy column,
+on a dummy's gate rail, which is tied to vss, and LVS reported vbn and vss
+shorted. The joins now sit in gaps between two active columns.
+
+Fault build refused by the extraction
+-------------------------------------
+
+The layout fault's first build ran the whole layout target, whose
+extraction refuses a layout that does not match, so the build itself failed
+and the fault was not counted as caught. The fault's build now only redraws
+the GDS, and signoff's own LVS finds the moved unit.
+
+Junction areas lost in the merge
+--------------------------------
+
+The kit's sg13_lv_nmos computes all four junction sizes when as is zero and
+then ignores a given ad. Magic writes as=0 with a real ad on many dummy
+fingers, and the first merge swapped drain and source on those fingers, which
+changed their junctions. A finger with either area at zero now keeps its own
+order.
+
+Coupled segment buses
+---------------------
+
+The first layout put the segment tracks at a 0.5 um pitch, which gave 150 fF
+of coupling between neighbouring buses and up to 470 fF on one bus. A 0.8 um
+pitch brings the worst bus to 278 fF.
+
+No operating point with KLU
+---------------------------
+
+At slow_cold, mismatch seed 14, the DC sweep's second operating point (pair A
+at code 0) failed gmin and source stepping with KLU and fell back to a
+transient operating point, which the post step rejects. With ngspice's
+default solver the same deck converges. KLU now stays in the whole-DAC
+transients, and the DC sweeps use the default solver.
+
+A DC sweep dominated by gate swings
+-----------------------------------
+
+On the extracted array a linearity run cost about 80 s of CPU, about 20
+Newton iterations a sweep point, because every 1.2 V gate swing takes about
+40 iterations whatever the step. The sweep now runs through the codes in Gray
+order, so exactly one cell or one thermometer level moves per code, 260 cell
+moves against 502, and it takes about 30 % less CPU.
+
+Dummies on the common node
+--------------------------
+
+Following the plan, the gate dummies of cells 0 to 4 first had their source
+and drain on the cell's own common node, so that their channel would form at
+the switch's own gate voltage. The glitch bench at typ then read 2.4 pV s with
+the first driver and 3.7 pV s with the slim one (0.34 and 1.6 pV s with the
+dummies on vss, schematic in all four runs). A dummy draws its whole channel
+charge from the common node when its gate rises and returns it when the gate
+falls, at a different instant, and the common node passes that charge to
+whichever output its switches serve at that moment. In a cell whose bit flips
+the two outputs differ, so the charge lands with the data. The five binary
+cells carry 161 um of dummy gate against none in an MSB cell, so the major
+carry does not cancel it. The dummies are back on vss, where their charge
+goes to ground.

@@ -1,77 +1,82 @@
 Run time
 ========
 
-The whole-DAC benches are long transients of about 1470 PSP devices (12
-drivers of 114 transistors, the array's 92 devices and the bias), so their CPU
-time sets the time of CI. Every run is one ngspice process on one core.
+The whole-DAC benches (ramp, sine and glitch) are long transients, and their
+CPU time sets the time of CI. Every run is one ngspice process on one core. A
+PSP instance is paid at every time point, so the cost follows the number of
+instances: the 12 drivers held 1368 of the first circuit's about 1470, and the
+drawn array's extraction lists every finger as a device.
+
+Three things bring the cost down:
+
+* The drivers are slimmer, 71 transistors each where the first circuit had
+  114, so 852 instances in the 12 drivers.
+* The whole-DAC decks use KLU (``.option klu`` in benches/whole_dac.inc), and
+  the ramp and sine decks set ``xtrtol=7``, because ngspice holds trtol at 1
+  while the decoder's XSPICE devices are present. The glitch deck keeps trtol
+  at 1, since xtrtol=7 moved its slow_cold area by 0.026 pV s, over the
+  0.02 pV s allowed (doc/runs/simulator_options.txt). The DC sweeps keep the
+  default solver, because one slow_cold seed found no operating point with
+  KLU.
+* Every bench simulates the array's merged extraction (below).
 
 Sixteen sine periods
 --------------------
 
-benches/sine.sp was cut to 180 ns (the 2 reset periods and 16 sine periods) and
-run by hand at typical with the deck's own settings (gear, default reltol,
-250 ps largest step), while seven other ngspice runs shared the 8 cores. It took
-217 s: 44 s for the operating point (source stepping, 2959 of 14597 Newton
-iterations) and 173 s for the 18 periods, 9.6 s a period at 197 time points
-and 3.3 iterations a point. An iteration costs about 15 ms, nearly all of it in
-the PSP model's evaluation.
-
-Extrapolated at 9.6 s a period, the ramp (262.5 periods) takes 42 min, the
-sine (138.5 periods) 22 min and the glitch bench (32.5 periods, but with
-reltol 1e-4 and a 50 ps largest step, about 2.5 times the cost a period)
-13 min, at each corner.
-
-Measured runs
--------------
-
-Times of the benches as run by ``signoff sim`` on signoff/soaquad.toml, with
-two to eight runs sharing the 8 cores.
+benches/sine.sp was cut to 180 ns (the 2 reset periods and 16 sine periods)
+and run at typical through ``signoff sim signoff/soaquad.toml sine --corner
+typ``, for the first circuit (as it landed, with its own options) and for the
+present one, at the same time on the same machine, with four other ngspice
+runs sharing the 8 cores. CPU is user and system time from /usr/bin/time.
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench
-     - typ
-     - slow_cold
-     - fast_hot
-   * - ramp
-     - 1809 s
-     - 3193 s
-     - 1815 s
-   * - sine
-     - 1107 s
-     - 1835 s
-     - 1106 s
-   * - glitch
-     - 625 s
-     - 1069 s
-     - 587 s
-   * - linearity, one seed
-     - 7 s
-     - 5 s
-     - 6 s
+   * - Circuit
+     - CPU (s)
+     - CPU a period (s)
+     - Ratio
+   * - first circuit: 114-transistor drivers, schematic array, Sparse, trtol 1
+     - 314.9
+     - 17.5
+     - 1
+   * - 114-transistor drivers, merged extraction, KLU, xtrtol=7
+     - 248.9
+     - 13.8
+     - 0.79
+   * - slim drivers, merged extraction, KLU, xtrtol=7
+     - 131.6
+     - 7.3
+     - 0.42
 
-The extrapolation from 16 periods overestimates the typical runs by about a
-third, because the cores were less loaded then. slow_cold takes 1.6 to 1.7
-times as long as typical. The ramp, sine and glitch runs add up to about
-219 min of CPU, and the 63 DC sweeps to about 6 min.
+A period here is one of the 18 simulated, operating point included.
 
-Whole CI
---------
+Merged extraction
+-----------------
 
-``bash .ci/run`` on a clean clone, with an empty HOME and a copy of the shared
-folder beside it, took 3151 s (52.5 min) on this 8-core machine, and ended in
-SIGNOFF OPEN with every failing row listed as open. pytest took 49 s and the
-spec check 3092 s. signoff starts the DC sweeps first and the ramps last, so
-the slow_cold ramp started about 2 min into the check and set its end.
+signoff's extraction of the drawn array lists one device a finger, 1526 MOS
+fingers against the schematic's 92 lines. layout/merge_extracted.py puts every
+finger's drain and source in one order (swapping ad with as and pd with ps
+alike) and writes identical devices as one line with m=count, which gives 157
+lines. Every capacitor, the junction areas and pre_layout=0 are kept, and
+fingers are never folded into ng, because the model's fringe capacitance
+depends on ng. A finger with either junction area at zero keeps its own order,
+since the kit then computes all four areas itself. On the DC sweep the merged
+and the full netlist agree to 1.7e-5 of full scale, and the merged one takes a
+sixth of the CPU.
 
-Once rshunt and the higher DC iteration limit went into the configuration, the
-same run on a clean clone took 2428 s (40.5 min), the spec check 2386 s. Every
-operating point now converges by gmin or source stepping, and the ramps at
-typ and slow_cold both ended about 31 min into the check.
+The merge changes the mismatch. Each merged line is one mismatch draw, and the
+kit draws dW and dL as absolute values that m does not scale, so a merged
+group's mismatch is larger than that of separate devices (a 32-unit segment
+reads 0.147 % against 0.108 %). The figures are therefore pessimistic.
 
-On a machine of 2 cores, signoff runs two benches at a time, so the wall time
-is about half the CPU time above, about 110 min by the times above, which were measured with more runs sharing the memory of the machine than two would. That is within the 120 min that CI
-may take but above the 30 min that the specification aims at. The ramp at
-slow_cold is the longest single run, so more cores shorten CI only down to
-about its length.
+DC sweeps
+---------
+
+A linearity run sweeps all 256 codes once through each switch pair in
+quarter codes, in Gray order. On the merged extraction it takes about 47 s of
+CPU at slow_cold (946 s for 20 seeds, three at a time). The 63 runs of
+signoff/soaquad.toml and the 60 of signoff/soaquad_array.toml together take
+about 95 CPU minutes. A 1.2 V gate swing costs about 40 Newton iterations
+whatever the step, which is why the Gray order, with one cell moving per code,
+takes about 30 % less than the natural order.

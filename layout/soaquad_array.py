@@ -14,7 +14,7 @@ import sys
 
 UNITS = [1, 2, 4, 8, 16] + [32] * 7
 SWITCH = [(1.25, 1), (2.5, 1), (5, 1), (10, 2), (20, 4)] + [(40, 8)] * 7
-DUMMY = [(38.75, 5), (37.5, 5), (35, 7), (30, 6), (20, 4)]
+DUMMY = [(28.5, 5), (27.5, 5), (25.5, 5), (22, 4), (15, 3)]
 CASCODE_ROW = 16
 
 PITCH_X, PITCH_Y = 11.0, 7.1
@@ -240,8 +240,6 @@ for k in range(12):
         via(top, "via1", xs, device["source_y"], pad=0.15)
         if rows > 1:
             via(top, "via1", xc, device["drain"][2], pad=0.15)
-        if row == 0:
-            box(top, "m1", device["drain"][0], 1.1, device["drain"][1], 1.65)
     last_y = CASCODE_Y + (rows - 1) * CASCODE_PITCH
     box(top, "m2", cx - 0.95, CASCODE_Y + 1.2, cx - 0.65, 16.2)
     box(top, "m2", xs - 0.2, CASCODE_Y + 1.75, xs + 0.2, 15.25)
@@ -273,8 +271,11 @@ for k in range(12):
             box(top, "poly", sx + device["extent"] - 0.35, 0.18, dx - 0.6, 0.58)
             tie = dx + dummy["extent"] + 0.25
             box(top, "m1", dummy["drain"][1] - 0.1, dummy["drain"][2] - 0.15, tie + 0.3, dummy["drain"][2] + 0.15)
-            box(top, "m1", tie, dummy["drain"][2] - 0.15, tie + 0.3, 1.1)
-    box(top, "m1", qx + 1.1, 0.8, qx + 4 * gw - 0.4, 1.1)
+            box(top, "m1", dx + dummy["extent"] - 0.2, 0.8, tie + 0.3, 1.1)
+            box(top, "m1", tie, -9.9, tie + 0.3, 1.1)
+        box(top, "m1", sx + 0.07, 0.8, sx + device["extent"] - 0.07, 1.65)
+    # com runs above the dummies' source bars, on the cascode's drain bar
+    box(top, "m1", qx + 1.1, 1.35, qx + 4 * gw - 0.4, 1.65)
 
 # segment buses, vbc line and output rails
 for k, ends in bus_ends.items():

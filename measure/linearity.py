@@ -47,22 +47,52 @@ def endpoint_inl_dnl(levels, nominal_span):
     return Linearity(inl, dnl, float(np.abs(inl).max()), float(np.abs(dnl).max()), float(lsb))
 
 
-def integer_codes(sweep):
-    """Rows of the sweep at the codes 0 to 255, in order.
+def integer_points(sweep):
+    """Rows of the sweep at the integer points 0 to 255, in sweep order.
 
-    The bench may sweep in fractions of a code so that the gates move smoothly
+    The bench may sweep in fractions of a step so that the gates move smoothly
     between codes; only the integer points are levels.
     """
     if len(sweep) < CODES or np.any(np.diff(sweep) <= 0):
-        raise MeasureError(f"sweep must rise through the codes 0 to 255 ({len(sweep)} points found)")
+        raise MeasureError(f"sweep must rise through the points 0 to 255 ({len(sweep)} points found)")
     rows = np.searchsorted(sweep, np.arange(CODES) - 1e-6)
     rows = np.minimum(rows, len(sweep) - 1)
     missing = np.flatnonzero(np.abs(sweep[rows] - np.arange(CODES)) > 1e-6)
     if missing.size:
-        raise MeasureError(f"sweep has no point at code {int(missing[0])}")
+        raise MeasureError(f"sweep has no point at {int(missing[0])}")
     if sweep[0] < -1e-6 or sweep[-1] > CODES - 1 + 1e-6:
-        raise MeasureError(f"sweep runs from {sweep[0]:g} to {sweep[-1]:g}, outside the codes 0 to 255")
+        raise MeasureError(f"sweep runs from {sweep[0]:g} to {sweep[-1]:g}, outside the points 0 to 255")
     return rows
+
+
+def rows_by_code(codes, rows, pair):
+    """The rows reordered so that row k holds code k.
+
+    The bench may visit the codes in any order (Gray order saves gate swings),
+    and writes each point's code beside its currents. Every code must appear
+    exactly once among the integer points.
+    """
+    picked = codes[rows]
+    rounded = np.round(picked)
+    fractional = np.flatnonzero(np.abs(picked - rounded) > 1e-6)
+    if fractional.size:
+        point = int(fractional[0])
+        raise MeasureError(f"pair {pair.upper()}: code {picked[point]:.6g} at sweep point {point} is not an integer")
+    outside = np.flatnonzero((rounded < 0) | (rounded > CODES - 1))
+    if outside.size:
+        point = int(outside[0])
+        raise MeasureError(f"pair {pair.upper()}: code {picked[point]:g} at sweep point {point} is outside 0 to 255")
+    # With 256 integer points inside 0 to 255, a missing code always comes with a repeated one.
+    rounded = rounded.astype(int)
+    counts = np.bincount(rounded, minlength=CODES)
+    if (counts != 1).any():
+        code = int(np.argmax(counts > 1))
+        points = ", ".join(str(point) for point in np.flatnonzero(rounded == code))
+        raise MeasureError(
+            f"pair {pair.upper()}: code {code} appears at sweep points {points}, "
+            f"and code {int(np.argmax(counts == 0))} is missing"
+        )
+    return rows[np.argsort(rounded)]
 
 
 def require_no_transient_op(path):
@@ -128,22 +158,24 @@ def measure(argv=None):
     args = parser.parse_args(argv)
 
     require_no_transient_op(args.run_log)
-    columns = [f"{current}_{pair}" for pair in PAIRS for current in ("ip", "in")]
-    wave = read_waveform(args.file, args.sweep, columns + ["code_b"], min_rows=CODES)
+    currents = [f"{current}_{pair}" for pair in PAIRS for current in ("ip", "in")]
+    wave = read_waveform(args.file, args.sweep, currents + [f"code_{pair}" for pair in PAIRS], min_rows=CODES)
     sweep = wave[args.sweep.lower()]
+
     # pair B's sweep ran first and was copied beside pair A's, row for row
-    apart = np.flatnonzero(np.abs(wave["code_b"] - sweep) > 1e-6)
+    apart = np.flatnonzero(np.abs(wave["code_b"] - wave["code_a"]) > 1e-6)
     if apart.size:
         row = int(apart[0])
         raise MeasureError(
-            f"pair B's sweep is at code {wave['code_b'][row]:g} where pair A's is at {sweep[row]:g}, "
-            "so the two sweeps do not line up"
+            f"pair B's sweep is at code {wave['code_b'][row]:g} where pair A's is at {wave['code_a'][row]:g} "
+            f"(sweep {sweep[row]:g}), so the two sweeps do not line up"
         )
-    picked = integer_codes(sweep)
+    points = integer_points(sweep)
+    picked = {pair: rows_by_code(wave[f"code_{pair}"], points, pair) for pair in PAIRS}
 
     results, full_scales = {}, {}
     for pair in PAIRS:
-        results[pair], full_scales[pair] = pair_figures(wave, picked, pair, args.nominal_span)
+        results[pair], full_scales[pair] = pair_figures(wave, picked[pair], pair, args.nominal_span)
     for pair, result in results.items():
         worst = int(np.argmax(np.abs(result.inl)))
         note("measure.linearity", f"pair {pair.upper()}: LSB {result.lsb * 1e6:.4g} uA, worst INL at code {worst}")

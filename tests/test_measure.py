@@ -232,24 +232,34 @@ def test_endpoint_inl_dnl_rejects_dead_or_short_input(levels):
         endpoint_inl_dnl(levels, 0.510)
 
 
-def write_dc_sweep(path, inl=None, sweep="code", codes=None, swap=False, inl_b=None, gains=(1.0, 1.0), codes_b=None):
-    """Sweeps through pair A and pair B as the bench writes them; inl goes into both unless inl_b is given."""
-    codes = np.arange(256.0) if codes is None else codes
+def gray(values):
+    values = np.asarray(values, dtype=int)
+    return values ^ (values >> 1)
+
+
+def write_dc_sweep(
+    path, inl=None, sweep="code", points=None, codes=None, swap=False, inl_b=None, gains=(1.0, 1.0), codes_b=None
+):
+    """Sweeps through pair A and pair B as the bench writes them; inl goes into both unless inl_b is given.
+
+    points are the sweep's values and codes the code at each point, natural order unless given.
+    """
+    points = np.arange(256.0) if points is None else points
+    codes = points if codes is None else np.asarray(codes, dtype=float)
     codes_b = codes if codes_b is None else codes_b
     planted = np.zeros(256) if inl is None else inl
     planted_b = planted if inl_b is None else inl_b
-    columns = {sweep: codes}
+    nearest = np.clip(np.round(codes), 0, 255).astype(int)
+    columns = {sweep: points, "code_a": codes, "code_b": codes_b}
     for pair, pair_inl, gain in (("a", planted, gains[0]), ("b", planted_b, gains[1])):
-        position = (np.arange(256) + pair_inl) * gain
+        position = (codes + pair_inl[nearest]) * gain
         ip = position * LSB_A + 2e-6
         in_ = (255 - position) * LSB_A + 2e-6
         if swap:
             ip, in_ = in_, ip
-        columns[f"ip_{pair}"] = ip[: len(codes)]
-        columns[f"in_{pair}"] = in_[: len(codes)]
-        if pair == "a":
-            columns["code_b"] = codes_b[: len(codes)]
-    return write_wrdata(path, {name: columns[name] for name in (sweep, "ip_a", "in_a", "code_b", "ip_b", "in_b")})
+        columns[f"ip_{pair}"] = ip
+        columns[f"in_{pair}"] = in_
+    return write_wrdata(path, {name: columns[name] for name in (sweep, "ip_a", "in_a", "code_a", "code_b", "ip_b", "in_b")})
 
 
 def run_linearity(path, *arguments, log=CASES / "run_clean.log"):
@@ -271,25 +281,62 @@ def test_linearity_cli_takes_the_ngspice_sweep_name(tmp_path):
     assert_fails(run_linearity(path), "expected the scale 'code'")
 
 
-def test_linearity_cli_takes_the_integer_points_of_a_fine_sweep(tmp_path):
-    codes = np.arange(0, 255.25, 0.25)
+@pytest.mark.parametrize("order", ["natural", "gray"])
+def test_linearity_cli_takes_the_integer_points_of_a_fine_sweep(tmp_path, order):
+    points = np.arange(0, 255.25, 0.25)
+    codes = np.interp(points, np.arange(256), np.arange(256) if order == "natural" else gray(np.arange(256)))
     position = codes + np.interp(codes, np.arange(256), planted_inl())
     # Between codes the levels are far off, as while the gates move.
-    position = np.where(np.isclose(codes, np.round(codes)), position, position + 40)
+    position = np.where(np.isclose(points, np.round(points)), position, position + 40)
     ip = position * LSB_A + 2e-6
     in_ = (255 - position) * LSB_A + 2e-6
-    columns = {"v-sweep": codes, "ip_a": ip, "in_a": in_, "code_b": codes, "ip_b": ip, "in_b": in_}
+    columns = {"v-sweep": points, "ip_a": ip, "in_a": in_, "code_a": codes, "code_b": codes, "ip_b": ip, "in_b": in_}
     path = write_wrdata(tmp_path / "dc_quarter.txt", columns)
     values = figures(run_linearity(path, "--sweep", "v-sweep"))
     assert values["inl_lsb"] == pytest.approx(0.45, abs=1e-5)
     assert values["dnl_lsb"] == pytest.approx(0.45, abs=1e-5)
 
 
+def test_linearity_cli_gray_order_gives_the_figures_of_natural_order(tmp_path):
+    spike = np.zeros(256)
+    spike[77] = 0.3
+    common = {"inl": planted_inl(), "inl_b": spike, "gains": (1.03, 0.98)}
+    natural = figures(run_linearity(write_dc_sweep(tmp_path / "dc_natural.txt", **common)))
+    reordered = figures(run_linearity(write_dc_sweep(tmp_path / "dc_gray.txt", codes=gray(np.arange(256)), **common)))
+    assert reordered.keys() == natural.keys()
+    for name, value in natural.items():
+        assert reordered[name] == pytest.approx(value, abs=1e-9), name
+    assert natural["inl_a_lsb"] == pytest.approx(0.45, abs=1e-5)
+    assert natural["inl_b_lsb"] == pytest.approx(0.3, abs=1e-5)
+    assert natural["full_scale_ma"] == pytest.approx(1.02 * 1.03, abs=1e-6)
+
+
+def broken_gray(where, value):
+    codes = gray(np.arange(256)).astype(float)
+    codes[where] = value
+    return codes
+
+
+@pytest.mark.parametrize(
+    "codes, text",
+    [
+        (broken_gray(100, gray(99)), "code 82 appears at sweep points 99, 100, and code 86 is missing"),
+        (broken_gray(37, gray(37) + 0.5), "code 55.5 at sweep point 37 is not an integer"),
+        (broken_gray(255, 256), "code 256 at sweep point 255 is outside 0 to 255"),
+        (broken_gray(0, -1), "code -1 at sweep point 0 is outside 0 to 255"),
+    ],
+    ids=["repeated", "fractional", "above", "below"],
+)
+def test_linearity_cli_needs_every_code_once(tmp_path, codes, text):
+    path = write_dc_sweep(tmp_path / "dc_codes.txt", codes=codes)
+    assert_fails(run_linearity(path), f"pair A: {text}")
+
+
 @pytest.mark.parametrize(
     "name, options",
     [
-        ("dc_short.txt", {"codes": np.arange(255.0)}),
-        ("dc_fractional.txt", {"codes": np.linspace(0, 255, 256) * 1.001}),
+        ("dc_short.txt", {"points": np.arange(255.0)}),
+        ("dc_fractional.txt", {"points": np.linspace(0, 255, 256) * 1.001}),
         ("dc_swapped.txt", {"swap": True}),
     ],
 )
