@@ -166,8 +166,10 @@ A review of the landed netlists and of the revised plan gave eight more cases.
        micrometre at the major carry, and lowering vbc would take the margin
        from the unit sources. The units became 8/4 um for a lower Vdsat when
        hot (Design failures, Unit sources out of saturation when hot).
-     - handover bench on cells 0, 4 and 11 with cascode and source margins,
-       make handover and make crossed
+     - handover bench on cells 0, 4 and 11 with cascode and source margins
+       (make handover): at slow_cold on the extracted array the smallest
+       margins are 70 mV (cascode, cell 0) and 137 mV (source); the
+       crossings are listed as open in signoff/pending
    * - R14
      - A common-centroid segment spread over the matrix would give a common
        node of 300 to 500 um of Metal2, 50 to 85 fF against the 2 to 4 fF
@@ -198,22 +200,25 @@ A review of the landed netlists and of the revised plan gave eight more cases.
        0.45 V, while the switches invert near 1 V, so the small cells' gates
        would rise 10 to 20 ps late.
      - serious
-     - The dummies' source and drain were put on the cell's own common node,
+     - The dummies' source and drain were first put on the cell's own common node,
        and the glitch bench at typ then read 2.4 pV s with the first
        driver, against 0.34 pV s with them on vss, because the dummies'
        channel charge left and rejoined the common node at different
        instants and so reached the outputs with the data (Design failures,
-       Dummies on the common node). The dummies are back on vss, and the
-       skew they cause is measured.
+       Dummies on the common node). The dummies are back on vss, sized to
+       an MSB gate's charge at mid swing, and the skew is measured.
      - handover bench: clock to gate of cells 0, 4 and 11 with their real
-       loads (cell_skew_rise_ps, cell_skew_fall_ps); glitch at every corner
+       loads, 6.4 ps of rise skew and 2.6 ps of fall skew at slow_cold
+       (listed as open in signoff/pending); glitch at every corner
    * - R18
      - With rst_n pulled low while bp is high, bn rose at once but bp fell
        only through the keeper, so both B gates were high for 3.7 ns at
        slow_cold.
      - minor
-     - The reset pulls every gate to its reset level directly.
-     - driver bench, reset asserted during operation
+     - Reset forces both pairs' sensing gates as well as the masters, so
+       every gate goes to its reset level at once.
+     - driver bench, reset asserted during operation: no overlap of the two
+       gates of a pair at typ, slow_cold and fast_hot
    * - R19
      - A merged extraction is not exact in mismatch, because the kit draws
        dW and dL as absolute values that m does not scale, and a merge that

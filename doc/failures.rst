@@ -214,3 +214,18 @@ the two outputs differ, so the charge lands with the data. The five binary
 cells carry 161 um of dummy gate against none in an MSB cell, so the major
 carry does not cancel it. The dummies are back on vss, where their charge
 goes to ground.
+
+Slim driver sensitive to the dummies' charge
+--------------------------------------------
+
+With the dummies on vss, the glitch bench read 1.6 pV s at typ and 1.95 pV s
+at slow_cold with the slim driver, against 0.34 and 1.04 pV s with the first
+driver (schematic array). A dummy on vss inverts from about 0.45 V, where the
+switch it stands in for inverts near 0.9 V, so a binary cell's gate took about
+30 % more charge to reach mid swing than an MSB's and switched later. The slim
+driver's stacked pull-up and pull-down are weaker than the first driver's
+single devices, so the same charge costs it more time. The dummies now take
+0.74 of the width they top up, which matches an MSB gate's charge at mid
+swing within 10 % at typ, slow_cold and fast_hot (a gate-charge sweep of one
+switch against a switch and its dummy). The bench then read 1.01 pV s at typ
+and 0.96 pV s at slow_cold.
