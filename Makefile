@@ -82,23 +82,9 @@ crossed: build
 	$(SIGNOFF) sim $(CROSSED) $(CROSSED_BENCHES) --corner fast_hot --at vdd=1.08 --at temp=-40
 	$(SIGNOFF) sim $(CROSSED) $(CROSSED_BENCHES) --corner sf_cold,sf_hot,fs_cold,fs_hot,slow_cold_bcs,fast_hot_wcs
 
-# The configurations run side by side, so the array's DC sweeps use the cores that the
-# whole-DAC ramps leave idle. Each one's output is printed whole once both have ended.
 test: build
 	$(PYTHON) -m pytest -q tests
-	mkdir -p build/test
-	status=0; \
-	for config in $(CONFIGS); do \
-	  name=$$(basename $$config .toml); \
-	  ( $(SIGNOFF) run $$config > build/test/$$name.log 2>&1; echo $$? > build/test/$$name.status ) & \
-	done; \
-	wait; \
-	for config in $(CONFIGS); do \
-	  name=$$(basename $$config .toml); \
-	  cat build/test/$$name.log; \
-	  [ "$$(cat build/test/$$name.status)" = 0 ] || { echo "make test: signoff run $$config failed" >&2; status=1; }; \
-	done; \
-	exit $$status
+	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
 clean:
 	rm -rf build

@@ -7,7 +7,7 @@ from typing import NamedTuple
 import numpy as np
 
 from measure.cli import note, positive_float, run
-from measure.waveform import MeasureError, read_waveform
+from measure.waveform import MeasureError, read_lines, read_waveform
 
 CODES = 256
 SPAN_LIMITS = (0.7, 1.3)
@@ -102,15 +102,7 @@ def require_no_transient_op(path):
     fail ("Transient op started"), and a point found that way need not be the
     DC solution, so no figure of such a sweep is trusted.
     """
-    try:
-        with open(path, encoding="utf-8", errors="strict") as handle:
-            lines = handle.read().splitlines()
-    except FileNotFoundError:
-        raise MeasureError(f"{path}: no such file") from None
-    except UnicodeDecodeError:
-        raise MeasureError(f"{path}: not a text file") from None
-    except OSError as error:
-        raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
+    lines = read_lines(path)
     if not any(line.strip() for line in lines):
         raise MeasureError(f"{path}: simulator log is empty")
     for number, line in enumerate(lines, 1):

@@ -8,21 +8,26 @@ class MeasureError(Exception):
     """Input that must stop a post step before it prints any figure."""
 
 
-def read_waveform(path, scale, names, min_rows=2):
-    """Return {name: array} for the scale and the named vectors of a wrdata file.
-
-    The file must come from wrdata with wr_singlescale and wr_vecnames set: one
-    header line of vector names, the scale first, then rows of floats.
-    """
+def read_lines(path):
+    """Lines of a text file, with a MeasureError for a missing or unreadable one."""
     try:
         with open(path, encoding="utf-8") as handle:
-            lines = handle.read().splitlines()
+            return handle.read().splitlines()
     except FileNotFoundError:
         raise MeasureError(f"{path}: no such file") from None
     except UnicodeDecodeError:
         raise MeasureError(f"{path}: not a text file") from None
     except OSError as error:
         raise MeasureError(f"{path}: cannot read ({error.strerror})") from None
+
+
+def read_waveform(path, scale, names, min_rows=2):
+    """Return {name: array} for the scale and the named vectors of a wrdata file.
+
+    The file must come from wrdata with wr_singlescale and wr_vecnames set: one
+    header line of vector names, the scale first, then rows of floats.
+    """
+    lines = read_lines(path)
 
     # header
     numbered = [(number, line.split()) for number, line in enumerate(lines, 1) if line.strip()]

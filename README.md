@@ -14,34 +14,48 @@ clk ──┬─┼──►│ rising edge  │           │ falling-edge reg 
 iref (10 µA from the bench) ─► bias (cascode NMOS mirror) ── vbn, vbc ─────────────┘
 ```
 
+![The drawn array: the 16 by 16 unit matrix in its ring of dummies, the segment buses below it, and the row of cascodes and quad switches facing the drivers](doc/soaquad_array.png)
+
+The array is drawn by layout/soaquad_array.py (`make layout`, which also writes the picture above). The 255 units and a spare fill a 16 by 16 matrix inside a ring of dummy units. Every thermometer segment has 8 units in each quadrant, placed with point symmetry about the centre, and the binary cells sit around the centre. Each segment's bus runs to its cascode, which stands beside its quad switch, so the long bus is on the cascode's source and every common node stays short. The array is 325 by 166 um.
+
 ## Results
 
-Every figure comes from the schematic with estimated wire loads (the array is not drawn yet), from the CI run of `signoff run signoff/soaquad.toml` on a clean clone, with the bench and corner named. The bench-only figures of the driver and the handover come from `make driver` and `make handover`. Corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs) and fast_hot (ff, 1.32 V, 85 C, bcs). Linearity figures are the worst of 20 mismatch seeds at each corner. Transient benches are mismatch-free. What each run printed is kept in doc/runs: ci.txt for the CI run, and one file a bench for the earlier `signoff sim` runs made before the operating-point options went in, which agree with it to within 0.05 dB and 0.001 pV s on every row.
+Every figure below is judged on the extracted array: signoff simulates the merged netlist of the drawn array (layout/merge_extracted.py) in every bench, with the bias, drivers and loads as schematics. The figures come from the CI run of `bash .ci/run` on a clean clone of commit 48751bf, which ran `signoff run` on signoff/soaquad.toml and signoff/soaquad_array.toml. Corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs) and fast_hot (ff, 1.32 V, 85 C, bcs). Linearity figures are the worst of 20 mismatch seeds at each corner, taken over both switch pairs. Transient benches are mismatch-free. What the run printed is kept in doc/runs/ci.txt. The commits after it changed documents, the way the post steps read files (pytest passes) and the order in which make test runs the two configurations, so no figure moves.
 
 | row | limit | typ | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
-| \|INL\|, worst of 20 seeds | 0.8 LSB | 0.144 | 0.168 | 0.131 | linearity |
-| \|DNL\|, worst of 20 seeds | 0.5 LSB | 0.173 | 0.203 | 0.155 | linearity |
-| full-scale current | 0.9 to 1.1 mA | 1.022 | 1.020 | 1.027 | linearity |
-| glitch, \|0x7F to 0x80 step less held 0x80\| | 2 pV s | 0.142 | 0.043 | 0.335 | glitch |
-| SFDR, 128-sample sine in bin 7 | 48 dBc min | 58.97 | 59.00 | 59.01 | sine |
-| power of vdda and vddd | 3.5 mW (typical) | 1.60 | 1.39 | 1.84 | sine |
+| \|INL\|, worst of 20 seeds | 0.8 LSB | 0.272 | 0.301 | 0.252 | linearity |
+| \|DNL\|, worst of 20 seeds | 0.5 LSB | 0.256 | 0.297 | 0.231 | linearity |
+| \|INL\| of the array alone, worst of 20 seeds | 0.8 LSB | 0.272 | 0.301 | 0.252 | array_linearity |
+| full-scale current | 0.9 to 1.1 mA | 1.033 | 1.023 | 1.051 | linearity |
+| glitch, \|0x7F to 0x80 step less held 0x80\| | 2 pV s | 0.202 | 0.118 | 0.304 | glitch |
+| SFDR, 128-sample sine in bin 7 | 48 dBc min | 59.05 | 58.89 | 58.91 | sine |
+| power of vdda and vddd | 3.5 mW (typical) | 1.72 | 1.47 | 2.01 | sine |
 | ramp steps outside 0 to 2 LSB | 0 | 0 | 0 | 0 | ramp |
 | SFDR at 0.45 fs, and the model's agreement | 45 dBc, 3 dB | not built | not built | not built | model |
 
-Other figures of the same runs, which the specification does not bound:
+Other figures of the same run, which the specification does not bound:
 
 | figure | typ | slow_cold | fast_hot | bench |
 |---|---|---|---|---|
-| \|INL\| / \|DNL\| of the transient ramp, mismatch-free (LSB) | 0.010 / 0.002 | 0.006 / 0.002 | 0.014 / 0.002 | ramp |
-| 0x80 to 0x81 step less held 0x80 (pV s) | 0.093 | 0.064 | 0.098 | glitch |
-| delay from the sampling edge to the output, area-equivalent (ns) | 5.62 | 5.81 | 5.51 | glitch |
-| largest vbn drift over a record (mV, plan: under 0.5) | 0.012 | 0.004 | 0.026 | ramp, sine, glitch |
-| lowest common node through a handover (V, plan: 0.40 or more) | | 0.417 | | handover |
-| clock to gate, rise / fall (ps) | | 399-404 / 631-655 | 182-184 / 288-292 | driver |
-| driver setup / hold around the falling edge (ps) | | 200 / 0 | 100 / 0 | driver |
+| \|INL\| / \|DNL\| of the transient ramp, mismatch-free (LSB) | 0.015 / 0.017 | 0.017 / 0.017 | 0.024 / 0.027 | ramp |
+| largest circuit spur, output less the ideal held codes (dBc) | -73.7 | -76.0 | -71.7 | sine |
+| 0x80 to 0x81 step less held 0x80 (pV s) | 0.097 | 0.070 | 0.099 | glitch |
+| delay from the sampling edge to the output, area-equivalent (ns) | 5.71 | 5.93 | 5.59 | glitch |
+| largest vbn drift over a record (mV) | 0.014 | 0.008 | 0.017 | ramp, sine, glitch |
 
-The ideal 8-bit DAC gives 59.0 dBc through the same sine measurement (its held output has the sinc droop), so the transistor circuit adds no visible spur at bin 7.
+The ideal 8-bit DAC gives 59.0 dBc through the same sine measurement (its held output has the sinc droop), so the bin-7 SFDR sits on the quantisation floor. The circuit spur, the largest bin of the output's spectrum less that of the ideal held codes fitted in gain and delay, shows what the circuit adds below that floor (the third harmonic in each corner).
+
+The block benches give these figures (doc/runs/driver.txt and doc/runs/handover.txt). The driver bench drives four MSB switch loads. The handover bench switches cells 0, 4 and 11 with their drivers on the extracted array, and a unit and a cascode beside the array give the Vdsat that each margin is taken from.
+
+| figure | typ | slow_cold | fast_hot | bench |
+|---|---|---|---|---|
+| clock to gate, rise / fall (ps) | 221 / 487-495 | 334-335 / 757-770 | 160-161 / 355-361 | driver |
+| gate edges, rise 10-90 / fall 90-10 (ps) | 130-132 / 107 | 168-174 / 141-142 | 106 / 96 | driver |
+| driver setup / hold around the falling edge (ps) | 50 / 0 | 100 / 0 | 50 / 50 | driver |
+| overlap of a pair's gates in a reset during operation (ps) | 0 | 0 | 0 | driver |
+| smallest cascode / source margin through a handover (mV, design target 50) | | 70 / 137 | | handover |
+| clock-to-gate skew of cells 0, 4 and 11, rise / fall (ps, budget 5) | | 6.4 / 2.6 | | handover |
 
 ## Ports
 
@@ -54,23 +68,25 @@ The ideal 8-bit DAC gives 59.0 dBc through the same sine measurement (its held o
 | out_p, out_n | output | current outputs with internal 250 ohm loads to vdda |
 | vdda, vddd, vss | supply | analog (bias, array, loads), driver and common ground, 1.2 V nominal |
 
-A host may launch data on the same rising edge that samples it, as long as data changes no sooner than 0.1 ns after that edge at the port. The output follows the sampled code half a period later plus the driver delay (about 5.6 ns in all at typ), since the drivers retime every gate on the falling edge. The code current flows in out_p, so v(out_n) - v(out_p) rises with the code by 2.0 mV per LSB.
+A host may launch data on the same rising edge that samples it, as long as data changes no sooner than 0.1 ns after that edge at the port. The output follows the sampled code half a period later plus the driver delay (about 5.7 ns in all at typ), since the drivers retime every gate on the falling edge. The code current flows in out_p, so v(out_n) - v(out_p) rises with the code by 2.0 mV per LSB.
 
 ## Files
 
 | folder | contents |
 |---|---|
 | cells/ | the analog blocks, one subcircuit a file: soaquad_bias, soaquad_array, soaquad_driver, soaquad_load, and the top soaquad |
+| layout/ | the array's klayout.db script, and the merge of its extracted netlist |
 | rtl/ | soaquad_decoder.sv |
-| benches/ | ngspice decks: linearity, ramp, sine, glitch, handover, driver; the decoder's d_cosim fragment and wrapper; stimulus/ holds the data sources that measure/stimulus.py writes |
+| benches/ | ngspice decks: linearity and array_linearity (one DC sweep, array_sweep.inc), ramp, sine, glitch, handover, driver; the decoder's d_cosim fragment and wrapper; stimulus/ holds the data sources that measure/stimulus.py writes |
 | measure/ | post steps in Python (numpy and scipy): endpoint INL and DNL, coherent-FFT SFDR, glitch area, stimulus |
-| tests/ | pytest cases of the measurements; tests/cases holds the small bad input files |
-| signoff/ | the locked limits, the configuration and the list of open items |
+| tests/ | pytest cases of the measurements; tests/cases holds the small bad input files; tests/faults holds the planted faults |
+| signoff/ | the locked limits, the two configurations (the whole DAC, kind models, and the drawn array, kind analog) and the list of open items |
+| crossed/ | the configuration of the crossed corners, which CI does not run |
 | doc/ | design review, design failures and run time; doc/runs keeps what the recorded runs printed |
 
 ## Set-up and use
 
-The machine needs ngspice 45 with the Icarus shim, Icarus Verilog, the IHP SG13G2 kit under $PDK_ROOT and the `signoff` command. Two commands set up the rest:
+The machine needs ngspice 45 with the Icarus shim, Icarus Verilog, the IHP SG13G2 kit under $PDK_ROOT, a Python with KLayout's module named by $PYTHON_EXE, and the `signoff` command. Two commands set up the rest:
 
 ```
 python3 -m pip install numpy scipy pytest
@@ -79,16 +95,19 @@ make build
 
 | target | what it runs |
 |---|---|
+| make layout | the array's GDS (build/gds) and picture, its extraction and the merged netlist that both configurations simulate |
 | make typ | ramp and sine at typical, then the DC sweep at typical: INL, DNL, full-scale current and SFDR |
+| make post | ramp, sine and glitch on the extracted array at typical |
 | make corners | ramp and sine at the three corners, and the DC sweep with 20 mismatch seeds at each |
 | make glitch | the glitch bench at the three corners |
-| make handover | one MSB cell and its driver at slow_cold, lowest common-node voltage through a handover |
+| make handover | cells 0, 4 and 11 with their drivers at slow_cold and fast_hot: lowest common node, cascode and source margins through a handover, clock to gate of the three cells |
 | make driver | one driver at slow_cold and fast_hot: delays, edges, crossing level, setup and hold |
 | make cosim | the decoder in d_cosim alone: every ctl level against the quad code, clock to ctl delay |
+| make crossed | linearity (20 seeds), handover, driver and glitch at the crossings of the ranges that the locked corners leave out |
 | make test | pytest, then `signoff run` on each configuration in signoff/ |
 
 `signoff` is a tool that this project needs; it is installed on the machine and is not part of the project. It runs the benches at every corner and holds each figure to the specification. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every unmet row and every part of the specification not built yet. CI runs `bash .ci/run`, which installs what the project uses and calls `make test`.
 
 ## Not built yet
 
-The behavioural model, the decoder's self-checking bench, reset test and flow, the drawn array with its extracted runs, the four planted faults and the datasheet are listed in signoff/pending with their reasons. Two rules already bind the parts to come. The model will take each cell's glitch area for both directions of a flip and for both handovers (A to B and B to A), measured against one common delay, and select them by the pair phase, because a skew between the two handovers makes a spur near fs/2 - f that the bin-7 sine cannot show. The decoder's SDC will give data a maximum input delay of 7.0 ns and a minimum of 0.1 ns, matching the port timing above, so that the setup and hold rows cover data as well as ctl.
+The behavioural model, the decoder's self-checking bench, reset test and flow, the planted faults on the MSB driver and on the decoder, and the datasheet are listed in signoff/pending with their reasons. So are the crossings of the ranges (`make crossed`), which have not been run on the present circuit yet. Two rules already bind the parts to come. The model will take each cell's glitch area for both directions of a flip and for both handovers (A to B and B to A), measured against one common delay, and select them by the pair phase, because a skew between the two handovers makes a spur near fs/2 - f that the bin-7 sine cannot show. The decoder's SDC will give data a maximum input delay of 7.0 ns and a minimum of 0.1 ns, matching the port timing above, so that the setup and hold rows cover data as well as ctl.
