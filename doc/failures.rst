@@ -229,3 +229,11 @@ single devices, so the same charge costs it more time. The dummies now take
 swing within 10 % at typ, slow_cold and fast_hot (a gate-charge sweep of one
 switch against a switch and its dummy). The bench then read 1.01 pV s at typ
 and 0.96 pV s at slow_cold.
+
+Handover bench held at -40 C
+----------------------------
+
+The handover deck carried a .temp line for runs by hand, which came after
+the temperature that signoff supplies and so held every run at -40 C. The
+runs at hot corners and crossings read exactly the cold figures, which gave
+it away. The line is gone, and the hot runs were repeated.

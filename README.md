@@ -46,7 +46,7 @@ Other figures of the same run, which the specification does not bound:
 
 The ideal 8-bit DAC gives 59.0 dBc through the same sine measurement (its held output has the sinc droop), so the bin-7 SFDR sits on the quantisation floor. The circuit spur, the largest bin of the output's spectrum less that of the ideal held codes fitted in gain and delay, shows what the circuit adds below that floor (the third harmonic in each corner).
 
-The block benches give these figures (doc/runs/driver.txt and doc/runs/handover.txt). The driver bench drives four MSB switch loads. The handover bench switches cells 0, 4 and 11 with their drivers on the extracted array, and a unit and a cascode beside the array give the Vdsat that each margin is taken from.
+The block benches give these figures (doc/runs/driver.txt, doc/runs/handover.txt, and doc/runs/crossed.txt for the handover at fast_hot). The driver bench drives four MSB switch loads. The handover bench switches cells 0, 4 and 11 with their drivers on the extracted array, and a unit and a cascode beside the array give the Vdsat that each margin is taken from.
 
 | figure | typ | slow_cold | fast_hot | bench |
 |---|---|---|---|---|
@@ -54,8 +54,8 @@ The block benches give these figures (doc/runs/driver.txt and doc/runs/handover.
 | gate edges, rise 10-90 / fall 90-10 (ps) | 130-132 / 107 | 168-174 / 141-142 | 106 / 96 | driver |
 | driver setup / hold around the falling edge (ps) | 50 / 0 | 100 / 0 | 50 / 50 | driver |
 | overlap of a pair's gates in a reset during operation (ps) | 0 | 0 | 0 | driver |
-| smallest cascode / source margin through a handover (mV, design target 50) | | 70 / 137 | | handover |
-| clock-to-gate skew of cells 0, 4 and 11, rise / fall (ps, budget 5) | | 6.4 / 2.6 | | handover |
+| smallest cascode / source margin through a handover (mV, design target 50) | | 70 / 137 | 383 / 99 | handover |
+| clock-to-gate skew of cells 0, 4 and 11, rise / fall (ps, budget 5) | | 6.4 / 2.6 | 0.6 / 4.0 | handover |
 
 ## Ports
 
