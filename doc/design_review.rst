@@ -168,8 +168,8 @@ A review of the landed netlists and of the revised plan gave eight more cases.
        hot (Design failures, Unit sources out of saturation when hot).
      - handover bench on cells 0, 4 and 11 with cascode and source margins
        (make handover): at slow_cold on the extracted array the smallest
-       margins are 70 mV (cascode, cell 0) and 137 mV (source); the
-       crossings are listed as open in signoff/pending
+       margins are 70 mV (cascode, cell 0) and 137 mV (source), and at the
+       crossings 70 mV and 71 mV (doc/runs/crossed.txt)
    * - R14
      - A common-centroid segment spread over the matrix would give a common
        node of 300 to 500 um of Metal2, 50 to 85 fF against the 2 to 4 fF

@@ -110,4 +110,4 @@ make build
 
 ## Not built yet
 
-The behavioural model, the decoder's self-checking bench, reset test and flow, the planted faults on the MSB driver and on the decoder, and the datasheet are listed in signoff/pending with their reasons. So are the crossings of the ranges (`make crossed`), which have not been run on the present circuit yet. Two rules already bind the parts to come. The model will take each cell's glitch area for both directions of a flip and for both handovers (A to B and B to A), measured against one common delay, and select them by the pair phase, because a skew between the two handovers makes a spur near fs/2 - f that the bin-7 sine cannot show. The decoder's SDC will give data a maximum input delay of 7.0 ns and a minimum of 0.1 ns, matching the port timing above, so that the setup and hold rows cover data as well as ctl.
+The behavioural model, the decoder's self-checking bench, reset test and flow, the planted faults on the MSB driver and on the decoder, and the datasheet are listed in signoff/pending with their reasons. So are the crossings of the ranges (`make crossed`), of which only the handover and driver benches have been run on the present circuit (doc/runs/crossed.txt). Two rules already bind the parts to come. The model will take each cell's glitch area for both directions of a flip and for both handovers (A to B and B to A), measured against one common delay, and select them by the pair phase, because a skew between the two handovers makes a spur near fs/2 - f that the bin-7 sine cannot show. The decoder's SDC will give data a maximum input delay of 7.0 ns and a minimum of 0.1 ns, matching the port timing above, so that the setup and hold rows cover data as well as ctl.
