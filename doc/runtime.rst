@@ -88,9 +88,9 @@ Every bench's time-out is at least twice its longest recorded run, so that a
 machine of the same kind at half the speed still passes. The longest recorded
 runs are the first circuit's (doc/runs/simulator_options.txt and the CI run
 of the first circuit): ramp 3193 s at slow_cold, sine 1835 s, glitch 1069 s.
-The time-outs are 90 min for the ramp, 60 for the sine, 45 for the glitch
-bench, 30 for the handover bench and 20 for the driver bench (about 6 min
-recorded).
+The time-outs are 110 min for the ramp, 65 for the sine, 45 for the glitch
+bench, 40 for the handover bench (19 min recorded while CI shared the
+machine) and 20 for the driver bench (about 6 min recorded).
 
 Whole CI
 --------
