@@ -4,7 +4,8 @@ soaquad array linearity: DC sweep of all 256 codes through each switch pair, dra
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.param vdd=1.2
+* The supply vdd comes from signoff at each corner: a .param vdd here would follow
+* signoff's header and override it.
 .include ../cells/soaquad_bias.spice
 .include ../cells/soaquad_array.spice
 .include ../cells/soaquad_load.spice

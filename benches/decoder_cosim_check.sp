@@ -1,6 +1,7 @@
 soaquad decoder in d_cosim: quad code on ctl0..ctl47 and clock-to-ctl delay
 
-.param vdd=1.2
+* The supply vdd comes from signoff at each corner: a .param vdd here would follow
+* signoff's header and override it.
 .option noinit
 .include $ROOT/benches/decoder_cosim.inc
 

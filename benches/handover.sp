@@ -4,7 +4,8 @@ soaquad handover: cells 0, 4 and 11 with their drivers, common node and margins 
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ss
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_wcs
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_wcs
-.param vdd=1.08
+* The supply vdd comes from signoff at each corner: a .param vdd here would follow
+* signoff's header and override it.
 
 .include ../cells/soaquad_bias.spice
 .include ../cells/soaquad_array.spice

@@ -1,8 +1,7 @@
 * soaquad whole-DAC harness: supplies, clock, reset, data, decoder, DUT and next stage
-* Needs .param vdd and the 8 data sources vd0..vd7 (nodes d0_src..d7_src) of a stimulus file.
+* Needs vdd (signoff supplies it) and the 8 data sources vd0..vd7 (nodes d0_src..d7_src) of a stimulus file.
 
-* KLU takes about a quarter off these transients. The DC sweeps keep the default solver,
-* with which every seed converges: one slow_cold seed found no operating point with KLU.
+* KLU takes about a quarter off these transients.
 .option klu
 
 * supplies and reference

@@ -237,3 +237,20 @@ The handover deck carried a .temp line for runs by hand, which came after
 the temperature that signoff supplies and so held every run at -40 C. The
 runs at hot corners and crossings read exactly the cold figures, which gave
 it away. The line is gone, and the hot runs were repeated.
+
+Every corner at one supply
+--------------------------
+
+Each bench deck carried a ``.param vdd`` for runs by hand (1.2 V in the
+linearity, glitch, ramp, sine, driver and decoder decks, 1.08 V in the
+handover deck). In the decks that signoff writes out on this machine now,
+that line follows the header with the corner's supply, and ngspice keeps the
+last ``.param`` of a name: an operating point of the slow_cold linearity deck
+read vdda at 1.2 V, one of the fast_hot handover deck 1.08 V and one of the
+slow_cold driver deck 1.2 V. The runs recorded before did read the corners'
+supplies: the driver's clock-to-gate rise was 211 ps at ss, -40 C and 1.32 V
+against 334 ps at 1.08 V, and the glitch bench without the line reads the CI
+run of record's slow_cold and fast_hot areas (0.118 and 0.304 pV s) to the
+last digit. The lines are gone all the same, tests/test_benches.py keeps any
+line that sets the supply, temperature or seed out of the benches and cells,
+and the crossings were run again.

@@ -15,9 +15,13 @@ Three things bring the cost down:
   the ramp and sine decks set ``xtrtol=7``, because ngspice holds trtol at 1
   while the decoder's XSPICE devices are present. The glitch deck keeps trtol
   at 1, since xtrtol=7 moved its slow_cold area by 0.026 pV s, over the
-  0.02 pV s allowed (doc/runs/simulator_options.txt). The DC sweeps keep the
-  default solver, because one slow_cold seed found no operating point with
-  KLU.
+  0.02 pV s allowed (doc/runs/simulator_options.txt).
+* The DC sweeps use KLU with a pivot threshold of 1e-2 (``.option klu
+  pivrel=1e-2`` in benches/array_sweep.inc). On 20 slow_cold seeds it read
+  every INL and DNL within 3e-5 LSB of the default solver, and the 20 runs
+  took 578 s of CPU against 815 s, because fewer sweep points fell back to
+  gmin or source stepping (doc/runs/dc_solver.txt). Without the threshold an
+  earlier slow_cold seed found no operating point with KLU.
 * Every bench simulates the array's merged extraction (below).
 
 Sixteen sine periods
@@ -74,8 +78,10 @@ DC sweeps
 ---------
 
 A linearity run sweeps all 256 codes once through each switch pair in
-quarter codes, in Gray order. On the merged extraction it takes about 47 s of
-CPU at slow_cold (946 s for 20 seeds, three at a time). The 63 runs of
+quarter codes, in Gray order. On the merged extraction it took about 47 s of
+CPU at slow_cold with the default solver (946 s for 20 seeds, three at a
+time), and about 29 s with KLU (578 s for 20 seeds, six at a time, with two
+glitch runs beside them). The 63 runs of
 signoff/soaquad.toml and the 60 of signoff/soaquad_array.toml together take
 about 95 CPU minutes. A 1.2 V gate swing costs about 40 Newton iterations
 whatever the step, which is why the Gray order, with one cell moving per code,
