@@ -1,8 +1,9 @@
 """Static checks of the benches and cells: nothing in them may set what signoff sets at each corner.
 
 signoff writes the corner's supply and temperature into its header, ahead of the deck's own
-lines, and ngspice keeps the last .param of a name. A deck's own .param vdd therefore held
-every corner at one supply until it was found; these tests keep such lines out.
+lines, and ngspice keeps the last .param of a name, so a deck's own .param vdd holds every
+corner at that one supply (seen in the decks that signoff writes on this machine). These
+tests keep such lines out.
 """
 
 import re
