@@ -169,7 +169,8 @@ A review of the landed netlists and of the revised plan gave eight more cases.
      - handover bench on cells 0, 4 and 11 with cascode and source margins
        (make handover): at slow_cold on the extracted array the smallest
        margins are 70 mV (cascode, cell 0) and 137 mV (source), and at the
-       crossings 70 mV and 71 mV (doc/runs/crossed.txt)
+       crossings 75.7 mV (cascode, ss, 1.08 V, 85 C) and 71.3 mV (source,
+       ff, 1.08 V, 85 C) (doc/runs/crossed.txt)
    * - R14
      - A common-centroid segment spread over the matrix would give a common
        node of 300 to 500 um of Metal2, 50 to 85 fF against the 2 to 4 fF
@@ -208,8 +209,10 @@ A review of the landed netlists and of the revised plan gave eight more cases.
        Dummies on the common node). The dummies are back on vss, sized to
        an MSB gate's charge at mid swing, and the skew is measured.
      - handover bench: clock to gate of cells 0, 4 and 11 with their real
-       loads, 6.4 ps of rise skew and 2.6 ps of fall skew at slow_cold
-       (listed as open in signoff/pending); glitch at every corner
+       loads, 6.4 ps of rise skew and 2.6 ps of fall skew at slow_cold, and
+       3.98 ps of fall skew at fast_hot, with cell 0 early on the rise when
+       cold and late on the fall when hot (doc/runs/handover.txt; listed as
+       open in signoff/pending); glitch at every corner and crossing
    * - R18
      - With rst_n pulled low while bp is high, bn rose at once but bp fell
        only through the keeper, so both B gates were high for 3.7 ns at

@@ -55,6 +55,13 @@ runs sharing the 8 cores. CPU is user and system time from /usr/bin/time.
 
 A period here is one of the 18 simulated, operating point included.
 
+The comparison was repeated at commit f1af327 with the two runs alone on the
+machine: signoff's own decks of both circuits at typical, cut to 180 ns, run
+by ngspice side by side with signoff's .spiceinit. The first circuit took
+309.2 s of CPU (17.2 s a period) and the present one 124.5 s (6.9 s a
+period), a ratio of 0.40. The first circuit's figure also gives the speed of
+this machine for the figures below.
+
 Merged extraction
 -----------------
 
@@ -101,26 +108,56 @@ machine) and 20 for the driver bench (about 6 min recorded).
 Whole CI
 --------
 
-``bash .ci/run`` ran on a clean clone of commit 48751bf, with an empty HOME
-and a copy of the shared folder beside it, under /usr/bin/time. It took
-52.3 min of wall time and 269 CPU minutes (16055 s user and 100 s system), and
-ended in SIGNOFF OPEN for signoff/soaquad.toml, with only the rows of the
-model and the decoder open, and SIGNOFF PASS for signoff/soaquad_array.toml.
-The spec check of the whole DAC took 2901 s and that of the array 1064 s.
+``bash .ci/run`` ran on a clean clone of commit f1af327, with an empty HOME
+and a copy of the shared folder beside it, under /usr/bin/time, with no other
+run on the machine for all but its first few minutes. It took 44.8 min of wall
+time and 218 CPU minutes (12983 s user and 92 s system), and ended in SIGNOFF
+OPEN for signoff/soaquad.toml, with only the rows of the model and the decoder
+open, and SIGNOFF PASS for signoff/soaquad_array.toml. The spec check of the
+whole DAC took 2158 s and that of the array 321 s. The machine ran the first
+circuit's 16 sine periods in 309 s of CPU (above).
 
-That run is not a clean measure of the cost. make test then started both
-configurations at once, each on all 8 cores, so up to 16 ngspice runs shared
-the 8 cores, and a handover run and the crossed-corner block runs (up to six
-more) shared the machine too. A run's CPU time grows when the cores are
-oversubscribed. make test now runs the two configurations one after the
-other. Summed over the runs, the DC sweeps took 266 min of wall time and the
-whole-DAC transients 136 min, so the DC sweeps are about two thirds of the
-cost: 123 runs, each a sweep of both pairs, about 47 s of CPU when three run
-at a time. The longest ramp took 22.6 min of wall time under that load.
+From the start and end of each run's files, the runs took (summed wall time,
+about the CPU time, since signoff keeps at most 8 runs on the 8 cores):
 
-By these figures, as an estimate and not a measured run, the whole CI takes about 200 CPU minutes on an unloaded
-machine of this speed, 96 of them in the DC sweeps, over the 160 CPU minutes
-that the plan allows with the array drawn. A machine of 2 cores would then
-need about 100 min of its 120. On 8 cores the wall time is set by the slow_cold
-ramp, which signoff starts after the DC sweeps, about 45 min in all, against
-the 30 min that the specification aims at. Both stand in signoff/pending.
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Sum (min)
+     - Longest (min)
+   * - ramp
+     - 3
+     - 64.5
+     - 22.3 (slow_cold)
+   * - sine
+     - 3
+     - 39.3
+     - 13.7
+   * - glitch
+     - 3
+     - 32.0
+     - 10.9
+   * - linearity (whole DAC)
+     - 63
+     - 36.8
+     - 0.7
+   * - array_linearity (array alone)
+     - 60
+     - 37.1
+     - 0.9
+
+The DC sweeps now take about a third of the cost and the whole-DAC
+transients two thirds. signoff starts the runs in the order of the rows of the
+locked limits, so the 63 sweeps ran first (5 min), then eight of the nine
+transients, and the fast_hot ramp waited for a free core until the first
+glitch run ended at 15 min. That ramp, 21 min long, set the 36 min of the
+whole DAC's spec check. The 123 sweeps of the two configurations are the same
+deck on the same extracted array at the same corners and seeds, and read the
+same figures.
+
+The 218 CPU minutes are over the 160 that the plan allows with the array
+drawn, and the 44.8 min over the 30 min aim on 8 cores. A machine of 2 cores
+would need about 110 min of its 120, as an estimate from the CPU time. Both
+stand in signoff/pending (ci_cpu_budget).

@@ -16,11 +16,11 @@ iref (10 µA from the bench) ─► bias (cascode NMOS mirror) ── vbn, vbc �
 
 ![The drawn array: the 16 by 16 unit matrix in its ring of dummies, the segment buses below it, and the row of cascodes and quad switches facing the drivers](doc/soaquad_array.png)
 
-The array is drawn by layout/soaquad_array.py (`make layout`, which also writes the picture above). The 255 units and a spare fill a 16 by 16 matrix inside a ring of dummy units. Every thermometer segment has 8 units in each quadrant, placed with point symmetry about the centre, and the binary cells sit around the centre. Each segment's bus runs to its cascode, which stands beside its quad switch, so the long bus is on the cascode's source and every common node stays short. The array is 325 by 166 um.
+The array is drawn by layout/soaquad_array.py (`make layout`, which also writes the picture above). The 255 units and a spare fill a 16 by 16 matrix inside a ring of dummy units. Every thermometer segment has 8 units in each quadrant, placed with point symmetry about the centre, and the binary cells sit around the centre. Each segment's bus runs to its cascode, which stands beside its quad switch, so the long bus is on the cascode's source and every common node stays short. The array is 315 by 166 um.
 
 ## Results
 
-Every figure below is judged on the extracted array: signoff simulates the merged netlist of the drawn array (layout/merge_extracted.py) in every bench, with the bias, drivers and loads as schematics. The figures come from the CI run of `bash .ci/run` on a clean clone of commit 48751bf, which ran `signoff run` on signoff/soaquad.toml and signoff/soaquad_array.toml. Corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs) and fast_hot (ff, 1.32 V, 85 C, bcs). Linearity figures are the worst of 20 mismatch seeds at each corner, taken over both switch pairs. Transient benches are mismatch-free. What the run printed is kept in doc/runs/ci.txt. The commits after it changed documents, the way the post steps read files (pytest passes) and the order in which make test runs the two configurations, so no figure moves.
+Every figure below is judged on the extracted array: signoff simulates the merged netlist of the drawn array (layout/merge_extracted.py) in every bench, with the bias, drivers and loads as schematics. The figures come from the CI run of `bash .ci/run` on a clean clone of commit f1af327, which ran `signoff run` on signoff/soaquad.toml and signoff/soaquad_array.toml. Corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs) and fast_hot (ff, 1.32 V, 85 C, bcs). Linearity figures are the worst of 20 mismatch seeds at each corner, taken over both switch pairs. Transient benches are mismatch-free. What the run printed is kept in doc/runs/ci.txt. The commits after it changed documents only.
 
 | row | limit | typ | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
@@ -56,6 +56,8 @@ The block benches give these figures (doc/runs/driver.txt, doc/runs/handover.txt
 | overlap of a pair's gates in a reset during operation (ps) | 0 | 0 | 0 | driver |
 | smallest cascode / source margin through a handover (mV, design target 50) | | 70 / 137 | 383 / 99 | handover |
 | clock-to-gate skew of cells 0, 4 and 11, rise / fall (ps, budget 5) | | 6.4 / 2.6 | 0.6 / 4.0 | handover |
+
+The same four block benches ran once, outside CI, at the ten crossings of the ranges that the locked corners leave out: ss at 1.32 V and -40 C and at 1.08 V and 85 C, ff at 1.08 V at both temperatures, sf and fs at 1.08 V at both temperatures, ss at -40 C with the passives bcs and ff at 85 C with the passives wcs (`make crossed`, doc/runs/crossed.txt). Every row these benches give is met at every crossing. The worst figures are INL 0.301 LSB and DNL 0.299 LSB over 20 seeds, a glitch of 0.351 pV s, a cascode margin of 75.7 mV and a source margin of 71.3 mV. The clock-to-gate rise skew between cells is 6.4 and 6.2 ps at the two ss crossings at 1.08 V, over its 5 ps budget as at slow_cold.
 
 ## Ports
 
@@ -110,4 +112,4 @@ make build
 
 ## Not built yet
 
-The behavioural model, the decoder's self-checking bench, reset test and flow, the planted faults on the MSB driver and on the decoder, and the datasheet are listed in signoff/pending with their reasons. So are the crossings of the ranges (`make crossed`), of which only the handover and driver benches have been run on the present circuit (doc/runs/crossed.txt). Two rules already bind the parts to come. The model will take each cell's glitch area for both directions of a flip and for both handovers (A to B and B to A), measured against one common delay, and select them by the pair phase, because a skew between the two handovers makes a spur near fs/2 - f that the bin-7 sine cannot show. The decoder's SDC will give data a maximum input delay of 7.0 ns and a minimum of 0.1 ns, matching the port timing above, so that the setup and hold rows cover data as well as ctl.
+The behavioural model, the decoder's self-checking bench, reset test and flow, the planted faults on the MSB driver and on the decoder, and the datasheet are listed in signoff/pending with their reasons. Two rules already bind the parts to come. The model will take each cell's glitch area for both directions of a flip and for both handovers (A to B and B to A), measured against one common delay, and select them by the pair phase, because a skew between the two handovers makes a spur near fs/2 - f that the bin-7 sine cannot show. The decoder's SDC will give data a maximum input delay of 7.0 ns and a minimum of 0.1 ns, matching the port timing above, so that the setup and hold rows cover data as well as ctl.
