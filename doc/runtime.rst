@@ -101,9 +101,13 @@ Every bench's time-out is at least twice its longest recorded run, so that a
 machine of the same kind at half the speed still passes. The longest recorded
 runs are the first circuit's (doc/runs/simulator_options.txt and the CI run
 of the first circuit): ramp 3193 s at slow_cold, sine 1835 s, glitch 1069 s.
-The time-outs are 110 min for the ramp, 65 for the sine, 45 for the glitch
-bench, 40 for the handover bench (19 min recorded while CI shared the
-machine) and 20 for the driver bench (about 6 min recorded).
+The crossings, run with up to 16 ngspice runs on the 8 cores, give the
+longest runs of the block benches: a DC sweep took 14.6 min (ss, 1.32 V,
+-40 C, where each sweep falls back to gmin stepping about 300 times), a
+handover run 24.1 min, a driver run 11.3 min and a glitch run 20.3 min
+(doc/runs/crossed.txt). The time-outs are 110 min for the ramp, 65 for the
+sine, 45 for the glitch bench, 30 for the DC sweep (signoff's default, written
+out), 50 for the handover bench and 25 for the driver bench.
 
 Whole CI
 --------
