@@ -119,7 +119,11 @@ time and 218 CPU minutes (12983 s user and 92 s system), and ended in SIGNOFF
 OPEN for signoff/soaquad.toml, with only the rows of the model and the decoder
 open, and SIGNOFF PASS for signoff/soaquad_array.toml. The spec check of the
 whole DAC took 2158 s and that of the array 321 s. The machine ran the first
-circuit's 16 sine periods in 309 s of CPU (above).
+circuit's 16 sine periods in 309 s of CPU (above). A second run, on a clean
+clone of commit f010200 (which changed only documents and the time-outs of
+benches that CI does not run), took 44.8 min and 215 CPU minutes (12799 s
+user and 91 s system), with the same verdicts and every figure in signoff's
+values.csv the same.
 
 From the start and end of each run's files, the runs took (summed wall time,
 about the CPU time, since signoff keeps at most 8 runs on the 8 cores):
