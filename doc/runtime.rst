@@ -87,10 +87,10 @@ DC sweeps
 A linearity run sweeps all 256 codes once through each switch pair in
 quarter codes, in Gray order. On the merged extraction it took about 47 s of
 CPU at slow_cold with the default solver (946 s for 20 seeds, three at a
-time), and about 29 s with KLU (578 s for 20 seeds, six at a time, with two
-glitch runs beside them). The 63 runs of
-signoff/soaquad.toml and the 60 of signoff/soaquad_array.toml together take
-about 95 CPU minutes. A 1.2 V gate swing costs about 40 Newton iterations
+time), and about 29 s with KLU (578 s for 20 seeds, six at a time, with up
+to two glitch runs beside them). The 63 runs of signoff/soaquad.toml and the
+60 of signoff/soaquad_array.toml took about 74 CPU minutes in the CI run
+below. A 1.2 V gate swing costs about 40 Newton iterations
 whatever the step, which is why the Gray order, with one cell moving per code,
 takes about 30 % less than the natural order.
 
@@ -147,11 +147,11 @@ about the CPU time, since signoff keeps at most 8 runs on the 8 cores):
      - 3
      - 32.0
      - 10.9
-   * - linearity (whole DAC)
+   * - linearity (signoff/soaquad.toml)
      - 63
      - 36.8
      - 0.7
-   * - array_linearity (array alone)
+   * - array_linearity (signoff/soaquad_array.toml)
      - 60
      - 37.1
      - 0.9
