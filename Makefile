@@ -9,10 +9,11 @@ PYTHON_EXE ?= python3
 T0       := 20e-9
 PERIOD   := 10e-9
 
-STIMULI  := benches/stimulus/ramp.inc benches/stimulus/sine.inc benches/stimulus/glitch.inc
+STIMULI  := benches/stimulus/ramp.inc benches/stimulus/sine.inc benches/stimulus/glitch.inc \
+            benches/stimulus/model_steps.inc
 DECODER  := build/soaquad_decoder.vvp
 
-.PHONY: all build layout post typ corners glitch handover driver cosim linearity crossed test stimulus clean
+.PHONY: all build layout post typ corners glitch handover driver cosim linearity model model-check decoder flow datasheet noise crossed test stimulus clean
 
 all: build
 
@@ -72,6 +73,41 @@ cosim: build
 linearity:
 	$(SIGNOFF) sim $(CONFIG) linearity
 
+# The behavioural model: its block simulations, the transistor bin-7 sine and the model's
+# 16384-sample spectrum in bin 7373, at every corner.
+model: build
+	$(SIGNOFF) sim $(CONFIG) model
+
+# The model's block simulations and the model at typical, without the transistor sine,
+# judged against the specification's 0.45 fs SFDR. A planted fault on a driver runs it.
+MODEL_CHECK := build/model_check
+model-check:
+	$(SIGNOFF) sim model/model_check.toml model_check --corner typ --out $(MODEL_CHECK)
+	$(PYTHON) -m measure.model judge $(MODEL_CHECK)/spec/model_check/typ/command.log signoff/soaquad.limits.toml
+
+# The decoder's self-checking testbench around the model (Verilator) and its reset test
+# (Icarus), and the decoder through the kit's stock OpenROAD flow (needs FLOW_HOME).
+decoder:
+	$(SIGNOFF) sim $(CONFIG) decoder
+
+flow:
+	bash flow/run.sh build/flow
+
+# Datasheet curves at typical: the seeds' DC sweeps, the glitch bench and the model bench,
+# then the pictures in doc/ (needs matplotlib)
+DATASHEET := build/datasheet
+datasheet: build
+	$(SIGNOFF) sim $(CONFIG) linearity --corner typ --out $(DATASHEET)/linearity -j 2
+	$(SIGNOFF) sim $(CONFIG) glitch --corner typ --out $(DATASHEET)/glitch
+	$(SIGNOFF) sim $(CONFIG) model --corner typ --out $(DATASHEET)/model
+	$(PYTHON) -m measure.plots linearity $(DATASHEET)/linearity
+	$(PYTHON) -m measure.plots glitch $(DATASHEET)/glitch
+	$(PYTHON) -m measure.plots model $(DATASHEET)/model
+
+# Output noise at mid-scale from .noise, an estimate, at the three corners
+noise: build
+	$(SIGNOFF) sim $(CONFIG) noise
+
 # Crossings of the ranges that the locked corners leave out, run once outside CI.
 # ss and ff at the other supply or temperature are the locked corners with --at.
 CROSSED_BENCHES := linearity handover driver glitch
@@ -82,9 +118,20 @@ crossed: build
 	$(SIGNOFF) sim $(CROSSED) $(CROSSED_BENCHES) --corner fast_hot --at vdd=1.08 --at temp=-40
 	$(SIGNOFF) sim $(CROSSED) $(CROSSED_BENCHES) --corner sf_cold,sf_hot,fs_cold,fs_hot,slow_cold_bcs,fast_hot_wcs
 
+# The configurations run side by side, so that the array's DC sweeps fill the cores that
+# the whole DAC's last transients and faults leave idle. Each log is printed once its run ends.
 test: build
 	$(PYTHON) -m pytest -q tests
-	for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+	mkdir -p build/test && rm -f build/test/*.status build/test/*.log
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( $(SIGNOFF) run $$config > build/test/$$name.log 2>&1; echo $$? > build/test/$$name.status ) & \
+	done; wait
+	status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  cat build/test/$$name.log; \
+	  [ "$$(cat build/test/$$name.status 2>/dev/null)" = 0 ] || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build

@@ -16,9 +16,10 @@ soaquad glitch: whole DAC, full-scale step, 0x7F to 0x80, held 0x80 and 0x80 to 
 .include stimulus/glitch.inc
 
 .save v(out_p) v(out_n) v(iref)
-* areas of a fraction of a pV s, so a tight reltol and 50 ps steps
+* areas of a fraction of a pV s, so a tight reltol and 100 ps steps at most
+* (at slow_cold 100 ps moved no area by 0.0001 pV s from 50 ps, for 0.88 of the CPU)
 .option reltol=1e-4
-.tran 5p 325n 0 50p
+.tran 5p 225n 0 100p
 
 .control
 run

@@ -35,8 +35,8 @@ column names the test or run that now covers each finding.
        asynchronously, and every bench holds rst_n low from t = 0 through the
        operating point.
      - vbn_drift_mv printed by the ramp, sine and glitch benches at every
-       corner; the decoder's reset test is not built yet (listed in
-       signoff/pending)
+       corner; the decoder's reset test in Icarus (decoder bench,
+       decoder.unknown_outputs)
    * - R3
      - The CPU time of the whole-DAC transients was budgeted from half the
        devices and 40 % of the time points, 2.5 to 3.5 times too low.
@@ -60,7 +60,9 @@ column names the test or run that now covers each finding.
      - Master-slave registers in the drivers load on the falling edge, giving
        half a period of setup and hold; bridge and cosimulation delays are set.
      - driver bench (benches/driver.sp) setup and hold at slow_cold and
-       fast_hot; the flow's slack rows are not built yet (listed)
+       fast_hot; the flow bench's decoder_setup and decoder_hold rows, whose
+       SDC bounds ctl against the falling edge with the driver bench's worst
+       setup (100 ps) and hold (50 ps)
    * - R6
      - A glitch window that starts at the falling edge misses a cell that
        switches a period early or late, and the glitch run had no full-scale
@@ -70,7 +72,8 @@ column names the test or run that now covers each finding.
        0x00 to 0xFF step an even number of periods earlier gives the
        area-equivalent delay.
      - pytest: RC step of known delay, record without the full-scale step
-       (must fail); the planted fault on MSB cell 4 is not built yet (listed)
+       (must fail); the planted fault msb_rising_edge (cell 8's driver on the
+       rising edge) must fail the glitch row
    * - R7
      - A dead DAC passes: a flat ramp has no step outside 0 to 2 LSB, a flat
        glitch record has no area difference.
@@ -93,15 +96,17 @@ column names the test or run that now covers each finding.
        finger mirror written by ng alone is 1 to 1 and gives 2.55 mA.
      - minor
      - w_ref = 5 w_f with ng = 5 and w_unit = 2 w_f with ng = 2.
-     - full_scale at every corner (1.02 mA at typical); the planted fault is
-       not built yet (listed)
+     - full_scale at every corner (1.02 mA at typical); the planted fault
+       reference_fingers (4 fingers) must fail it
    * - R10
      - The quantisation floor at 0.45 fs is 66.4 dBc once the sinc droop of
        the fundamental is counted, so 10 ps of skew misses the stretch row.
      - minor
      - Skew held under 5 ps; the model carries each cell's glitch area for
        each direction of a flip.
-     - the model is not built yet (listed)
+     - model bench at every corner: sfdr_045fs and its stretch row from the
+       model, with each cell's areas for every flip and handover
+       (doc/runs/model.txt)
 
 Second review
 -------------
@@ -126,8 +131,9 @@ A second reading of the plan and the specification gave two more cases.
      - The model takes each cell's glitch area for both flip directions and
        both handovers (A to B, B to A), measured against one common delay, and
        selects them by the pair phase.
-     - the model is not built yet; the rule stands in its description and the
-       case is listed in signoff/pending
+     - model bench: the model selects each cell's areas by the pair that
+       takes over, and pytest (tests/test_model.py) plants a late handover
+       into pair B on the MSB cells and finds it again in the fitted areas
    * - R12
      - Data timing at the ports is not stated. A host that launches data on
        the rising edge that samples it can break hold inside the decoder,
@@ -137,8 +143,9 @@ A second reading of the plan and the specification gave two more cases.
      - State the setup and hold times of data at the ports, allowing a launch
        on the rising edge, and set matching minimum and maximum input delays
        in the SDC, so that both slack rows cover data.
-     - the flow is not built yet; the port timing is in the README and the
-       case is listed in signoff/pending
+     - flow bench: the SDC gives data and rst_n input delays of 7.0 ns
+       (maximum) and 0.1 ns (minimum), and decoder_setup and decoder_hold
+       cover them; the worst setup and hold paths both start at data
 
 Third review
 ------------
@@ -193,7 +200,10 @@ A review of the landed netlists and of the revised plan gave eight more cases.
        sine, at every corner. The drivers are 93 % of the PSP instances, and
        the 8-core time is set by the slow_cold ramp alone.
      - serious
-     - No fault reruns a whole-DAC transient bench. Slimmer drivers, KLU and a
+     - No fault reruns the model bench. The driver fault's model side runs
+       make model-check (the model's block simulations and the model at
+       typical, no transistor sine), and its glitch side reruns the glitch
+       bench, the shortest whole-DAC transient. Slimmer drivers, KLU and a
        merged extraction bring the cost down.
      - Run time, sections Sixteen sine periods and Whole CI
    * - R17

@@ -254,3 +254,33 @@ run of record's slow_cold and fast_hot areas (0.118 and 0.304 pV s) to the
 last digit. The lines are gone all the same, tests/test_benches.py keeps any
 line that sets the supply, temperature or seed out of the benches and cells,
 and the crossings were run again.
+
+Model samples taken on its own edge
+-----------------------------------
+
+The first behavioural model gave each of its 32 samples a period as the value
+of its output at the sample instant. Its first-order edge has a time constant
+of 239 ps at typ, shorter than the 312.5 ps between samples, and the step
+started 6.5 ps before a sample instant, so that sample read each period's
+glitch at its peak. The model then showed a tone at fs/2 of -63 dBc on the
+bin-7 sine, where the transistors show -91 dBc, and 58.3 dBc of SFDR at
+0.45 fs, all of it that tone. Each sample is now the mean of the model's
+output over its own 1/32 of the period, centred on the instant at which the
+transistor bench samples, which keeps every glitch's area whatever the phase
+of the edge. On the same typ records the model's largest circuit spur went
+from -63.0 to -67.8 dBc and its 0.45 fs SFDR from 58.3 to 63.2 dBc.
+
+Glitch record refused on a late cell
+------------------------------------
+
+The planted fault that puts cell 8's driver on the rising edge made cell 8
+take each code 1.5 periods late. The glitch window closes one and a half
+periods after the sampling edge, so at the 0x7F to 0x80 carry the window
+ended with cell 8 still off, the step read -35 LSB, and the post step refused
+the record as it must refuse a dead DAC. The glitch row then had no value
+instead of a failing one. The level after a step is now the settled level of
+the new code at the end of its hold, just before the next code is sampled,
+so a late cell stays in the ideal step and its lateness lands in the area
+(597 pV s with the fault at typ). On healthy records the areas moved by
+0.0045 pV s at typ and 0.0042 pV s at slow_cold, the settling after the
+window that the old level left out.

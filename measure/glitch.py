@@ -23,31 +23,48 @@ def window_bounds(edge, period):
     return edge, edge + 1.5 * period
 
 
-def settled_values(t, v, edge, period, settle=SETTLE):
-    """Mean of v just before the window opens and just before it closes."""
+def settled_values(t, v, edge, period, settle=SETTLE, hold_end=None):
+    """Mean of v just before the window opens, and the settled level of the new code.
+
+    The new code's level is taken just before hold_end, the end of its hold, or just
+    before the window closes when no hold end is given. A cell that switches after the
+    window then still counts in the ideal step, and its lateness in the area.
+    """
     start, stop = window_bounds(edge, period)
-    return window_mean(t, v, start - settle, start), window_mean(t, v, stop - settle, stop)
+    end = stop if hold_end is None else hold_end
+    if end < stop:
+        raise MeasureError(f"the hold ending at {end:.6g} s ends before its window at {stop:.6g} s")
+    return window_mean(t, v, start - settle, start), window_mean(t, v, end - settle, end)
 
 
-def area_delay(t, v, edge, period, settle=SETTLE):
+def area_delay(t, v, edge, period, settle=SETTLE, hold_end=None):
     """Return (delay from the edge, value before, value after) of a step in its window.
 
     The delay puts an ideal step where it leaves the same area as the real one.
     """
     start, stop = window_bounds(edge, period)
-    before, after = settled_values(t, v, edge, period, settle)
+    before, after = settled_values(t, v, edge, period, settle, hold_end)
     if after == before:
         raise MeasureError("no step in the window")
     missing = after * (stop - start) - window_integral(t, v, start, stop)
     return missing / (after - before), before, after
 
 
-def glitch_area(t, v, edge, period, delay, settle=SETTLE):
+def glitch_area(t, v, edge, period, delay, settle=SETTLE, hold_end=None):
     """Area of v less an ideal step placed delay after the edge, over the window."""
     start, stop = window_bounds(edge, period)
-    before, after = settled_values(t, v, edge, period, settle)
+    before, after = settled_values(t, v, edge, period, settle, hold_end)
     ideal = before * delay + after * (stop - start - delay)
     return window_integral(t, v, start, stop) - ideal, before, after
+
+
+def hold_ends(codes, indices, t0, period):
+    """Sampling edge of the next other code after each window's code, or after the last code."""
+    ends = {}
+    for name, index in indices.items():
+        later = [j for j in range(index + 1, len(codes)) if codes[j] != codes[index]]
+        ends[name] = sample_time(later[0] if later else len(codes), t0, period)
+    return ends
 
 
 def measure(argv=None):
@@ -57,33 +74,34 @@ def measure(argv=None):
 
     wave = read_waveform(args.file, "time", ["vdiff", "vbn"])
     t, v = wave["time"], wave["vdiff"]
-    _, indices = glitch_sequence()
+    codes, indices = glitch_sequence()
     edges = {name: sample_time(index, args.t0, period) for name, index in indices._asdict().items()}
+    ends = hold_ends(codes, indices._asdict(), args.t0, period)
     for name, edge in edges.items():
         start, stop = window_bounds(edge, period)
-        require_span(t, start - SETTLE, stop, f"{name} window")
+        require_span(t, start - SETTLE, ends[name], f"{name} window and hold")
         require_time_step(t, start - SETTLE, stop, period / 32, f"{name} window")
 
     # full-scale step
-    before, after = settled_values(t, v, edges["full_scale"], period)
+    before, after = settled_values(t, v, edges["full_scale"], period, hold_end=ends["full_scale"])
     full_scale = after - before
     low, high = (limit * NOMINAL_FULL_SCALE for limit in FULL_SCALE_LIMITS)
     if not low <= full_scale <= high:
         raise MeasureError(
             f"full-scale step is {full_scale * 1e3:.4g} mV, outside {low * 1e3:.4g} to {high * 1e3:.4g} mV"
         )
-    delay, _, _ = area_delay(t, v, edges["full_scale"], period)
+    delay, _, _ = area_delay(t, v, edges["full_scale"], period, hold_end=ends["full_scale"])
     if not 0 < delay < 1.5 * period:
         raise MeasureError(f"full-scale step delay {delay * 1e9:.4g} ns falls outside its window")
     lsb = full_scale / 255
 
     # windows
-    step, before, after = glitch_area(t, v, edges["carry"], period, delay)
+    step, before, after = glitch_area(t, v, edges["carry"], period, delay, hold_end=ends["carry"])
     carry = (after - before) / lsb
     if not CARRY_LIMITS[0] <= carry <= CARRY_LIMITS[1]:
         raise MeasureError(f"0x7F to 0x80 step is {carry:.4g} LSB, outside {CARRY_LIMITS[0]} to {CARRY_LIMITS[1]} LSB")
-    held, _, _ = glitch_area(t, v, edges["held"], period, delay)
-    step81, _, _ = glitch_area(t, v, edges["step81"], period, delay)
+    held, _, _ = glitch_area(t, v, edges["held"], period, delay, hold_end=ends["held"])
+    step81, _, _ = glitch_area(t, v, edges["step81"], period, delay, hold_end=ends["step81"])
 
     note("measure.glitch", f"full-scale step {full_scale * 1e3:.5g} mV, LSB {lsb * 1e3:.4g} mV")
     return {

@@ -26,6 +26,15 @@ def sample_times(t0, period):
     return start + interval * np.arange(SINE_LENGTH * POINTS_PER_PERIOD)
 
 
+def record_samples(wave, t0, period):
+    """v_diff of a transient sine record at the sampling instants."""
+    t = wave["time"]
+    times = sample_times(t0, period)
+    require_span(t, times[0], times[-1], "128-period sine record")
+    require_time_step(t, times[0], times[-1], period / POINTS_PER_PERIOD, "interpolation at 32 points a period")
+    return np.interp(times, t, wave["vdiff"])
+
+
 def held_codes():
     """The bench's codes as an ideal DAC holds them, at the instants of sample_times."""
     return np.repeat(np.array(sine_codes(), dtype=float), POINTS_PER_PERIOD)
@@ -36,11 +45,7 @@ def measure(argv=None):
     args = parser.parse_args(argv)
 
     wave = read_waveform(args.file, "time", ["vdiff", "vbn"])
-    t = wave["time"]
-    times = sample_times(args.t0, args.period)
-    require_span(t, times[0], times[-1], "128-period sine record")
-    require_time_step(t, times[0], times[-1], args.period / POINTS_PER_PERIOD, "interpolation at 32 points a period")
-    samples = np.interp(times, t, wave["vdiff"])
+    samples = record_samples(wave, args.t0, args.period)
 
     amplitude = tone_amplitude(samples, SINE_CYCLES)
     low, high = (limit * NOMINAL_AMPLITUDE for limit in AMPLITUDE_LIMITS)

@@ -75,12 +75,46 @@ def glitch_sequence():
     window sees the same switch pair take over, and each code is held at least
     three periods before its window.
     """
-    codes = [0x00] * 8 + [0xFF] * 6 + [0x7F] * 4 + [0x80] * 8 + [0x81] * 4
-    edges = GlitchEdges(full_scale=8, carry=18, held=22, step81=26)
+    codes = [0x00] * 4 + [0xFF] * 4 + [0x7F] * 4 + [0x80] * 6 + [0x81] * 2
+    edges = GlitchEdges(full_scale=4, carry=12, held=16, step81=18)
     return codes, edges
 
 
-SEQUENCES = {"ramp": ramp_sequence, "sine": sine_sequence, "glitch": lambda: glitch_sequence()[0]}
+def cell_states(code):
+    """On state of the 12 cells for a code: 5 binary cells, then thermometer cells 1 to 7."""
+    binary = [(code >> bit) & 1 for bit in range(5)]
+    thermometer = [int(code >> 5 >= level) for level in range(1, 8)]
+    return binary + thermometer
+
+
+def model_steps_sequence():
+    """Codes that flip each cell on and off alone, in both handovers.
+
+    Each cell in turn goes on, stays, goes off, goes on, stays and goes off,
+    starting from a code where it is off, so it makes every flip (on, off and
+    held on) once into each pair. A thermometer cell can only move with the
+    cells below it on, so cell 4 + k toggles between codes 32 (k - 1) and 32 k
+    and goes on once more at the end to start the next level. Four held zeros
+    give the areas with no cell on, and a full-scale block gives the delay and
+    settling of the whole array.
+    """
+    codes = [0] * 4
+
+    def block(off, on):
+        return [on, on, off, on, on, off]
+
+    codes += block(0, 255)
+    for bit in range(5):
+        codes += block(0, 1 << bit)
+    for level in range(1, 8):
+        codes += block(32 * (level - 1), 32 * level)
+        if level < 7:
+            codes.append(32 * level)
+    return codes
+
+
+SEQUENCES = {"ramp": ramp_sequence, "sine": sine_sequence, "glitch": lambda: glitch_sequence()[0],
+             "model_steps": model_steps_sequence}
 
 
 # PWL sources

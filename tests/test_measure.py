@@ -697,18 +697,31 @@ def test_glitch_cli_areas_in_both_orders(tmp_path, step_area, held_area):
     assert values["vbn_drift_mv"] == pytest.approx(0.1, abs=1e-4)
 
 
+def test_glitch_cli_counts_a_cell_that_switches_after_its_window(tmp_path):
+    # an MSB cell that takes the carry's code two periods late, as a driver on the wrong edge would
+    t, v, vbn = glitch_case(0.0, 0.0)
+    _, edges = stimulus.glitch_sequence()
+    late = (t >= stimulus.handover_time(edges.carry, T0, PERIOD)) & (t < stimulus.sample_time(edges.carry + 2, T0, PERIOD))
+    v = np.where(late, v - 0.064, v)
+    values = figures(run_tool("glitch", write_record(tmp_path / "glitch_late_cell.txt", t, v, vbn), *TIMING))
+    assert values["carry_step_lsb"] == pytest.approx(1.0, abs=1e-3)
+    assert values["step_area_pvs"] == pytest.approx(-0.064 * PERIOD * 1e12, rel=0.02)
+
+
 @functools.cache
 def bad_glitches():
     sequence, edges = stimulus.glitch_sequence()
     no_full_scale = [0x00 if code == 0xFF else code for code in sequence]
     big_carry = [0x81 if code == 0x80 else code for code in sequence]
     t, v, vbn = glitch_case(1e-12, 1e-12)
+    # ends half a period before the last window closes
+    short = t < stimulus.sample_time(edges.step81, T0, PERIOD) + PERIOD
     return {
         "glitch_no_full_scale.txt": (*glitch_case(1e-12, 1e-12, codes=no_full_scale), "full-scale step"),
         "glitch_flat.txt": (t, np.zeros_like(t), vbn, "full-scale step"),
         "glitch_inverted.txt": (t, -v, vbn, "full-scale step"),
         "glitch_carry_2lsb.txt": (*glitch_case(1e-12, 1e-12, codes=big_carry), "LSB"),
-        "glitch_short.txt": (t[t < 250e-9], v[t < 250e-9], vbn[t < 250e-9], "needs"),
+        "glitch_short.txt": (t[short], v[short], vbn[short], "needs"),
     }
 
 

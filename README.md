@@ -78,17 +78,19 @@ A host may launch data on the same rising edge that samples it, as long as data 
 |---|---|
 | cells/ | the analog blocks, one subcircuit a file: soaquad_bias, soaquad_array, soaquad_driver, soaquad_load, and the top soaquad |
 | layout/ | the array's klayout.db script, and the merge of its extracted netlist |
-| rtl/ | soaquad_decoder.sv |
-| benches/ | ngspice decks: linearity and array_linearity (one DC sweep, array_sweep.inc), ramp, sine, glitch, handover, driver; the decoder's d_cosim fragment and wrapper; stimulus/ holds the data sources that measure/stimulus.py writes |
-| measure/ | post steps in Python (numpy and scipy): endpoint INL and DNL, coherent-FFT SFDR, glitch area, stimulus |
+| rtl/ | soaquad_decoder.sv, its self-checking testbench (Verilator), its reset test (Icarus) and the script that runs both |
+| model/ | soaquad_model.sv, the behavioural model, its testbench behind the decoder, and the configuration of make model-check |
+| flow/ | the decoder's stock OpenROAD flow: configuration, SDC, track and routing settings, the timing script and the reader of its figures |
+| benches/ | ngspice decks: linearity and array_linearity (one DC sweep, array_sweep.inc), ramp, sine, glitch, handover, driver, noise; the model's block simulations (model_levels.inc, model_steps.inc); the decoder's d_cosim fragment and wrapper; stimulus/ holds the data sources that measure/stimulus.py writes |
+| measure/ | post steps in Python (numpy and scipy): endpoint INL and DNL, coherent-FFT SFDR, glitch area, stimulus; the model bench (model.py) and the datasheet's pictures (plots.py, matplotlib) |
 | tests/ | pytest cases of the measurements; tests/cases holds the small bad input files; tests/faults holds the planted faults |
 | signoff/ | the locked limits, the two configurations (the whole DAC, kind models, and the drawn array, kind analog) and the list of open items |
 | crossed/ | the configuration of the crossed corners, which CI does not run |
-| doc/ | design review, design failures and run time; doc/runs keeps what the recorded runs printed |
+| doc/ | datasheet, design review, design failures and run time; doc/runs keeps what the recorded runs printed |
 
 ## Set-up and use
 
-The machine needs ngspice 45 with the Icarus shim, Icarus Verilog, the IHP SG13G2 kit under $PDK_ROOT, a Python with KLayout's module named by $PYTHON_EXE, and the `signoff` command. Two commands set up the rest:
+The machine needs ngspice 45 with the Icarus shim, Icarus Verilog, Verilator 5, Yosys and OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, the IHP SG13G2 kit under $PDK_ROOT, a Python with KLayout's module named by $PYTHON_EXE, and the `signoff` command. Two commands set up the rest (make datasheet also needs matplotlib):
 
 ```
 python3 -m pip install numpy scipy pytest
@@ -106,10 +108,32 @@ make build
 | make driver | one driver at slow_cold and fast_hot: delays, edges, crossing level, setup and hold |
 | make cosim | the decoder in d_cosim alone: every ctl level against the quad code, clock to ctl delay |
 | make crossed | linearity (20 seeds), handover, driver and glitch at the crossings of the ranges that the locked corners leave out |
+| make model | the model bench at the three corners: block simulations, transistor bin-7 sine, and the model's bin-7 and bin-7373 spectra |
+| make model-check | the model's block simulations and the model at typical, without the transistor sine, judged against the 0.45 fs SFDR limit |
+| make decoder | the decoder's self-checking testbench and reset test |
+| make flow | the decoder through the stock OpenROAD flow into build/flow |
+| make noise | output noise at mid-scale from .noise at the three corners, an estimate |
+| make datasheet | the datasheet's runs at typical and its pictures in doc/ |
 | make test | pytest, then `signoff run` on each configuration in signoff/ |
 
 `signoff` is a tool that this project needs; it is installed on the machine and is not part of the project. It runs the benches at every corner and holds each figure to the specification. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every unmet row and every part of the specification not built yet. CI runs `bash .ci/run`, which installs what the project uses and calls `make test`.
 
-## Not built yet
+## Behavioural model
 
-The behavioural model, the decoder's self-checking bench, reset test and flow, the planted faults on the MSB driver and on the decoder, and the datasheet are listed in signoff/pending with their reasons. Two rules already bind the parts to come. The model will take each cell's glitch area for both directions of a flip and for both handovers (A to B and B to A), measured against one common delay, and select them by the pair phase, because a skew between the two handovers makes a spur near fs/2 - f that the bin-7 sine cannot show. The decoder's SDC will give data a maximum input delay of 7.0 ns and a minimum of 0.1 ns, matching the port timing above, so that the setup and hold rows cover data as well as ctl.
+model/soaquad_model.sv is a real-number SystemVerilog model of the drivers, the array and the loads, run in Verilator behind the decoder's RTL. On every falling edge of clk it takes the decoder's ctl, as the drivers do, and steps v_diff to the new code's level with one first-order time constant. Each cell adds a glitch area chosen by what the cell does (turns on, turns off or stays on) and by the pair that takes over (A or B), all measured against one common delay after the falling edge. A skew between the two handovers therefore stays in the areas and makes its spur near fs/2 - f. The model gives 32 samples a period, each the mean of its output over 1/32 of the period, centred where the transistor sine bench samples v_diff, and the same measurement code takes both spectra.
+
+Every parameter comes from block simulations of the same run and corner, with no mismatch (measure/model.py):
+
+| parameter | from |
+|---|---|
+| level of each cell, in each pair | DC sweep of the array with its bias and loads, each cell on alone (benches/model_levels.inc) |
+| common delay and settling time constant | the four full-scale steps of the step record: area-equivalent delay, and the 20 to 80 % time |
+| glitch areas of every cell (on, off and held on) into each pair, and the areas with every cell off | the step record of the whole DAC (benches/model_steps.inc), which turns each cell on and off alone in both handovers, fitted by least squares over its windows |
+
+A window runs from the rising edge that samples a code to the next one, as in the glitch bench, so the kick of the decoder's outputs at that edge goes to the code that causes it. The model bench then runs the transistor bin-7 sine, and the model on the same codes and on the 16384-sample sine in bin 7373. It prints the agreement of the two bin-7 SFDRs and the model's 0.45 fs SFDR, and also both circuit spurs, which show the agreement below the quantisation floor. full_scale_lag_ps tells how far a full-scale step runs ahead of the sum of its cells' own steps, a large-signal effect that a model of separate cells cannot carry.
+
+## Decoder bench and flow
+
+rtl/soaquad_decoder_tb.sv drives the decoder with every code in both phases, 4000 codes from a fixed-seed generator and five resets (four of them in the middle of the run), and feeds its ctl into the behavioural model with ideal parameters. Every cycle it checks the quad rule (one gate of the active pair high, both gates of the idle pair low), that every cell changes pairs, the cells against its own decoding of the code, the reset code, and the model's settled output against (2 code - 255) mV. rtl/soaquad_decoder_reset_tb.sv checks in Icarus that no ctl bit is unknown after reset. rtl/run_decoder_bench.py builds and runs both and prints decoder.failures and decoder.unknown_outputs.
+
+flow/run.sh runs the kit's stock OpenROAD flow on the decoder with the slow and fast corners and a 5 % derate, then times the routed block at each corner in a session of its own. The SDC (flow/soaquad_decoder.sdc) gives data and rst_n the port timing above (maximum input delay 7.0 ns, minimum 0.1 ns), and ctl output delays against the falling edge from the driver bench's worst setup (100 ps, slow_cold) and hold (50 ps, fast_hot).

@@ -1,0 +1,131 @@
+# soaquad datasheet
+
+soaquad is an 8-bit, 100 MS/s current-steering DAC on IHP SG13G2, built from sg13_lv devices on one 1.2 V supply. It is meant for the waveform generator of a microcontroller and needs no trim. Every cell uses quad switching: a cell has two differential switch pairs and hands its current from one pair to the other on every clock edge, whatever the data. The switching glitch is then the same in every period, so it appears as an offset and as tones at the clock and its harmonics rather than as distortion in band.
+
+The DAC contains a cascode NMOS bias fed by a 10 uA reference, a cascoded array of 4 uA unit sources (5 binary cells of 1 to 16 units and 7 thermometer cells of 32 units, 1.02 mA full scale), 12 quad switch cells, 12 latched drivers with make-before-break outputs, two 250 ohm rppd loads and a registered SystemVerilog decoder.
+
+```
+data[7:0] ─►┌──────────────┐ ctl[47:0] ┌──────────────────┐ gate[47:0] ┌─────────────────────────────┐ out_p ─► next stage
+rst_n ──┬──►│ decoder (SV) │──────────►│ 12 drivers       │───────────►│ array                       │ out_n ─► (0.5 pF each)
+clk ──┬─┼──►│ rising edge  │           │ falling-edge reg │            │ 255 LSB sources, 12 cascodes│   │
+      │ │   └──────────────┘           │ make-before-break│            │ 12 quad switches, dummies   │  load: 2 x 250 Ω rppd
+      │ └─────────────────────────────►│ reset preset     │            └──────────▲──────────────────┘   to vdda
+      └───────────────────────────────►└──────────────────┘                       │
+iref (10 µA from the bench) ─► bias (cascode NMOS mirror) ── vbn, vbc ─────────────┘
+```
+
+The decoder samples data on the rising edge of clk. The drivers retime every gate on the falling edge, so the output takes the new code half a period after the sampling edge plus the driver delay, about 5.7 ns in all at typ. The code current flows in out_p, so v(out_n) - v(out_p) rises with the code by 2.0 mV per LSB, from about -255 mV at code 0 to +255 mV at code 255.
+
+## Pins
+
+| pin | direction | description |
+|---|---|---|
+| data[7:0] | input | binary code, sampled on the rising edge of clk (setup 3.0 ns, hold 0.1 ns) |
+| clk | input | 100 MHz conversion clock, CMOS levels |
+| rst_n | input | asynchronous reset, active low, to the decoder and the drivers |
+| iref | input | 10 uA reference current, sunk to vss (the vbn bus) |
+| out_p, out_n | output | current outputs with internal 250 ohm loads to vdda |
+| vdda, vddd, vss | supply | analog (bias, array, loads), driver and common ground, 1.2 V nominal |
+
+A host may launch data on the same rising edge that samples it, as long as data changes no sooner than 0.1 ns after that edge at the pin. Each output should see a next stage of about 0.5 pF, the load that every testbench places there.
+
+## Operating conditions
+
+Every figure below is taken at three corners, the extremes of the ranges in the specification. Resistors and capacitors follow the PDK's worst-case (wcs) or best-case (bcs) sections.
+
+| corner | MOS | supply | temperature | resistors, capacitors |
+|---|---|---|---|---|
+| typ | tt | 1.2 V | 27 C | typical |
+| slow_cold | ss | 1.08 V | -40 C | wcs |
+| fast_hot | ff | 1.32 V | 85 C | bcs |
+
+The supply range is 1.08 to 1.32 V and the temperature range -40 to 85 C. The reference current is 10 uA. The ten crossings of these ranges that the three corners leave out were run once outside CI (see Crossings below).
+
+## Electrical characteristics
+
+The figures come from the CI run of `bash .ci/run` on a clean clone of commit f1af327, which ran `signoff run` on signoff/soaquad.toml and signoff/soaquad_array.toml. What that run printed is kept in doc/runs/ci.txt. "Extracted" means the whole circuit of the bench with the merged extraction of the drawn array, and the bias, drivers and loads as schematics. Linearity rows are the worst of 20 mismatch seeds at each corner, taken over both switch pairs. Transient rows are mismatch-free.
+
+| row | figure | specification's limit | typ | slow_cold | fast_hot | view | bench, run |
+|---|---|---|---|---|---|---|---|
+| inl | \|INL\|, endpoint fit, worst of 20 seeds (LSB) | at most 0.8 | 0.272 | 0.301 | 0.252 | extracted | linearity, CI f1af327 |
+| dnl | \|DNL\|, endpoint fit, worst of 20 seeds (LSB) | at most 0.5 | 0.256 | 0.297 | 0.231 | extracted | linearity, CI f1af327 |
+| array_inl | \|INL\| of the array alone, worst of 20 seeds (LSB) | at most 0.8 | 0.272 | 0.301 | 0.252 | extracted | array_linearity, CI f1af327 |
+| full_scale | code 255 less code 0, mismatch-free (mA) | 0.9 to 1.1 | 1.033 | 1.023 | 1.051 | extracted | linearity, CI f1af327 |
+| glitch | \|0x7F to 0x80 step less held 0x80\| (pV s) | at most 2 | 0.202 | 0.118 | 0.304 | extracted | glitch, CI f1af327 |
+| sfdr | 128-sample sine in bin 7 (dBc) | at least 48 | 59.05 | 58.89 | 58.91 | extracted | sine, CI f1af327 |
+| power | vdda and vddd during the bin-7 sine (mW) | at most 3.5, at typ | 1.72 | 1.47 (not bound) | 2.01 (not bound) | extracted | sine, CI f1af327 |
+| function_typ | ramp steps outside 0 to 2 LSB | 0, at typ | 0 | typ only | typ only | extracted | ramp, CI f1af327 |
+| function | ramp steps outside 0 to 2 LSB | 0 | 0 | 0 | 0 | extracted | ramp, CI f1af327 |
+| model_agreement | \|model SFDR less transistor SFDR\| on the bin-7 sine (dB) | at most 3 | not yet run | not yet run | not yet run | model and extracted | model |
+| sfdr_045fs | 16384-sample sine in bin 7373, 0.45 fs (dBc) | at least 45 | not yet run | not yet run | not yet run | model | model |
+| sfdr_045fs_stretch | the same, stretch row that gates nothing (dBc) | at least 50 | not yet run | not yet run | not yet run | model | model |
+| decoder_bench | mismatches against the reference model | 0 | not yet run | typ only | typ only | RTL | decoder |
+| decoder_reset | outputs unknown after reset, Icarus | 0 | not yet run | typ only | typ only | RTL | decoder |
+| decoder_routed | detailed-route violations | 0 | not yet run | typ only | typ only | routed decoder | flow |
+| decoder_setup | worst setup slack, 5 % derate (ns) | at least 0 | not yet run | typ only | typ only | routed decoder | flow |
+| decoder_hold | worst hold slack, 5 % derate (ns) | at least 0 | not yet run | typ only | typ only | routed decoder | flow |
+
+The decoder rows run once. The flow times its own slow and fast corners, which the typ column will hold.
+
+The same CI run gives these figures, which the specification does not bound:
+
+| figure | typ | slow_cold | fast_hot | bench |
+|---|---|---|---|---|
+| \|INL\| / \|DNL\| of the transient ramp, mismatch-free (LSB) | 0.015 / 0.017 | 0.017 / 0.017 | 0.024 / 0.027 | ramp |
+| largest circuit spur, output less the ideal held codes (dBc) | -73.7 | -76.0 | -71.7 | sine |
+| 0x80 to 0x81 step less held 0x80 (pV s) | 0.097 | 0.070 | 0.099 | glitch |
+| delay from the sampling edge to the output, area-equivalent (ns) | 5.71 | 5.93 | 5.59 | glitch |
+
+An ideal 8-bit DAC gives 59.0 dBc through the same sine measurement, because its held output has the sinc droop, so the bin-7 SFDR sits on the quantisation floor. The circuit spur shows what the circuit adds below that floor.
+
+## Crossings
+
+The ten crossings were run once with `make crossed`, with the benches of commit abe6208 from the working tree just before that commit, on the extracted array (doc/runs/crossed.txt). They are ss at 1.32 V and -40 C, ss at 1.08 V and 85 C, ff at 1.08 V at -40 C and at 85 C, sf and fs at 1.08 V at -40 C and at 85 C, ss at -40 C with the passives bcs, and ff at 85 C with the passives wcs. Every row that these benches give is met at every crossing.
+
+| figure | worst over the crossings | where |
+|---|---|---|
+| \|INL\|, worst of 20 seeds | 0.301 LSB | ss, 1.32 V, -40 C |
+| \|DNL\|, worst of 20 seeds | 0.299 LSB | ff, 1.08 V, -40 C |
+| full-scale current, mismatch-free | 1.023 to 1.064 mA | |
+| glitch, \|0x7F to 0x80 step less held 0x80\| | 0.351 pV s | ff, 1.32 V, 85 C, passives wcs |
+| cascode margin through a handover | 75.7 mV | ss, 1.08 V, 85 C |
+| source margin through a handover | 71.3 mV | ff, 1.08 V, 85 C |
+
+The clock-to-gate rise skew between cells is 6.4 and 6.2 ps at the two ss crossings at 1.08 V, over its 5 ps design budget as it is at slow_cold, and it stands as an open item.
+
+## Output noise
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the output noise is an estimate from a small-signal .noise analysis at a static code. The testbench (benches/noise.sp) holds code 128 through pair A, with each gate at its rail behind 500 ohm as in the DC sweeps, the array extracted, and the bias and loads as schematics. The reference current is an ideal source, so its own noise is not included. The figures below are v(out_n) - v(out_p), integrated over the first Nyquist zone (1 kHz to 50 MHz), from `signoff sim` of the noise bench at the three corners (the configuration signoff/soaquad.toml with the noise bench added), on an uncommitted working tree based on commit 614d61f.
+
+| figure | typ | slow_cold | fast_hot |
+|---|---|---|---|
+| output noise, 1 kHz to 50 MHz (uV rms) | 29.5 | 29.4 | 28.9 |
+| density at 1 MHz (nV/√Hz) | 4.46 | 4.47 | 4.36 |
+| density at 10 MHz (nV/√Hz) | 4.39 | 4.38 | 4.30 |
+| noise of the two loads, 1 kHz to 50 MHz (uV rms) | 19.3 | 17.7 | 20.1 |
+| share of the loads in the noise power | 43 % | 36 % | 48 % |
+| thermal density of the loads at 1 MHz (nV/√Hz) | 2.876 | 2.643 | 3.001 |
+| 4kTR of the loads' own resistance (nV/√Hz) | 2.876 | 2.644 | 3.001 |
+| 4kTR of 2 x 250 ohm (nV/√Hz) | 2.879 | 2.537 | 3.145 |
+
+The rppd loads make noise in .noise. Their thermal density matches 4kTR of their own resistance (499, 543 and 455 ohm for the pair) to 0.1 %, and the bench fails if the two differ by more than 25 %. The loads also carry the rppd model's 1/f noise. Most of the remainder comes from the unit current sources. At mid-scale the bias noise, which every unit shares, splits almost evenly between out_p and out_n and cancels in the differential output. At code 0 or 255 it reaches one output alone. A run by hand of the deck that signoff wrote for the typ run, with every cell off (code 0) or every cell on (code 255), gave 48.3 uV rms from 1 kHz to 50 MHz and 19.5 nV/√Hz at 1 MHz at both codes, 16 % of the power from the loads, so mid-scale is the quiet end of the code range. The estimate also leaves out the switching itself, clock jitter and the glitch. For scale, the quantisation noise of a 2.0 mV LSB is 0.58 mV rms, about 26 dB above the estimate.
+
+## Curves
+
+![INL and DNL against code for the 20 mismatch seeds at typ](datasheet_linearity.png)
+
+INL and DNL of the 20 mismatch seeds through pair A, and of the mismatch-free sweep, at typ on the extracted array, from `signoff sim signoff/soaquad.toml linearity --corner typ --out build/datasheet/linearity` on an uncommitted working tree based on commit 614d61f. Pair B lies within 0.005 LSB of pair A at every code, and the worst figures printed on the picture cover both pairs.
+
+![The 0x7F to 0x80 carry against the held 0x80 at typ](datasheet_glitch.png)
+
+v(out_n) - v(out_p) over the carry window (0x7F to 0x80) and over the held 0x80 window, each from its own sampling edge and less its own settled 0x80 level, with the ideal step at the area-equivalent delay of the full-scale step. From `signoff sim signoff/soaquad.toml glitch --corner typ --out build/datasheet/glitch` on an uncommitted working tree based on commit 614d61f, whose glitch sequence is shorter than that of the CI run. It gave 0.202 pV s, as the CI run did.
+
+The model's spectra (the bin-7 sine of the transistors with the model's over it, and the model's 16384-sample sine in bin 7373) are made by `make datasheet` from the model bench, which is not yet run.
+
+![The drawn array](soaquad_array.png)
+
+The drawn array, 315 by 166 um, as written by `make layout`: the 16 by 16 unit matrix in its ring of dummies, the segment buses below it, and the row of cascodes and quad switches facing the drivers.
+
+## Making this document
+
+`make datasheet` runs the linearity, glitch and model benches at typ and then measure/plots.py, which writes the pictures above into doc/. Each picture carries a line that names the simulation command, its run folder and the commit of the tree. `make noise` runs the noise bench at the three corners.
