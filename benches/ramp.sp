@@ -16,11 +16,10 @@ soaquad ramp: whole DAC, codes 0 to 255 at 100 MS/s
 .include stimulus/ramp.inc
 
 .save v(out_p) v(out_n) v(iref)
-* ngspice holds trtol at 1 while the decoder's XSPICE devices are present. The ramp
-* reads settled levels only, so we let the truncation error run 50 times the default's
-* tolerance: over 58 codes at typ the levels moved by at most 0.005 LSB from xtrtol=7,
-* for 0.61 of its CPU (doc/runs/simulator_options.txt).
-.option xtrtol=50
+* ngspice holds trtol at 1 while the decoder's XSPICE devices are present. xtrtol=7
+* restores the default and takes a fifth off the run. xtrtol=50 stopped the typ ramp
+* with a time step too small (Design failures, Ramp stopped at a looser time step).
+.option xtrtol=7
 * settled levels only, so the default reltol and 1 ns steps serve
 .tran 10p 2.625u 0 1n
 

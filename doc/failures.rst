@@ -284,3 +284,27 @@ so a late cell stays in the ideal step and its lateness lands in the area
 (597 pV s with the fault at typ). On healthy records the areas moved by
 0.0045 pV s at typ and 0.0042 pV s at slow_cold, the settling after the
 window that the old level left out.
+
+Ramp stopped at a looser time step
+----------------------------------
+
+The ramp deck was given xtrtol=50, since it reads only settled levels and a
+58-code ramp at typ moved no level by more than 0.0052 LSB from xtrtol=7 for
+0.61 of the CPU. In the CI run on commit e8b1318 the full ramp at typ stopped
+at 2.035 us with a time step too small, and at slow_cold its mismatch-free
+DNL read 0.041 LSB against 0.017 LSB at xtrtol=7, over the 0.01 LSB rule. A
+short run at one corner had not shown either. The ramp deck is back at
+xtrtol=7.
+
+Planted driver fault that raced the decoder
+-------------------------------------------
+
+The first patch of the fault on cell 8's driver fed its clock through one
+inverter. Its registers then sampled ctl tens of ps after the rising edge,
+just as the decoder's outputs changed, and what they caught depended on the
+corner: cell 8 came 1.5 periods late at typ and fast_hot and stuck on at
+slow_cold, where the glitch record held a wrong code and gave no value, so
+signoff did not count the fault as caught. The patch now clocks the driver
+through five weak inverters, late enough that it always takes the new code,
+half a period early. It then fails the glitch row at every corner (181 to
+190 pV s) and the model's check at typ (0.45 fs SFDR of 28.0 dBc).

@@ -107,7 +107,45 @@ longest runs of the block benches: a DC sweep took 14.6 min (ss, 1.32 V,
 handover run 24.1 min, a driver run 11.3 min and a glitch run 20.3 min
 (doc/runs/crossed.txt). The time-outs are 110 min for the ramp, 65 for the
 sine, 45 for the glitch bench, 30 for the DC sweep (signoff's default, written
-out), 50 for the handover bench and 25 for the driver bench.
+out), 50 for the handover bench and 25 for the driver bench. The model bench
+has 60 min, against 14.6 min for its longest run (typ in the CI run on
+e8b1318, with more runs than cores), the decoder bench 5 min against 28 s,
+and the flow 10 min against 2.7 min (the longest of the runs that built it).
+
+Model bench
+-----------
+
+The model bench runs three simulations at each corner, side by side in its own
+folder: the DC sweep of each cell alone (seconds), the step record of 88 codes
+(about 9 min of one core) and the transistor bin-7 sine, the same run as the
+sine bench (about 13 min). The model itself builds in about 20 s in Verilator
+and runs both sines in under a second. `make model` took 63 CPU minutes and
+13.3 min on 8 cores for the three corners (doc/runs/model.txt). The planted
+fault on cell 8's driver reruns the glitch bench at the three corners, and
+its model side runs `make model-check` (the step record and the model at
+typ, about 9 min of one core), which signoff runs on a clean copy as well as
+on the patched one.
+
+Cuts in this round
+------------------
+
+Each was run side by side with the deck it replaces and held to the rules of
+doc/runs/simulator_options.txt (no figure may move by more than 0.1 dB,
+0.01 LSB or 0.02 pV s):
+
+* The glitch sequence is 20 codes instead of 30: 0.70 of the CPU, with the
+  typ area within 0.0001 pV s.
+* The glitch deck steps at most 100 ps instead of 50 ps: 0.88 of the CPU,
+  with the slow_cold areas within 0.0001 pV s.
+
+Tried and not taken: xtrtol=50 on the ramp (0.61 of the CPU on 58 codes at
+typ, but the full ramp at typ stopped with a time step too small in CI, Design
+failures), xtrtol=20 and 50 on the sine (0.77 and 0.64 of the CPU,
+but the SFDR moved by 0.14 and 0.18 dB), trapezoidal integration on the ramp
+(0.79 of the CPU, levels within 0.0103 LSB, over the rule), a 250 ps step on
+the glitch deck (0.82 of the CPU, carry area moved by 0.011 pV s, less saving
+than 100 ps for more error), and looser DC tolerances (no saving,
+doc/runs/dc_solver.txt).
 
 Whole CI
 --------
