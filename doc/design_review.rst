@@ -62,7 +62,8 @@ column names the test or run that now covers each finding.
      - driver bench (benches/driver.sp) setup and hold at slow_cold and
        fast_hot; the flow bench's decoder_setup and decoder_hold rows, whose
        SDC bounds ctl against the falling edge with the driver bench's worst
-       setup (100 ps) and hold (50 ps)
+       setup (100 ps) and hold (50 ps): 1.323 ns and 0.147 ns in the CI run
+       on 06e60bc, with ctl's own paths about 4 ns and 5.3 ns clear
    * - R6
      - A glitch window that starts at the falling edge misses a cell that
        switches a period early or late, and the glitch run had no full-scale
@@ -105,7 +106,8 @@ column names the test or run that now covers each finding.
      - Skew held under 5 ps; the model carries each cell's glitch area for
        each direction of a flip.
      - model bench at every corner: sfdr_045fs and its stretch row from the
-       model, with each cell's areas for every flip and handover
+       model, with each cell's areas for every flip and handover: 63.2, 59.6
+       and 66.4 dBc at typ, slow_cold and fast_hot in the CI run on 06e60bc
        (doc/runs/model.txt)
 
 Second review
@@ -133,7 +135,9 @@ A second reading of the plan and the specification gave two more cases.
        selects them by the pair phase.
      - model bench: the model selects each cell's areas by the pair that
        takes over, and pytest (tests/test_model.py) plants a late handover
-       into pair B on the MSB cells and finds it again in the fitted areas
+       into pair B on the MSB cells and finds it again in the fitted areas.
+       In the CI run on 06e60bc the largest spur of the model's 0.45 fs sine
+       at typ is the fs/2 - f image (bin 819), at -63.2 dBc
    * - R12
      - Data timing at the ports is not stated. A host that launches data on
        the rising edge that samples it can break hold inside the decoder,
@@ -145,7 +149,8 @@ A second reading of the plan and the specification gave two more cases.
        in the SDC, so that both slack rows cover data.
      - flow bench: the SDC gives data and rst_n input delays of 7.0 ns
        (maximum) and 0.1 ns (minimum), and decoder_setup and decoder_hold
-       cover them; the worst setup and hold paths both start at data
+       cover them; in the CI run on 06e60bc the worst setup (1.323 ns, slow)
+       and hold (0.147 ns, fast) paths both start at data
 
 Third review
 ------------

@@ -90,7 +90,7 @@ CPU at slow_cold with the default solver (946 s for 20 seeds, three at a
 time), and about 29 s with KLU (578 s for 20 seeds, six at a time, with up
 to two glitch runs beside them). The 63 runs of signoff/soaquad.toml and the
 60 of signoff/soaquad_array.toml took about 74 CPU minutes in the CI run
-below. A 1.2 V gate swing costs about 40 Newton iterations
+on commit f1af327. A 1.2 V gate swing costs about 40 Newton iterations
 whatever the step, which is why the Gray order, with one cell moving per code,
 takes about 30 % less than the natural order.
 
@@ -150,60 +150,73 @@ doc/runs/dc_solver.txt).
 Whole CI
 --------
 
-``bash .ci/run`` ran on a clean clone of commit f1af327, with an empty HOME
+``bash .ci/run`` ran on a clean clone of commit 06e60bc, with an empty HOME
 and a copy of the shared folder beside it, under /usr/bin/time, with no other
-run on the machine for all but its first few minutes. It took 44.8 min of wall
-time and 218 CPU minutes (12983 s user and 92 s system), and ended in SIGNOFF
-OPEN for signoff/soaquad.toml, with only the rows of the model and the decoder
-open, and SIGNOFF PASS for signoff/soaquad_array.toml. The spec check of the
-whole DAC took 2158 s and that of the array 321 s. The machine ran the first
-circuit's 16 sine periods in 309 s of CPU (above). A second run, on a clean
-clone of commit f010200 (which changed only documents and the time-outs of
-benches that CI does not run), took 44.8 min and 215 CPU minutes (12799 s
-user and 91 s system), with the same verdicts and every figure in signoff's
-values.csv the same.
+run on the machine. It exited 0 after 72.0 min of wall time and 340 CPU
+minutes (20238 s user and 153 s system), with SIGNOFF PASS for both
+signoff/soaquad.toml and signoff/soaquad_array.toml (doc/runs/ci.txt). The
+whole DAC's spec check took 2825 s and its four planted faults 1309 s after
+it. The array's configuration ran beside it and ended within its spec check.
 
-From the start and end of each run's files, the runs took (summed wall time,
-about the CPU time, since signoff keeps at most 8 runs on the 8 cores):
+From the start and end of each run's files, the runs took the wall times
+below. With both configurations side by side and the model bench running two
+simulations in each of its slots, up to 16 simulations shared the 8 cores, so
+these are not CPU times, and each run took longer than alone (the ramp 50 min
+against 22 min, the sine 30 against 14).
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Runs
-     - Sum (min)
+     - Sum of wall times (min)
      - Longest (min)
    * - ramp
      - 3
-     - 64.5
-     - 22.3 (slow_cold)
+     - 141.6
+     - 50.0
    * - sine
      - 3
-     - 39.3
-     - 13.7
+     - 90.6
+     - 30.5
    * - glitch
      - 3
-     - 32.0
-     - 10.9
+     - 66.9
+     - 22.6
+   * - model (step record and transistor sine side by side)
+     - 3
+     - 47.6
+     - 16.9
    * - linearity (signoff/soaquad.toml)
      - 63
-     - 36.8
-     - 0.7
+     - 81.9
+     - 1.8
    * - array_linearity (signoff/soaquad_array.toml)
      - 60
-     - 37.1
-     - 0.9
+     - 79.6
+     - 2.0
+   * - flow, decoder
+     - 1, 1
+     - 2.1, 0.4
+     - 
 
-The DC sweeps now take about a third of the cost and the whole-DAC
-transients two thirds. signoff starts the runs in the order of the rows of the
-locked limits, so the 63 sweeps ran first (5 min), then eight of the nine
-transients, and the fast_hot ramp waited for a free core until the first
-glitch run ended at 15 min. That ramp, 21 min long, set the 36 min of the
-whole DAC's spec check. The 123 sweeps of the two configurations are the same
-deck on the same extracted array at the same corners and seeds, and read the
-same figures.
+The CI run before it, on commit e8b1318 (ramp at xtrtol=50), took 54.7 min
+and 266 CPU minutes and failed on the typ ramp and on the driver fault
+(Design failures, Ramp stopped at a looser time step, and Planted driver
+fault that raced the decoder). The CI run of record of the previous round,
+on commit f1af327 with the two configurations one after the other and no
+model, took 44.8 min and 218 CPU minutes.
 
-The 218 CPU minutes are over the 160 that the plan allows with the array
-drawn, and the 44.8 min over the 30 min aim on 8 cores. A machine of 2 cores
-would need about 110 min of its 120, as an estimate from the CPU time. Both
-stand in signoff/pending (ci_cpu_budget).
+The 340 CPU minutes are over the 200 that the plan allows with the model and
+its faults, and the 72.0 min over the 30 min aim on 8 cores. A machine of 2
+cores would need about 170 min, as an estimate from the CPU time, over CI's
+120 min. The model bench and the faults added about 120 CPU minutes: the
+model's three corners (63 CPU minutes alone, Model bench), the glitch bench
+rerun at three corners by the driver fault, and make model-check twice (on
+the clean and the patched copy). Whether running the two configurations side by side
+shortens the wall time was not measured: in this run the ramps, which signoff
+starts after the sweeps, the glitch runs, the sines and the model benches,
+shared their cores with the array's sweeps and took 50 min. The cuts of this
+round (Cuts in this round) take about 12 CPU minutes off the glitch bench and
+as much off the driver fault's rerun of it. Both misses stand in
+signoff/pending (ci_cpu_budget).

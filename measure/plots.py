@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure.glitch import SETTLE, area_delay, glitch_area, settled_values, window_bounds
+from measure.glitch import SETTLE, area_delay, glitch_area, hold_ends, settled_values, window_bounds
 from measure.linearity import CODES, PAIRS, integer_points, pair_figures, require_no_transient_op, rows_by_code
 from measure.spectrum import power_spectrum, sfdr_dbc
 from measure.stimulus import glitch_sequence, sample_time
@@ -183,16 +183,17 @@ def plot_glitch(folder, out, t0=T0, period=PERIOD, command=None):
     command = command or usual
     wave = read_waveform(path, "time", ["vdiff", "vbn"])
     t, v = wave["time"], wave["vdiff"]
-    _, indices = glitch_sequence()
+    codes, indices = glitch_sequence()
     edges = {name: sample_time(index, t0, period) for name, index in indices._asdict().items()}
+    ends = hold_ends(codes, indices._asdict(), t0, period)
     for name in ("full_scale", "carry", "held"):
-        start, stop = window_bounds(edges[name], period)
-        require_span(t, start - SETTLE, stop, f"{name} window")
+        start, _ = window_bounds(edges[name], period)
+        require_span(t, start - SETTLE, ends[name], f"{name} window and hold")
 
-    delay, _, _ = area_delay(t, v, edges["full_scale"], period)
-    carry_area, before, after = glitch_area(t, v, edges["carry"], period, delay)
-    held_area, _, _ = glitch_area(t, v, edges["held"], period, delay)
-    low, high = settled_values(t, v, edges["full_scale"], period)
+    delay, _, _ = area_delay(t, v, edges["full_scale"], period, hold_end=ends["full_scale"])
+    carry_area, before, after = glitch_area(t, v, edges["carry"], period, delay, hold_end=ends["carry"])
+    held_area, _, _ = glitch_area(t, v, edges["held"], period, delay, hold_end=ends["held"])
+    low, high = settled_values(t, v, edges["full_scale"], period, hold_end=ends["full_scale"])
     lsb = (high - low) / 255
 
     plt = pyplot()
@@ -200,7 +201,7 @@ def plot_glitch(folder, out, t0=T0, period=PERIOD, command=None):
     for name, label, color in (("carry", f"0x7F to 0x80, area {carry_area * 1e12:.3f} pV s", "tab:blue"),
                                ("held", f"held 0x80, area {held_area * 1e12:.3f} pV s", "tab:orange")):
         start, stop = window_bounds(edges[name], period)
-        settled = settled_values(t, v, edges[name], period)[1]
+        settled = settled_values(t, v, edges[name], period, hold_end=ends[name])[1]
         inside = (t >= start) & (t <= stop)
         axes.plot((t[inside] - edges[name]) * 1e9, (v[inside] - settled) * 1e3, color=color, linewidth=1, label=label)
 

@@ -20,7 +20,7 @@ The array is drawn by layout/soaquad_array.py (`make layout`, which also writes 
 
 ## Results
 
-Every figure below is judged on the extracted array: signoff simulates the merged netlist of the drawn array (layout/merge_extracted.py) in every bench, with the bias, drivers and loads as schematics. The figures come from the CI run of `bash .ci/run` on a clean clone of commit f1af327, which ran `signoff run` on signoff/soaquad.toml and signoff/soaquad_array.toml. Corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs) and fast_hot (ff, 1.32 V, 85 C, bcs). Linearity figures are the worst of 20 mismatch seeds at each corner, taken over both switch pairs. Transient benches are mismatch-free. What the run printed is kept in doc/runs/ci.txt. The commits after it changed documents and the time-outs of benches, and a second CI run on commit f010200 gave the same figures.
+Every figure below is judged on the extracted array: signoff simulates the merged netlist of the drawn array (layout/merge_extracted.py) in every bench, with the bias, drivers and loads as schematics. The figures come from the CI run of `bash .ci/run` on a clean clone of commit 06e60bc, which ran `signoff run` on signoff/soaquad.toml and signoff/soaquad_array.toml. Corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs) and fast_hot (ff, 1.32 V, 85 C, bcs). Linearity figures are the worst of 20 mismatch seeds at each corner, taken over both switch pairs. Transient benches are mismatch-free, and so is the model, whose parameters the same run took from block simulations at each corner. What the run printed is kept in doc/runs/ci.txt.
 
 | row | limit | typ | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
@@ -28,11 +28,16 @@ Every figure below is judged on the extracted array: signoff simulates the merge
 | \|DNL\|, worst of 20 seeds | 0.5 LSB | 0.256 | 0.297 | 0.231 | linearity |
 | \|INL\| of the array alone, worst of 20 seeds | 0.8 LSB | 0.272 | 0.301 | 0.252 | array_linearity |
 | full-scale current | 0.9 to 1.1 mA | 1.033 | 1.023 | 1.051 | linearity |
-| glitch, \|0x7F to 0x80 step less held 0x80\| | 2 pV s | 0.202 | 0.118 | 0.304 | glitch |
+| glitch, \|0x7F to 0x80 step less held 0x80\| | 2 pV s | 0.205 | 0.123 | 0.311 | glitch |
 | SFDR, 128-sample sine in bin 7 | 48 dBc min | 59.05 | 58.89 | 58.91 | sine |
 | power of vdda and vddd | 3.5 mW (typical) | 1.72 | 1.47 | 2.01 | sine |
 | ramp steps outside 0 to 2 LSB | 0 | 0 | 0 | 0 | ramp |
-| SFDR at 0.45 fs, and the model's agreement | 45 dBc, 3 dB | not built | not built | not built | model |
+| \|model SFDR less transistor SFDR\|, bin-7 sine | 3 dB | 0.13 | 0.32 | 0.17 | model |
+| SFDR at 0.45 fs, model (stretch: 50 dBc) | 45 dBc min | 63.2 | 59.6 | 66.4 | model |
+| decoder testbench mismatches, unknown outputs after reset | 0, 0 | 0, 0 | | | decoder |
+| decoder flow: route violations, worst setup and hold slack | 0, 0 ns, 0 ns | 0, 1.323 ns, 0.147 ns | | | flow |
+
+The [datasheet](doc/datasheet.md) gives every row with its view and run, the crossings, the output noise and the main curves.
 
 Other figures of the same run, which the specification does not bound:
 
@@ -40,7 +45,8 @@ Other figures of the same run, which the specification does not bound:
 |---|---|---|---|---|
 | \|INL\| / \|DNL\| of the transient ramp, mismatch-free (LSB) | 0.015 / 0.017 | 0.017 / 0.017 | 0.024 / 0.027 | ramp |
 | largest circuit spur, output less the ideal held codes (dBc) | -73.7 | -76.0 | -71.7 | sine |
-| 0x80 to 0x81 step less held 0x80 (pV s) | 0.097 | 0.070 | 0.099 | glitch |
+| the same for the model on the same codes (dBc) | -81.1 | -69.2 | -78.2 | model |
+| 0x80 to 0x81 step less held 0x80 (pV s) | 0.096 | 0.069 | 0.099 | glitch |
 | delay from the sampling edge to the output, area-equivalent (ns) | 5.71 | 5.93 | 5.59 | glitch |
 | largest vbn drift over a record (mV) | 0.014 | 0.008 | 0.017 | ramp, sine, glitch |
 

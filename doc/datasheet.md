@@ -43,29 +43,29 @@ The supply range is 1.08 to 1.32 V and the temperature range -40 to 85 C. The re
 
 ## Electrical characteristics
 
-The figures come from the CI run of `bash .ci/run` on a clean clone of commit f1af327, which ran `signoff run` on signoff/soaquad.toml and signoff/soaquad_array.toml. What that run printed is kept in doc/runs/ci.txt. "Extracted" means the whole circuit of the bench with the merged extraction of the drawn array, and the bias, drivers and loads as schematics. Linearity rows are the worst of 20 mismatch seeds at each corner, taken over both switch pairs. Transient rows are mismatch-free.
+The figures come from the CI run of `bash .ci/run` on a clean clone of commit 06e60bc, which ran `signoff run` on signoff/soaquad.toml and signoff/soaquad_array.toml. What that run printed is kept in doc/runs/ci.txt. Model figures come from the behavioural model, whose parameters that same run took from block simulations at each corner. "Extracted" means the whole circuit of the bench with the merged extraction of the drawn array, and the bias, drivers and loads as schematics. Linearity rows are the worst of 20 mismatch seeds at each corner, taken over both switch pairs. Transient rows are mismatch-free.
 
 | row | figure | specification's limit | typ | slow_cold | fast_hot | view | bench, run |
 |---|---|---|---|---|---|---|---|
-| inl | \|INL\|, endpoint fit, worst of 20 seeds (LSB) | at most 0.8 | 0.272 | 0.301 | 0.252 | extracted | linearity, CI f1af327 |
-| dnl | \|DNL\|, endpoint fit, worst of 20 seeds (LSB) | at most 0.5 | 0.256 | 0.297 | 0.231 | extracted | linearity, CI f1af327 |
-| array_inl | \|INL\| of the array alone, worst of 20 seeds (LSB) | at most 0.8 | 0.272 | 0.301 | 0.252 | extracted | array_linearity, CI f1af327 |
-| full_scale | code 255 less code 0, mismatch-free (mA) | 0.9 to 1.1 | 1.033 | 1.023 | 1.051 | extracted | linearity, CI f1af327 |
-| glitch | \|0x7F to 0x80 step less held 0x80\| (pV s) | at most 2 | 0.202 | 0.118 | 0.304 | extracted | glitch, CI f1af327 |
-| sfdr | 128-sample sine in bin 7 (dBc) | at least 48 | 59.05 | 58.89 | 58.91 | extracted | sine, CI f1af327 |
-| power | vdda and vddd during the bin-7 sine (mW) | at most 3.5, at typ | 1.72 | 1.47 (not bound) | 2.01 (not bound) | extracted | sine, CI f1af327 |
-| function_typ | ramp steps outside 0 to 2 LSB | 0, at typ | 0 | typ only | typ only | extracted | ramp, CI f1af327 |
-| function | ramp steps outside 0 to 2 LSB | 0 | 0 | 0 | 0 | extracted | ramp, CI f1af327 |
-| model_agreement | \|model SFDR less transistor SFDR\| on the bin-7 sine (dB) | at most 3 | not yet run | not yet run | not yet run | model and extracted | model |
-| sfdr_045fs | 16384-sample sine in bin 7373, 0.45 fs (dBc) | at least 45 | not yet run | not yet run | not yet run | model | model |
-| sfdr_045fs_stretch | the same, stretch row that gates nothing (dBc) | at least 50 | not yet run | not yet run | not yet run | model | model |
-| decoder_bench | mismatches against the reference model | 0 | not yet run | typ only | typ only | RTL | decoder |
-| decoder_reset | outputs unknown after reset, Icarus | 0 | not yet run | typ only | typ only | RTL | decoder |
-| decoder_routed | detailed-route violations | 0 | not yet run | typ only | typ only | routed decoder | flow |
-| decoder_setup | worst setup slack, 5 % derate (ns) | at least 0 | not yet run | typ only | typ only | routed decoder | flow |
-| decoder_hold | worst hold slack, 5 % derate (ns) | at least 0 | not yet run | typ only | typ only | routed decoder | flow |
+| inl | \|INL\|, endpoint fit, worst of 20 seeds (LSB) | at most 0.8 | 0.272 | 0.301 | 0.252 | extracted | linearity, CI 06e60bc |
+| dnl | \|DNL\|, endpoint fit, worst of 20 seeds (LSB) | at most 0.5 | 0.256 | 0.297 | 0.231 | extracted | linearity, CI 06e60bc |
+| array_inl | \|INL\| of the array alone, worst of 20 seeds (LSB) | at most 0.8 | 0.272 | 0.301 | 0.252 | extracted | array_linearity, CI 06e60bc |
+| full_scale | code 255 less code 0, mismatch-free (mA) | 0.9 to 1.1 | 1.033 | 1.023 | 1.051 | extracted | linearity, CI 06e60bc |
+| glitch | \|0x7F to 0x80 step less held 0x80\| (pV s) | at most 2 | 0.205 | 0.123 | 0.311 | extracted | glitch, CI 06e60bc |
+| sfdr | 128-sample sine in bin 7 (dBc) | at least 48 | 59.05 | 58.89 | 58.91 | extracted | sine, CI 06e60bc |
+| power | vdda and vddd during the bin-7 sine (mW) | at most 3.5, at typ | 1.72 | 1.47 (not bound) | 2.01 (not bound) | extracted | sine, CI 06e60bc |
+| function_typ | ramp steps outside 0 to 2 LSB | 0, at typ | 0 | typ only | typ only | extracted | ramp, CI 06e60bc |
+| function | ramp steps outside 0 to 2 LSB | 0 | 0 | 0 | 0 | extracted | ramp, CI 06e60bc |
+| model_agreement | \|model SFDR less transistor SFDR\| on the bin-7 sine (dB) | at most 3 | 0.13 | 0.32 | 0.17 | model and extracted | model, CI 06e60bc |
+| sfdr_045fs | 16384-sample sine in bin 7373, 0.45 fs (dBc) | at least 45 | 63.2 | 59.6 | 66.4 | model | model, CI 06e60bc |
+| sfdr_045fs_stretch | the same, stretch row that gates nothing (dBc) | at least 50 | 63.2 | 59.6 | 66.4 | model | model, CI 06e60bc |
+| decoder_bench | mismatches against the reference model | 0 | 0 | typ only | typ only | RTL | decoder, CI 06e60bc |
+| decoder_reset | outputs unknown after reset, Icarus | 0 | 0 | typ only | typ only | RTL | decoder, CI 06e60bc |
+| decoder_routed | detailed-route violations | 0 | 0 | typ only | typ only | routed decoder | flow, CI 06e60bc |
+| decoder_setup | worst setup slack, 5 % derate (ns) | at least 0 | 1.323 | typ only | typ only | routed decoder | flow, CI 06e60bc |
+| decoder_hold | worst hold slack, 5 % derate (ns) | at least 0 | 0.147 | typ only | typ only | routed decoder | flow, CI 06e60bc |
 
-The decoder rows run once. The flow times its own slow and fast corners, which the typ column will hold.
+The decoder rows run once. The flow times its own slow and fast corners, and the typ column holds the worse of the two: setup is worst on data at the slow corner, and hold on data at the fast corner.
 
 The same CI run gives these figures, which the specification does not bound:
 
@@ -73,10 +73,14 @@ The same CI run gives these figures, which the specification does not bound:
 |---|---|---|---|---|
 | \|INL\| / \|DNL\| of the transient ramp, mismatch-free (LSB) | 0.015 / 0.017 | 0.017 / 0.017 | 0.024 / 0.027 | ramp |
 | largest circuit spur, output less the ideal held codes (dBc) | -73.7 | -76.0 | -71.7 | sine |
-| 0x80 to 0x81 step less held 0x80 (pV s) | 0.097 | 0.070 | 0.099 | glitch |
+| 0x80 to 0x81 step less held 0x80 (pV s) | 0.096 | 0.069 | 0.099 | glitch |
 | delay from the sampling edge to the output, area-equivalent (ns) | 5.71 | 5.93 | 5.59 | glitch |
+| model's SFDR on the bin-7 sine, against the transistors' (dBc) | 58.92 / 59.05 | 58.58 / 58.89 | 58.74 / 58.91 | model |
+| largest circuit spur on the bin-7 sine, model against transistors (dBc) | -81.1 / -73.7 | -69.2 / -76.0 | -78.2 / -71.7 | model |
+| model's common delay after the falling edge, and settling time constant (ns, ps) | 0.704, 239 | 0.929, 285 | 0.589, 209 | model |
+| lead of a full-scale step over the sum of its cells' own steps (ps) | 17.5 | 14.4 | 20.7 | model |
 
-An ideal 8-bit DAC gives 59.0 dBc through the same sine measurement, because its held output has the sinc droop, so the bin-7 SFDR sits on the quantisation floor. The circuit spur shows what the circuit adds below that floor.
+An ideal 8-bit DAC gives 59.0 dBc through the same sine measurement, because its held output has the sinc droop, so the bin-7 SFDR sits on the quantisation floor. The circuit spur shows what the circuit adds below that floor. The model agrees with the transistors on the SFDR within 0.32 dB at every corner. Below the floor it differs: it leaves out the transistors' third harmonic (bin 21), which comes from the output's large-signal behaviour, and at slow_cold it adds a tone at fs/2 that the transistors do not show (-69.2 against -76.3 dBc in bin 64). That tone sets the model's 0.45 fs SFDR at slow_cold. At fast_hot the model's 0.45 fs SFDR equals the quantisation floor of 66.4 dBc. A full-scale step leads the sum of its cells' own steps by 14 to 21 ps, a large-signal effect that a model of separate cells cannot carry (doc/runs/model.txt).
 
 ## Crossings
 
@@ -95,7 +99,7 @@ The clock-to-gate rise skew between cells is 6.4 and 6.2 ps at the two ss crossi
 
 ## Output noise
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so the output noise is an estimate from a small-signal .noise analysis at a static code. The testbench (benches/noise.sp) holds code 128 through pair A, with each gate at its rail behind 500 ohm as in the DC sweeps, the array extracted, and the bias and loads as schematics. The reference current is an ideal source, so its own noise is not included. The figures below are v(out_n) - v(out_p), integrated over the first Nyquist zone (1 kHz to 50 MHz), from `signoff sim` of the noise bench at the three corners (the configuration signoff/soaquad.toml with the noise bench added), on an uncommitted working tree based on commit 614d61f.
+ngspice has no periodic noise analysis and its devices are silent in transient, so the output noise is an estimate from a small-signal .noise analysis at a static code. The testbench (benches/noise.sp) holds code 128 through pair A, with each gate at its rail behind 500 ohm as in the DC sweeps, the array extracted, and the bias and loads as schematics. The reference current is an ideal source, so its own noise is not included. The figures below are v(out_n) - v(out_p), integrated over the first Nyquist zone (1 kHz to 50 MHz), from `signoff sim` of the noise bench at the three corners (the configuration signoff/soaquad.toml with the noise bench added), on the working tree that became commit e8b1318, whose noise bench is the committed one.
 
 | figure | typ | slow_cold | fast_hot |
 |---|---|---|---|
@@ -114,13 +118,19 @@ The rppd loads make noise in .noise. Their thermal density matches 4kTR of their
 
 ![INL and DNL against code for the 20 mismatch seeds at typ](datasheet_linearity.png)
 
-INL and DNL of the 20 mismatch seeds through pair A, and of the mismatch-free sweep, at typ on the extracted array, from `signoff sim signoff/soaquad.toml linearity --corner typ --out build/datasheet/linearity` on an uncommitted working tree based on commit 614d61f. Pair B lies within 0.005 LSB of pair A at every code, and the worst figures printed on the picture cover both pairs.
+INL and DNL of the 20 mismatch seeds through pair A, and of the mismatch-free sweep, at typ on the extracted array, from the DC sweeps of the CI run on 06e60bc (`signoff run signoff/soaquad.toml`). Pair B lies within 0.005 LSB of pair A at every code, and the worst figures printed on the picture cover both pairs.
 
 ![The 0x7F to 0x80 carry against the held 0x80 at typ](datasheet_glitch.png)
 
-v(out_n) - v(out_p) over the carry window (0x7F to 0x80) and over the held 0x80 window, each from its own sampling edge and less its own settled 0x80 level, with the ideal step at the area-equivalent delay of the full-scale step. From `signoff sim signoff/soaquad.toml glitch --corner typ --out build/datasheet/glitch` on an uncommitted working tree based on commit 614d61f, whose glitch sequence is shorter than that of the CI run. It gave 0.202 pV s, as the CI run did.
+v(out_n) - v(out_p) over the carry window (0x7F to 0x80) and over the held 0x80 window, each from its own sampling edge and less its own settled 0x80 level, with the ideal step at the area-equivalent delay of the full-scale step. From the glitch bench of the CI run on 06e60bc at typ, 0.205 pV s.
 
-The model's spectra (the bin-7 sine of the transistors with the model's over it, and the model's 16384-sample sine in bin 7373) are made by `make datasheet` from the model bench, which is not yet run.
+![The bin-7 sine of the transistors with the model's over it, typ](datasheet_model_bin7.png)
+
+The bin-7 spectrum of the transistors, with the model's on the same codes over it, at typ on the extracted array, from the model bench of the CI run on 06e60bc.
+
+![The model's 16384-sample sine in bin 7373, typ](datasheet_model_045fs.png)
+
+The model's 16384-sample spectrum in bin 7373 (0.45 fs) at typ, from the same run. The largest spur, -63.2 dBc, sits in bin 819 at fs/2 - f, where the difference between the handovers into pair A and into pair B puts it (Design review, case R11). An ideal 8-bit DAC has -94.8 dBc there, and its own largest quantisation spur is -66.4 dBc in bin 977, which the model repeats.
 
 ![The drawn array](soaquad_array.png)
 
