@@ -20,7 +20,7 @@ The array is drawn by layout/soaquad_array.py (`make layout`, which also writes 
 
 ## Results
 
-Every figure below is judged on the extracted array: signoff simulates the merged netlist of the drawn array (layout/merge_extracted.py) in every bench, with the bias, drivers and loads as schematics. The figures come from the CI run of `bash .ci/run` on a clean clone of commit 06e60bc, which ran `signoff run` on signoff/soaquad.toml and signoff/soaquad_array.toml. Corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs) and fast_hot (ff, 1.32 V, 85 C, bcs). Linearity figures are the worst of 20 mismatch seeds at each corner, taken over both switch pairs. Transient benches are mismatch-free, and so is the model, whose parameters the same run took from block simulations at each corner. What the run printed is kept in doc/runs/ci.txt.
+Every figure below is judged on the extracted array: signoff simulates the merged netlist of the drawn array (layout/merge_extracted.py) in every bench, with the bias, drivers and loads as schematics. The figures come from the CI run of `bash .ci/run` on a clean clone of commit 06e60bc, which ran `signoff run` on signoff/soaquad.toml and signoff/soaquad_array.toml. Corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs) and fast_hot (ff, 1.32 V, 85 C, bcs). Linearity figures are the worst of 20 mismatch seeds at each corner, taken over both switch pairs. Transient benches are mismatch-free, and so is the model, whose parameters the same run took from block simulations at each corner. What the run printed is kept in doc/runs/ci.txt. The commit after it changed documents and the datasheet's plot script, which CI does not run.
 
 | row | limit | typ | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
