@@ -1,6 +1,7 @@
 """Datasheet curves: INL and DNL of the seeds, the carry glitch, and the model's spectra."""
 
 import argparse
+import re
 import subprocess
 import sys
 import tomllib
@@ -40,15 +41,27 @@ def pyplot():
     return plt
 
 
-def tree_state():
-    """Commit of the working tree, with -dirty when it holds changes."""
+def git(folder, *arguments):
     try:
-        result = subprocess.run(
-            ["git", "describe", "--always", "--dirty", "--abbrev=7"], capture_output=True, text=True, check=True
-        )
+        result = subprocess.run(["git", "-C", str(folder), *arguments], capture_output=True, text=True, check=True)
     except (OSError, subprocess.CalledProcessError) as error:
-        raise MeasureError(f"cannot read the commit of the working tree ({error})") from None
+        raise MeasureError(f"{folder}: git {' '.join(arguments)} failed ({error})") from None
     return result.stdout.strip()
+
+
+def clean_commit(folder, what):
+    """Commit of the git tree that holds folder, which must match it in every file but the pictures.
+
+    The pictures are left out because a datasheet run writes them one after another, and
+    the second would otherwise find the tree changed by the first.
+    """
+    top = git(folder, "rev-parse", "--show-toplevel")
+    changed = git(top, "status", "--porcelain", "--untracked-files=no", "--", ".", ":(exclude)doc/*.png")
+    if changed:
+        first = changed.splitlines()[0].strip()
+        raise MeasureError(f"the tree of the {what} holds uncommitted changes ({first}, ...), so no commit "
+                           "names it: commit them or use a clean clone")
+    return git(top, "rev-parse", "--short=7", "HEAD")
 
 
 def spec_limit(row, bound):
@@ -94,8 +107,16 @@ def save(figure, path, made_by):
     print(f"measure.plots: wrote {path} ({size} bytes)", file=sys.stderr)
 
 
-def made_by_line(command, folder, plot_command):
-    return f"run: {command} (run folder {folder})\nplotted by {plot_command}, tree {tree_state()}"
+# An absolute path names a build machine's folder, which tells a reader nothing.
+MACHINE_PATH = re.compile(r"(^|[\s(=])/")
+
+
+def made_by_line(command, run_folder, curve):
+    """The picture's two lines on what made it: the run with its commit, and the plot's own commit."""
+    if MACHINE_PATH.search(command):
+        raise MeasureError(f"the run's description names a folder of the machine: {command!r}")
+    return (f"run: {command}, commit {clean_commit(run_folder, 'run')}\n"
+            f"plotted by python3 -m measure.plots {curve}, commit {clean_commit(Path.cwd(), 'plot script')}")
 
 
 # INL and DNL
@@ -160,9 +181,8 @@ def plot_linearity(folder, out, seeds=SEEDS, command=None):
     inl_axes.set_title(f"Endpoint INL and DNL, {len(seed_results)} mismatch seeds, pair A, typ, extracted array",
                        fontsize=10)
     figure.subplots_adjust(left=0.09, right=0.98, top=0.92, bottom=0.19, hspace=0.12)
-    command = command or f"signoff sim {CONFIG} linearity --corner typ --out {folder}"
-    save(figure, out, made_by_line(command, folder,
-                                   f"python3 -m measure.plots linearity {folder}"))
+    command = command or f"signoff sim {CONFIG} linearity --corner typ"
+    save(figure, out, made_by_line(command, folder, "linearity"))
     plt.close(figure)
 
 
@@ -175,7 +195,7 @@ def glitch_record(folder):
     runs = bench_folders(folder, "glitch", "typ")
     if len(runs) != 1:
         raise MeasureError(f"{folder}: no glitch.dat and no run of the glitch bench at typ")
-    return runs[0] / "glitch.dat", f"signoff sim {CONFIG} glitch --corner typ --out {folder}"
+    return runs[0] / "glitch.dat", f"signoff sim {CONFIG} glitch --corner typ"
 
 
 def plot_glitch(folder, out, t0=T0, period=PERIOD, command=None):
@@ -222,8 +242,7 @@ def plot_glitch(folder, out, t0=T0, period=PERIOD, command=None):
     axes.grid(alpha=0.3)
     axes.legend(loc="lower right", fontsize=8)
     figure.subplots_adjust(left=0.1, right=0.98, top=0.92, bottom=0.19)
-    save(figure, out, made_by_line(command, path.parent,
-                                   f"python3 -m measure.plots glitch {folder}"))
+    save(figure, out, made_by_line(command, path.parent, "glitch"))
     plt.close(figure)
 
 
@@ -232,11 +251,11 @@ def model_folder(folder):
     """The run folder, and the command that made it, from a run folder or the --out folder above it."""
     run = Path(folder)
     if all((run / name).is_file() for name in MODEL_FILES.values()):
-        return run, f"signoff sim {CONFIG} model --corner typ"
-    runs = bench_folders(folder, "model", "typ")
+        return run, f"signoff sim {CONFIG} sine --corner typ"
+    runs = bench_folders(folder, "sine", "typ")
     if len(runs) != 1:
-        raise MeasureError(f"{folder}: neither the model's records nor a run of the model bench at typ")
-    return runs[0], f"signoff sim {CONFIG} model --corner typ --out {folder}"
+        raise MeasureError(f"{folder}: neither the model's records nor a run of the sine bench at typ")
+    return runs[0], f"signoff sim {CONFIG} sine --corner typ"
 
 
 def load_record(path, samples):
@@ -320,7 +339,7 @@ def plot_model(folder, short_out, long_out, command=None):
     spec_limit("sfdr", "min")
     spec_limit("sfdr_045fs", "min")
     command = command or usual
-    made_by = made_by_line(command, run, f"python3 -m measure.plots model {folder}")
+    made_by = made_by_line(command, run, "model")
     plot_short_spectra(transistor, model, short_out, made_by)
     plot_long_spectrum(long, long_out, made_by)
 
@@ -338,13 +357,14 @@ def main(argv=None):
     glitch.add_argument("folder", help="--out folder of signoff sim ... glitch --corner typ, or its run folder")
     glitch.add_argument("--png", default="doc/datasheet_glitch.png")
 
-    model = commands.add_parser("model", help="spectra of the model bench at typ")
-    model.add_argument("folder", help="run folder of the model bench at typ, or the --out folder above it")
+    model = commands.add_parser("model", help="spectra of the sine bench at typ, transistors and model")
+    model.add_argument("folder", help="run folder of the sine bench at typ, or the --out folder above it")
     model.add_argument("--png", default="doc/datasheet_model_bin7.png")
     model.add_argument("--png-long", default="doc/datasheet_model_045fs.png")
 
     for command in (linearity, glitch, model):
-        command.add_argument("--made-with", help="the command that made the run, if not the usual one")
+        command.add_argument("--made-with", help="the run that made the folder, if not the usual command "
+                             "(for example: CI run of bash .ci/run), with no folder of the machine")
 
     args = parser.parse_args(argv)
     try:
