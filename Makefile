@@ -73,10 +73,10 @@ cosim: build
 linearity:
 	$(SIGNOFF) sim $(CONFIG) linearity
 
-# The behavioural model: its block simulations, the transistor bin-7 sine and the model's
-# 16384-sample spectrum in bin 7373, at every corner.
+# The sine bench at every corner: the transistor bin-7 sine and the model's block simulations,
+# then the model on the same codes and its 16384-sample spectrum in bin 7373.
 model: build
-	$(SIGNOFF) sim $(CONFIG) model
+	$(SIGNOFF) sim $(CONFIG) sine
 
 # The model's block simulations and the model at typical, without the transistor sine,
 # judged against the specification's 0.45 fs SFDR. A planted fault on a driver runs it.
@@ -93,16 +93,16 @@ decoder:
 flow:
 	bash flow/run.sh build/flow
 
-# Datasheet curves at typical: the seeds' DC sweeps, the glitch bench and the model bench,
+# Datasheet curves at typical: the seeds' DC sweeps, the glitch bench and the sine bench,
 # then the pictures in doc/ (needs matplotlib)
 DATASHEET := build/datasheet
 datasheet: build
 	$(SIGNOFF) sim $(CONFIG) linearity --corner typ --out $(DATASHEET)/linearity -j 2
 	$(SIGNOFF) sim $(CONFIG) glitch --corner typ --out $(DATASHEET)/glitch
-	$(SIGNOFF) sim $(CONFIG) model --corner typ --out $(DATASHEET)/model
+	$(SIGNOFF) sim $(CONFIG) sine --corner typ --out $(DATASHEET)/sine
 	$(PYTHON) -m measure.plots linearity $(DATASHEET)/linearity
 	$(PYTHON) -m measure.plots glitch $(DATASHEET)/glitch
-	$(PYTHON) -m measure.plots model $(DATASHEET)/model
+	$(PYTHON) -m measure.plots model $(DATASHEET)/sine
 
 # Output noise at mid-scale from .noise, an estimate, at the three corners
 noise: build

@@ -37,6 +37,19 @@ def settled_values(t, v, edge, period, settle=SETTLE, hold_end=None):
     return window_mean(t, v, start - settle, start), window_mean(t, v, end - settle, end)
 
 
+# ideal step in a window, shared with the model's characterisation
+def ideal_step_delay(integral, before, after, width):
+    """Time into a window at which an ideal step from before to after leaves the window's area."""
+    if after == before:
+        raise MeasureError("no step in the window")
+    return (after * width - integral) / (after - before)
+
+
+def area_over_step(integral, before, after, width, step_at):
+    """Area of a window less that of an ideal step from before to after, step_at into it."""
+    return integral - (before * step_at + after * (width - step_at))
+
+
 def area_delay(t, v, edge, period, settle=SETTLE, hold_end=None):
     """Return (delay from the edge, value before, value after) of a step in its window.
 
@@ -44,18 +57,15 @@ def area_delay(t, v, edge, period, settle=SETTLE, hold_end=None):
     """
     start, stop = window_bounds(edge, period)
     before, after = settled_values(t, v, edge, period, settle, hold_end)
-    if after == before:
-        raise MeasureError("no step in the window")
-    missing = after * (stop - start) - window_integral(t, v, start, stop)
-    return missing / (after - before), before, after
+    delay = ideal_step_delay(window_integral(t, v, start, stop), before, after, stop - start)
+    return delay, before, after
 
 
 def glitch_area(t, v, edge, period, delay, settle=SETTLE, hold_end=None):
     """Area of v less an ideal step placed delay after the edge, over the window."""
     start, stop = window_bounds(edge, period)
     before, after = settled_values(t, v, edge, period, settle, hold_end)
-    ideal = before * delay + after * (stop - start - delay)
-    return window_integral(t, v, start, stop) - ideal, before, after
+    return area_over_step(window_integral(t, v, start, stop), before, after, stop - start, delay), before, after
 
 
 def hold_ends(codes, indices, t0, period):

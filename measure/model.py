@@ -1,12 +1,12 @@
-"""Behavioural model bench: the model's parameters from block simulations, then its spectra.
+"""Sine bench: the transistor bin-7 sine and the behavioural model, fitted from block simulations.
 
-python3 -m measure.model bench    characterisation, transistor bin-7 sine, model at bin 7 and bin 7373
-python3 -m measure.model check    characterisation and the model only, no transistor sine
+python3 -m measure.model bench    transistor bin-7 sine and the block simulations, then the model at bin 7 and bin 7373
+python3 -m measure.model check    block simulations and the model only, no transistor sine
 python3 -m measure.model judge LOG LIMITS    the check's 0.45 fs SFDR against the specification
 
-Both run inside a signoff command bench: they read SIGNOFF_DIR, SIGNOFF_HEADER and
-SIGNOFF_NETLIST, write every deck, record and build product in SIGNOFF_DIR, and print
-figures on stdout only once every one of them is computed.
+Both run inside a signoff command bench: they read SIGNOFF_DIR, SIGNOFF_HEADER,
+SIGNOFF_NETLIST and SIGNOFF_VDD, write every deck, record and build product in
+SIGNOFF_DIR, and print figures on stdout only once every one of them is computed.
 """
 
 import argparse
@@ -21,10 +21,10 @@ from pathlib import Path
 import numpy as np
 
 from measure.cli import note
-from measure.sine import POINTS_PER_PERIOD, held_codes, record_samples
-from measure.spectrum import circuit_spur_dbc, sfdr_dbc, tone_amplitude
+from measure.glitch import area_over_step, ideal_step_delay
+from measure.sine import POINTS_PER_PERIOD, record_figures, spectrum_figures
+from measure.spectrum import sfdr_dbc, tone_amplitude
 from measure.stimulus import (
-    SINE_CYCLES,
     SINE_LENGTH,
     SINE_PHASE,
     SINE_WARMUP,
@@ -35,7 +35,7 @@ from measure.stimulus import (
     sine_codes,
     sine_sequence,
 )
-from measure.waveform import MeasureError, read_waveform, require_span, window_integral, window_mean
+from measure.waveform import MeasureError, drift_mv, read_waveform, require_span, window_integral, window_mean
 
 TOOL = "measure.model"
 ROOT = Path(__file__).resolve().parent.parent
@@ -110,7 +110,7 @@ def full_scale_steps(codes):
 def area_delay(window):
     """Delay after the falling edge at which an ideal step leaves the same area."""
     width = window["stop"] - window["start"]
-    from_start = (window["after"] * width - window["integral"]) / (window["after"] - window["before"])
+    from_start = ideal_step_delay(window["integral"], window["before"], window["after"], width)
     return from_start - (window["handover"] - window["start"])
 
 
@@ -136,8 +136,7 @@ def glitch_area(window, delay):
     """Area of the window less an ideal step at the common delay after the falling edge."""
     width = window["stop"] - window["start"]
     step_at = window["handover"] - window["start"] + delay
-    ideal = window["before"] * step_at + window["after"] * (width - step_at)
-    return window["integral"] - ideal
+    return area_over_step(window["integral"], window["before"], window["after"], width, step_at)
 
 
 def unknown_index(kind, pair, cell):
@@ -231,6 +230,7 @@ def characterise(levels_path, steps_path, t0=T0, period=PERIOD):
         "settling_ps": tau * 1e12,
         "level_error_mv": level_error * 1e3,
         "full_scale_lag_ps": float(np.mean(lags)) * 1e12,
+        "steps_vbn_drift_mv": drift_mv(wave["vbn"]),
     }
     return parameters, figures
 
@@ -362,6 +362,48 @@ def build_model(folder):
     return subprocess.Popen(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT), log, binary
 
 
+# supply power of the transistor sine
+MEASURE_LINE = re.compile(r"^\s*(idda|iddd|power_mw)\s*=\s*(\S+)", re.MULTILINE)
+
+
+def read_power(log_path, vdd):
+    """power_mw from the sine deck's measures, checked against its two currents and the supply."""
+    try:
+        text = Path(log_path).read_text(errors="replace")
+    except OSError as error:
+        raise MeasureError(f"{log_path}: cannot read ({error.strerror})") from None
+    values = {}
+    for name, field in MEASURE_LINE.findall(text):
+        if name in values:
+            raise MeasureError(f"{log_path}: measure {name} is printed twice")
+        try:
+            values[name] = float(field)
+        except ValueError:
+            raise MeasureError(f"{log_path}: measure {name} is not a number: {field!r}") from None
+    for name in ("idda", "iddd", "power_mw"):
+        if name not in values:
+            raise MeasureError(f"{log_path}: no measure {name}")
+        if not np.isfinite(values[name]):
+            raise MeasureError(f"{log_path}: measure {name} is not finite")
+    # ngspice keeps the old value of a failed measure, so the product must hold as well
+    expected = -(values["idda"] + values["iddd"]) * vdd * 1e3
+    if not expected > 0 or abs(values["power_mw"] - expected) > 1e-4 * expected:
+        raise MeasureError(f"{log_path}: power_mw {values['power_mw']:.6g} is not -(idda + iddd) * {vdd:g} V "
+                           f"({expected:.6g} mW)")
+    return values["power_mw"]
+
+
+def supply_voltage():
+    text = os.environ.get("SIGNOFF_VDD", "")
+    try:
+        vdd = float(text)
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_VDD is not a supply voltage: {text!r}") from None
+    if not 0 < vdd < 5:
+        raise MeasureError(f"SIGNOFF_VDD is not a supply voltage: {text!r}")
+    return vdd
+
+
 # judging the check
 FIGURE_LINE = re.compile(r"^sfdr_045fs_dbc = (\S+)$", re.MULTILINE)
 
@@ -443,11 +485,23 @@ def simulate(folder, with_sine):
             (write_deck(folder, "steps", "soaquad model: each cell flipped alone in both handovers",
                         [top, "benches/model_steps.inc"]), "model_steps.dat")]
     if with_sine:
-        runs.append((write_deck(folder, "sine", "soaquad model: transistor bin-7 sine", [top, "benches/sine_run.inc"]),
-                     "sine.dat"))
+        runs.insert(0, (write_deck(folder, "sine", "soaquad sine: whole DAC, 128-sample coherent sine in bin 7",
+                                   [top, "benches/sine_run.inc"]), "sine.dat"))
     started = [(start_ngspice(folder, deck), deck, data) for deck, data in runs]
-    for (process, log), deck, data in started:
-        finish(process, log, deck, data)
+    try:
+        for (process, log), deck, data in started:
+            finish(process, log, deck, data)
+    except MeasureError:
+        # one failed run voids the bench, so the others are stopped rather than left running
+        for (process, log), _, _ in started:
+            if process.poll() is None:
+                process.kill()
+                process.wait()
+            log.close()
+        builder.kill()
+        builder.wait()
+        build_log.close()
+        raise
     code = builder.wait(timeout=RUN_MINUTES * 60)
     build_log.close()
     if code != 0 or not binary.is_file():
@@ -456,35 +510,35 @@ def simulate(folder, with_sine):
 
 def analyse(folder, with_sine, corner):
     """Parameters from the block simulations, the model's spectra and the transistors'."""
+    figures = {}
+
+    # transistors
+    if with_sine:
+        samples, sine_figures = record_figures(folder / "sine.dat", T0, PERIOD)
+        np.save(folder / "transistor_sine.npy", samples)
+        figures.update(sine_figures)
+        figures["power_mw"] = read_power(folder / "sine.log", supply_voltage())
+
+    # model
     binary = folder / "model_obj" / "Vsoaquad_model_tb"
-    parameters, figures = characterise(folder / "levels.dat", folder / "model_steps.dat")
+    parameters, fitted = characterise(folder / "levels.dat", folder / "model_steps.dat")
     parameters_path = folder / "model_parameters.txt"
     write_parameters(parameters_path, parameters)
     note(TOOL, f"{corner}: parameters in {parameters_path}")
-
-    # model
     short = recorded(run_model(binary, parameters_path, sine_sequence(), "sine", folder), SINE_LENGTH)
-    model_sfdr, model_bin = sfdr_dbc(short, SINE_CYCLES, SINE_LENGTH // 2)
-    model_spur = circuit_spur_dbc(short, held_codes(), SINE_CYCLES, SINE_LENGTH // 2)
+    model = spectrum_figures(short, "model", PERIOD)
     long = recorded(run_model(binary, parameters_path, long_sequence(), "long", folder), LONG_LENGTH)
     long_sfdr, long_bin = sfdr_dbc(long, LONG_CYCLES, LONG_LENGTH // 2)
     np.save(folder / "model_sine.npy", short)
     np.save(folder / "model_long.npy", long)
-    note(TOOL, f"{corner}: model bin-7 SFDR {model_sfdr:.4g} dBc (spur in bin {model_bin}), "
-               f"bin-7373 SFDR {long_sfdr:.4g} dBc (spur in bin {long_bin}), "
+    note(TOOL, f"{corner}: model bin-7373 SFDR {long_sfdr:.4g} dBc (spur in bin {long_bin}), "
                f"fundamental {tone_amplitude(long, LONG_CYCLES) * 1e3:.5g} mV")
-    figures.update({"model_sfdr_dbc": model_sfdr, "model_circuit_spur_dbc": model_spur.level_dbc,
-                    "sfdr_045fs_dbc": long_sfdr, "sfdr_045fs_spur_bin": long_bin})
 
-    # transistors
     if with_sine:
-        wave = read_waveform(folder / "sine.dat", "time", ["vdiff", "vbn"])
-        samples = record_samples(wave, T0, PERIOD)
-        np.save(folder / "transistor_sine.npy", samples)
-        sfdr, _ = sfdr_dbc(samples, SINE_CYCLES, SINE_LENGTH // 2)
-        spur = circuit_spur_dbc(samples, held_codes(), SINE_CYCLES, SINE_LENGTH // 2)
-        figures.update({"agreement_db": abs(model_sfdr - sfdr), "transistor_sfdr_dbc": sfdr,
-                        "transistor_circuit_spur_dbc": spur.level_dbc})
+        figures["agreement_db"] = abs(model["sfdr_dbc"] - figures["sfdr_dbc"])
+    figures.update({"sfdr_045fs_dbc": long_sfdr, "sfdr_045fs_spur_bin": long_bin})
+    figures.update(fitted)
+    figures.update({f"model_{name}": value for name, value in model.items()})
     return figures
 
 

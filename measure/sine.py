@@ -1,11 +1,11 @@
-"""Whole-DAC bin-7 sine post step: SFDR of v_diff, and the spur the circuit adds to the held codes."""
+"""Bin-7 sine spectra: SFDR, and the spur the circuit adds to the held codes, of transistors and model alike."""
 
 import numpy as np
 
 from measure.cli import note, run, transient_parser
 from measure.spectrum import circuit_spur_dbc, sfdr_dbc, tone_amplitude
 from measure.stimulus import SINE_CYCLES, SINE_LENGTH, SINE_WARMUP, handover_time, sine_codes
-from measure.waveform import MeasureError, drift_mv, read_waveform, require_span, require_time_step
+from measure.waveform import MeasureError, drift_mv, interval_means, read_waveform, require_span, require_time_step
 
 POINTS_PER_PERIOD = 32
 NOMINAL_AMPLITUDE = 0.255
@@ -13,60 +13,71 @@ AMPLITUDE_LIMITS = (0.5, 1.5)
 LAST_BIN = SINE_LENGTH // 2
 
 
-def sample_times(t0, period):
-    """Uniform sampling instants over the 128 recorded periods.
+def sample_bounds(t0, period):
+    """Bounds of the 32 sampling intervals of each of the 128 recorded periods.
 
-    We start half a sample after the handover of the first recorded code so
-    that no sample sits on a switching edge. The record then spans the hold
-    of each of the 128 codes once, and the warm-up codes make the transition
-    into the first one look like the wrap from the last.
+    The first interval opens at the handover of the first recorded code, so the
+    intervals tile the hold of each code exactly, as the model's samples do. The
+    warm-up codes make the transition into the first code look like the wrap
+    from the last.
     """
     interval = period / POINTS_PER_PERIOD
-    start = handover_time(SINE_WARMUP, t0, period) + interval / 2
-    return start + interval * np.arange(SINE_LENGTH * POINTS_PER_PERIOD)
+    start = handover_time(SINE_WARMUP, t0, period)
+    return start + interval * np.arange(SINE_LENGTH * POINTS_PER_PERIOD + 1)
 
 
 def record_samples(wave, t0, period):
-    """v_diff of a transient sine record at the sampling instants."""
+    """v_diff of a transient sine record, as the mean over each sampling interval."""
     t = wave["time"]
-    times = sample_times(t0, period)
-    require_span(t, times[0], times[-1], "128-period sine record")
-    require_time_step(t, times[0], times[-1], period / POINTS_PER_PERIOD, "interpolation at 32 points a period")
-    return np.interp(times, t, wave["vdiff"])
+    bounds = sample_bounds(t0, period)
+    # The last bound is the transient's stop time, which rounding can put an ulp past the last point.
+    if 0 < bounds[-1] - t[-1] <= 1e-6 * (bounds[-1] - bounds[-2]):
+        bounds[-1] = t[-1]
+    require_span(t, bounds[0], bounds[-1], "128-period sine record")
+    require_time_step(t, bounds[0], bounds[-1], period / POINTS_PER_PERIOD, "means over 32 intervals a period")
+    return interval_means(t, wave["vdiff"], bounds)
 
 
 def held_codes():
-    """The bench's codes as an ideal DAC holds them, at the instants of sample_times."""
+    """The bench's codes as an ideal DAC holds them, one value a sampling interval."""
     return np.repeat(np.array(sine_codes(), dtype=float), POINTS_PER_PERIOD)
 
 
-def measure(argv=None):
-    parser = transient_parser("sine", "SFDR of the transient bin-7 sine.")
-    args = parser.parse_args(argv)
-
-    wave = read_waveform(args.file, "time", ["vdiff", "vbn"])
-    samples = record_samples(wave, args.t0, args.period)
-
+def spectrum_figures(samples, source, period):
+    """SFDR and circuit spur of 128 periods of samples, transistors' or model's."""
+    samples = np.asarray(samples, dtype=float)
+    if samples.shape != (SINE_LENGTH * POINTS_PER_PERIOD,):
+        raise MeasureError(f"{source}: {samples.size} samples, expected {SINE_LENGTH * POINTS_PER_PERIOD}")
     amplitude = tone_amplitude(samples, SINE_CYCLES)
     low, high = (limit * NOMINAL_AMPLITUDE for limit in AMPLITUDE_LIMITS)
     if not low <= amplitude <= high:
         raise MeasureError(
-            f"fundamental is {amplitude * 1e3:.4g} mV peak, outside {low * 1e3:.4g} to {high * 1e3:.4g} mV"
+            f"{source}: fundamental is {amplitude * 1e3:.4g} mV peak, outside {low * 1e3:.4g} to {high * 1e3:.4g} mV"
         )
     sfdr, spur_bin = sfdr_dbc(samples, SINE_CYCLES, LAST_BIN)
     spur = circuit_spur_dbc(samples, held_codes(), SINE_CYCLES, LAST_BIN)
     note(
         "measure.sine",
-        f"fundamental {amplitude * 1e3:.5g} mV peak; held codes fitted at {spur.gain * 1e3:.5g} mV a code, "
-        f"{spur.delay * args.period / POINTS_PER_PERIOD * 1e9:.4g} ns late",
+        f"{source}: fundamental {amplitude * 1e3:.5g} mV peak; held codes fitted at {spur.gain * 1e3:.5g} mV a code, "
+        f"{spur.delay * period / POINTS_PER_PERIOD * 1e9:.4g} ns late",
     )
-    return {
-        "sfdr_dbc": sfdr,
-        "spur_bin": spur_bin,
-        "circuit_spur_dbc": spur.level_dbc,
-        "circuit_spur_bin": spur.spur_bin,
-        "vbn_drift_mv": drift_mv(wave["vbn"]),
-    }
+    return {"sfdr_dbc": sfdr, "spur_bin": spur_bin, "circuit_spur_dbc": spur.level_dbc, "circuit_spur_bin": spur.spur_bin}
+
+
+def record_figures(path, t0, period):
+    """Return (samples, figures) of a transient sine record written by wrdata."""
+    wave = read_waveform(path, "time", ["vdiff", "vbn"])
+    samples = record_samples(wave, t0, period)
+    figures = spectrum_figures(samples, "transistors", period)
+    figures["vbn_drift_mv"] = drift_mv(wave["vbn"])
+    return samples, figures
+
+
+def measure(argv=None):
+    parser = transient_parser("sine", "SFDR of a transient bin-7 sine record.")
+    args = parser.parse_args(argv)
+    _, figures = record_figures(args.file, args.t0, args.period)
+    return figures
 
 
 def main(argv=None):

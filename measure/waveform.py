@@ -127,6 +127,29 @@ def window_mean(t, v, start, stop):
     return window_integral(t, v, start, stop) / (stop - start)
 
 
+def interval_means(t, v, bounds):
+    """Time average of v over each interval between consecutive bounds.
+
+    As window_integral, v is taken as straight between the raw points, so each
+    mean equals window_mean over the same interval.
+    """
+    bounds = np.asarray(bounds, dtype=float)
+    if len(bounds) < 2 or (np.diff(bounds) <= 0).any():
+        raise MeasureError("interval bounds must rise")
+    if not (t[0] <= bounds[0] and bounds[-1] <= t[-1]):
+        raise MeasureError(f"intervals {bounds[0]:.6g} to {bounds[-1]:.6g} s lie outside the record")
+    area = np.concatenate(([0.0], np.cumsum(np.diff(t) * (v[1:] + v[:-1]) / 2)))
+
+    # area from t[0] to each bound, on the segment that holds it
+    segment = np.clip(np.searchsorted(t, bounds, side="right") - 1, 0, len(t) - 2)
+    left, right = t[segment], t[segment + 1]
+    width = right - left
+    into = bounds - left
+    slope = np.divide(v[segment + 1] - v[segment], width, out=np.zeros_like(width), where=width > 0)
+    at_bounds = area[segment] + into * (v[segment] + slope * into / 2)
+    return np.diff(at_bounds) / np.diff(bounds)
+
+
 def drift_mv(v):
     """Distance of the last sample from the first, in mV."""
     return abs(float(v[-1] - v[0])) * 1e3

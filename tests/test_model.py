@@ -1,14 +1,19 @@
-"""Cases of the model bench's characterisation, its readers and its judge, and of the Verilog model."""
+"""Cases of the sine bench's model characterisation, its readers and its judge, and of the Verilog model."""
 
+import re
 import shutil
 import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from measure import model
-from measure.stimulus import cell_states, handover_time, model_steps_sequence
-from measure.waveform import MeasureError
+from measure import model, sine
+from measure.stimulus import (SINE_LENGTH, SINE_WARMUP, cell_states, handover_time, model_steps_sequence, record_end,
+                              sine_sequence)
+from measure.waveform import MeasureError, window_mean
+
+CASES = Path(__file__).resolve().parent / "cases"
 
 T0, PERIOD = model.T0, model.PERIOD
 WEIGHTS = np.array([1, 2, 4, 8, 16] + [32] * 7)
@@ -128,7 +133,7 @@ def test_model_samples_refuse_a_short_run(tmp_path):
 LIMITS = """
 [[spec]]
 name = "sfdr_045fs"
-figure = "model.sfdr_045fs_dbc"
+figure = "sine.sfdr_045fs_dbc"
 min = 45
 """
 
@@ -180,3 +185,111 @@ def test_verilog_model_follows_its_equations(tmp_path):
     v = waveform(planted, codes, np.concatenate([start + points for start in starts])).reshape(len(starts), -1)
     means = np.trapezoid(v, points, axis=1) / interval
     assert samples.ravel() == pytest.approx(means, abs=1e-5)
+
+
+# sine bench: the transistor record and the supply power
+def test_transistors_and_model_sample_the_same_intervals():
+    bounds = sine.sample_bounds(T0, PERIOD)
+    interval = PERIOD / model.POINTS_PER_PERIOD
+    model_starts = [handover_time(SINE_WARMUP + index, T0, PERIOD) + k * interval
+                    for index in range(SINE_LENGTH) for k in range(model.POINTS_PER_PERIOD)]
+    assert bounds[:-1] == pytest.approx(model_starts, abs=1e-18)
+    assert np.diff(bounds) == pytest.approx(interval, rel=1e-9)
+
+
+def test_transistor_samples_are_interval_means():
+    stop = record_end(len(sine_sequence()), T0, PERIOD)
+    t = np.unique(np.concatenate([np.linspace(0, stop, 6000), np.random.default_rng(3).uniform(0, stop, 20000)]))
+    v = np.sin(t * 3.1e8) + 0.2 * np.sign(np.sin(t * 2.3e9))
+    samples = sine.record_samples({"time": t, "vdiff": v}, T0, PERIOD)
+    bounds = sine.sample_bounds(T0, PERIOD)
+    for k in (0, 1, 517, len(samples) - 1):
+        assert samples[k] == pytest.approx(window_mean(t, v, bounds[k], min(bounds[k + 1], t[-1])), abs=1e-12)
+
+
+def held_sine(path, level=2e-3, edge=0.2e-9, step=100e-12):
+    """The bench's codes held with straight edges after each handover, as wrdata writes them."""
+    codes = np.array(sine_sequence(), dtype=float)
+    stop = record_end(len(codes), T0, PERIOD)
+    t = np.arange(0.0, stop + step / 2, step)
+    v = np.full_like(t, (codes[0] - 127.5) * level)
+    for index in range(1, len(codes)):
+        start = handover_time(index, T0, PERIOD)
+        v += (codes[index] - codes[index - 1]) * level * np.clip((t - start) / edge, 0, 1)
+    np.savetxt(path, np.column_stack([t, v, np.full_like(t, 0.62)]), header="time vdiff vbn", comments="")
+    return t, v
+
+
+def test_power_from_the_sine_log():
+    assert model.read_power(CASES / "sine_power.log", 1.2) == pytest.approx(1.7178, abs=1e-4)
+
+
+@pytest.mark.parametrize("name, text", [
+    ("sine_power_failed.log", "no measure idda"),
+    ("sine_power_stale.log", "is not -(idda + iddd)"),
+    ("sine_power_nan.log", "not finite"),
+    ("sine_power_twice.log", "printed twice"),
+    ("sine_power_garbled.log", "not a number"),
+    ("no_such.log", "cannot read"),
+])
+def test_power_refuses_a_bad_log(name, text):
+    with pytest.raises(MeasureError, match=re.escape(text)):
+        model.read_power(CASES / name, 1.2)
+
+
+def bench_folder(folder, record=None, log="sine_power.log"):
+    if record is not None:
+        record(folder / "sine.dat")
+    if log:
+        shutil.copy(CASES / log, folder / "sine.log")
+    return folder
+
+
+def flat(path):
+    t = np.arange(0, 1.4e-6, 100e-12)
+    np.savetxt(path, np.column_stack([t, np.full_like(t, 0.1), np.full_like(t, 0.62)]),
+               header="time vdiff vbn", comments="")
+
+
+def short(path):
+    t, v = held_sine(path)
+    keep = t < 1.2e-6
+    np.savetxt(path, np.column_stack([t[keep], v[keep], np.full(keep.sum(), 0.62)]), header="time vdiff vbn",
+               comments="")
+
+
+def with_nan(path):
+    held_sine(path)
+    lines = path.read_text().splitlines()
+    lines[500] = lines[500].split()[0] + " nan 0.62"
+    path.write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("record, log, text", [
+    (flat, "sine_power.log", "fundamental"),
+    (short, "sine_power.log", "needs"),
+    (with_nan, "sine_power.log", "not finite"),
+    (None, "sine_power.log", "sine.dat: no such file"),
+    (held_sine, None, "sine.log: cannot read"),
+    (held_sine, "sine_power.log", "levels.dat: no such file"),
+], ids=["flat", "short", "nan", "no record", "no log", "no levels"])
+def test_sine_bench_prints_no_figure_on_bad_input(tmp_path, monkeypatch, capsys, record, log, text):
+    folder = bench_folder(tmp_path, record, log)
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setattr(model, "simulate", lambda folder, with_sine: None)
+    with pytest.raises(SystemExit) as stop:
+        model.main(["bench"])
+    assert stop.value.code == 1
+    out, err = capsys.readouterr()
+    assert out == ""
+    assert text in err
+
+
+def test_sine_bench_reads_the_held_codes(tmp_path, monkeypatch):
+    folder = bench_folder(tmp_path, held_sine)
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    samples, figures = sine.record_figures(folder / "sine.dat", T0, PERIOD)
+    assert figures["sfdr_dbc"] == pytest.approx(59.0, abs=0.3)
+    assert figures["circuit_spur_dbc"] < -60
+    assert model.read_power(folder / "sine.log", model.supply_voltage()) == pytest.approx(1.7178, abs=1e-4)
