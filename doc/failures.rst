@@ -308,3 +308,14 @@ signoff did not count the fault as caught. The patch now clocks the driver
 through five weak inverters, late enough that it always takes the new code,
 half a period early. It then fails the glitch row at every corner (181 to
 190 pV s) and the model's check at typ (0.45 fs SFDR of 28.0 dBc).
+
+Ramp stopped with a charge tolerance of 0.1 fC
+----------------------------------------------
+
+chgtol=1e-13 on the ramp deck took 0.69 of the Newton iterations on a
+100 ns ramp at typ and moved its settled levels by under 0.001 LSB. On the
+full ramp at the three corners, typ and fast_hot finished with no bad step
+and INL and DNL within 0.0084 LSB of the CI run of record, but slow_cold
+stopped at 1.936 us with a time step too small. As with xtrtol=50, a short
+run at one corner had not shown it. The ramp deck keeps ngspice's default
+chgtol.
