@@ -4,8 +4,8 @@
 // cell's flip (on, off or held on) and by the handover (into pair A or into pair B). The
 // step is placed so that its area-equivalent delay after the falling edge is the common
 // delay that the glitch areas were measured against. The output is given as the 32 samples
-// of v_diff = v(out_n) - v(out_p) in the period that follows each falling edge, centred on
-// (k + 0.5) T / 32 after it, where the transistor sine bench samples it. Every parameter
+// of v_diff = v(out_n) - v(out_p) in the period that follows each falling edge, each the
+// mean over its 1/32 of the period, as the sine bench samples the transistors. Every parameter
 // comes from the file named by +model_params=FILE, which the characterisation writes.
 module soaquad_model #(
   parameter int Cells   = 12,
