@@ -13,7 +13,7 @@ STIMULI  := benches/stimulus/ramp.inc benches/stimulus/sine.inc benches/stimulus
             benches/stimulus/model_steps.inc
 DECODER  := build/soaquad_decoder.vvp
 
-.PHONY: all build layout post typ corners glitch handover driver cosim linearity model model-check decoder flow datasheet noise crossed test stimulus clean
+.PHONY: all build layout post typ corners glitch handover driver cosim linearity model model-check decoder flow datasheet noise crossed clock-stop test stimulus clean
 
 all: build
 
@@ -117,6 +117,18 @@ crossed: build
 	$(SIGNOFF) sim $(CROSSED) $(CROSSED_BENCHES) --corner fast_hot --at vdd=1.08
 	$(SIGNOFF) sim $(CROSSED) $(CROSSED_BENCHES) --corner fast_hot --at vdd=1.08 --at temp=-40
 	$(SIGNOFF) sim $(CROSSED) $(CROSSED_BENCHES) --corner sf_cold,sf_hot,fs_cold,fs_hot,slow_cold_bcs,fast_hot_wcs
+
+# Clock stops outside CI: cell 11 with its driver on the array over the clock-stop bench's
+# stops, the driver at 1 MS/s and 10 kS/s, and the clock-stop bench at the hot crossings.
+# Both records are benches of a configuration written into build/ that includes ours.
+STOP_CONFIG := build/clock_stop/soaquad_stop.toml
+clock-stop: build
+	mkdir -p build/clock_stop
+	printf 'include = "$(CONFIG)"\nname = "soaquad_stop"\n\n[[bench]]\nname = "cell_stop"\ndeck = "benches/cell_stop.sp"\nminutes = 60\n\n[[bench]]\nname = "driver_rate"\ndeck = "benches/driver_rate.sp"\nminutes = 20\n' > $(STOP_CONFIG)
+	$(SIGNOFF) sim $(STOP_CONFIG) cell_stop driver_rate -j 3 --out build/clock_stop/locked
+	$(SIGNOFF) sim $(CROSSED) clock_stop --corner slow_cold --at temp=85 --out build/clock_stop/ss_hot
+	$(SIGNOFF) sim $(CROSSED) clock_stop --corner fast_hot --at vdd=1.08 --out build/clock_stop/ff_low
+	$(SIGNOFF) sim $(CROSSED) clock_stop --corner sf_hot,fs_hot,fast_hot_wcs -j 3 --out build/clock_stop/crossed
 
 # The configurations run side by side, so that the array's DC sweeps fill the cores that
 # the whole DAC's last transients and faults leave idle. Each log is printed once its run ends.

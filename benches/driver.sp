@@ -17,39 +17,19 @@ soaquad driver testbench, four MSB switch gates
 * reset pulses during operation, off in the handover run
 .param treset=200n
 
-Vdd vddd 0 {vdd}
-
 * clk rises at 5 ns + k 10 ns and falls 5 ns later
 Vclk clk_source 0 PULSE(0 {vdd} 4.975n 50p 50p 4.95n 10n)
-Rclk clk_source clk 50
 Vrst rst_source 0 PWL(0 0 3n 0 3.05n {vdd}
 + {treset} {vdd} {treset+50p} 0 {treset+1.5n} 0 {treset+1.55n} {vdd}
 + {treset+36n} {vdd} {treset+36.05n} 0 {treset+39.5n} 0 {treset+39.55n} {vdd})
-Rrst rst_source rst_n 50
 
 * quad code, data 1 1 0 0 0 1 1 0 from the reset code (bn)
 Vap ap_source 0 PWL(0 0 5n 0 5.05n {vdd} 15n {vdd} 15.05n 0 65n 0 65.05n {vdd} 75n {vdd} 75.05n 0) td={tdec-25p}
 Van an_source 0 PWL(0 0 25n 0 25.05n {vdd} 35n {vdd} 35.05n 0 45n 0 45.05n {vdd} 55n {vdd} 55.05n 0) td={tdec-25p}
 Vbp bp_source 0 PWL(0 0 15n 0 15.05n {vdd} 25n {vdd} 25.05n 0 55n 0 55.05n {vdd} 65n {vdd} 65.05n 0) td={tdec-25p}
 Vbn bn_source 0 PWL(0 {vdd} 5n {vdd} 5.05n 0 35n 0 35.05n {vdd} 45n {vdd} 45.05n 0 75n 0 75.05n {vdd}) td={tdec-25p}
-Rap ap_source ctl_ap 50
-Ran an_source ctl_an 50
-Rbp bp_source ctl_bp 50
-Rbn bn_source ctl_bn 50
 
-Xdriver clk rst_n ctl_ap ctl_an ctl_bp ctl_bn gate_ap gate_an gate_bp gate_bn vddd 0 soaquad_driver
-
-* MSB switch gates, channel held at the common-node level
-Vcommon common_source 0 0.4
-Rcommon common_source common 1k
-Xsw_ap common gate_ap common 0 sg13_lv_nmos w=40u l=0.13u ng=8
-Xsw_an common gate_an common 0 sg13_lv_nmos w=40u l=0.13u ng=8
-Xsw_bp common gate_bp common 0 sg13_lv_nmos w=40u l=0.13u ng=8
-Xsw_bn common gate_bn common 0 sg13_lv_nmos w=40u l=0.13u ng=8
-Cwire_ap gate_ap 0 8f
-Cwire_an gate_an 0 8f
-Cwire_bp gate_bp 0 8f
-Cwire_bn gate_bn 0 8f
+.include driver_load.inc
 
 .control
 let v10 = 0.1*vdd

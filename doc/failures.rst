@@ -308,3 +308,30 @@ signoff did not count the fault as caught. The patch now clocks the driver
 through five weak inverters, late enough that it always takes the new code,
 half a period early. It then fails the glitch row at every corner (181 to
 190 pV s) and the model's check at typ (0.45 fs SFDR of 28.0 dBc).
+
+Driver nodes held on capacitance with the clock stopped
+-------------------------------------------------------
+
+The first driver held two kinds of node on their capacitance alone. While
+clk was high the idle pair's next gate had no pull-down, because its master
+had already fallen and its own pull-down waits for the master. A master also
+floated whenever its clocked paths were both off, for example the on gate's
+master with clk low. At fast_hot, with clk held high and the next code
+different, the idle gate leaked up, the pair-sensing NOR let go of the on
+gate's keeper and the cell handed its current to the other output after
+about 2.7 us with no clock edge. The driver now joins the two pull-down
+nodes of each pair while clk is high, so the idle pair's next gate borrows
+its partner's pull-down, and each master is held by its own gate between
+the clocked phases. The keepers of the high gates now run from the gate's
+own pull-up node, which its low master holds.
+
+Master hold that slowed the old gate's fall
+-------------------------------------------
+
+The first static driver held a master low through a 0.3/0.5 um pull-down
+from its own high gate. At the falling edge the old gate's master rises
+against that pull-down until the gate has fallen, so it stayed short of the
+rail and the old gate's data pull-down was weaker. At slow_cold the clock to
+gate fall delay grew from 757-770 ps to 812-840 ps and the 90-10 fall from
+142 ps to 194 ps. A 0.15/1 um pull-down, which still outruns the leakage by
+far, brought them back to 758-772 ps and 145-150 ps.
