@@ -119,13 +119,9 @@ crossed: build
 	$(SIGNOFF) sim $(CROSSED) $(CROSSED_BENCHES) --corner sf_cold,sf_hot,fs_cold,fs_hot,slow_cold_bcs,fast_hot_wcs
 
 # Clock stops outside CI: cell 11 with its driver on the array over the clock-stop bench's
-# stops, the driver at 1 MS/s and 10 kS/s, and the clock-stop bench at the hot crossings.
-# Both records are benches of a configuration written into build/ that includes ours.
-STOP_CONFIG := build/clock_stop/soaquad_stop.toml
+# stops, the driver at 1 MS/s and 10 kS/s, and the clock-stop bench at the hot crossings
 clock-stop: build
-	mkdir -p build/clock_stop
-	printf 'include = "$(CONFIG)"\nname = "soaquad_stop"\n\n[[bench]]\nname = "cell_stop"\ndeck = "benches/cell_stop.sp"\nminutes = 60\n\n[[bench]]\nname = "driver_rate"\ndeck = "benches/driver_rate.sp"\nminutes = 20\n' > $(STOP_CONFIG)
-	$(SIGNOFF) sim $(STOP_CONFIG) cell_stop driver_rate -j 3 --out build/clock_stop/locked
+	$(SIGNOFF) sim $(CONFIG) cell_stop driver_rate -j 3 --out build/clock_stop/locked
 	$(SIGNOFF) sim $(CROSSED) clock_stop --corner slow_cold --at temp=85 --out build/clock_stop/ss_hot
 	$(SIGNOFF) sim $(CROSSED) clock_stop --corner fast_hot --at vdd=1.08 --out build/clock_stop/ff_low
 	$(SIGNOFF) sim $(CROSSED) clock_stop --corner sf_hot,fs_hot,fast_hot_wcs -j 3 --out build/clock_stop/crossed
