@@ -13,7 +13,7 @@ STIMULI  := benches/stimulus/ramp.inc benches/stimulus/sine.inc benches/stimulus
             benches/stimulus/model_steps.inc
 DECODER  := build/soaquad_decoder.vvp
 
-.PHONY: all build layout post typ corners glitch handover driver cosim linearity model model-check decoder flow datasheet noise crossed test stimulus clean
+.PHONY: all build layout post typ corners glitch handover driver cosim linearity model model-check decoder flow datasheet noise crossed ground test stimulus clean
 
 all: build
 
@@ -27,8 +27,9 @@ $(DECODER): rtl/soaquad_decoder.sv benches/soaquad_decoder_cosim.v
 # fingers merged, which both configurations name as the array's extraction.
 # PYTHON_EXE must have the klayout module.
 EXTRACTED := build/extracted/soaquad_array_merged.spice
+METAL     := build/extracted/soaquad_array_metal.spice
 
-layout: $(EXTRACTED)
+layout: $(EXTRACTED) $(METAL)
 
 build/gds/soaquad_array.gds: layout/soaquad_array.py
 	$(PYTHON_EXE) layout/soaquad_array.py $@ doc/soaquad_array.png
@@ -38,6 +39,11 @@ build/extracted/soaquad_array.spice: build/gds/soaquad_array.gds cells/soaquad_a
 
 $(EXTRACTED): build/extracted/soaquad_array.spice layout/merge_extracted.py
 	$(PYTHON) layout/merge_extracted.py $< $@
+
+# The metal-only extraction for the ground bench: signoff's resistance extraction, then Magic
+# again on its flat GDS without the tap contacts (about 3 min of one core).
+$(METAL): build/gds/soaquad_array.gds cells/soaquad_array.spice layout/metal_extract.py layout/soaquad_array_rc.toml
+	$(PYTHON_EXE) layout/metal_extract.py build/gds/soaquad_array.gds cells/soaquad_array.spice $@
 
 # The stimulus files are committed, and remade here whenever their generator changes.
 stimulus: $(STIMULI)
@@ -117,6 +123,11 @@ crossed: build
 	$(SIGNOFF) sim $(CROSSED) $(CROSSED_BENCHES) --corner fast_hot --at vdd=1.08
 	$(SIGNOFF) sim $(CROSSED) $(CROSSED_BENCHES) --corner fast_hot --at vdd=1.08 --at temp=-40
 	$(SIGNOFF) sim $(CROSSED) $(CROSSED_BENCHES) --corner sf_cold,sf_hot,fs_cold,fs_hot,slow_cold_bcs,fast_hot_wcs
+
+# All 256 codes through both pairs at typical, mismatch-free, on the metal-only and the C-only
+# extractions side by side: INL, DNL and full scale of each, and the shifts
+ground: layout
+	$(PYTHON) -m measure.ground --sweep build/ground
 
 # The configurations run side by side, so that the array's DC sweeps fill the cores that
 # the whole DAC's last transients and faults leave idle. Each log is printed once its run ends.

@@ -18,13 +18,13 @@
 vvdda vdda 0 {vdd}
 iiref vdda vbn 10u
 
-xbias vbn vbc vdda 0 soaquad_bias
+xbias vbn vbc vdda 0 vss_sense soaquad_bias
 xarray out_p out_n vbn vbc
 + g0 g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11
 + g12 g13 g14 g15 g16 g17 g18 g19 g20 g21 g22 g23
 + g24 g25 g26 g27 g28 g29 g30 g31 g32 g33 g34 g35
 + g36 g37 g38 g39 g40 g41 g42 g43 g44 g45 g46 g47
-+ 0 soaquad_array
++ 0 vss_sense soaquad_array
 xload load_p load_n vdda 0 soaquad_load
 
 * ammeters between loads and array, next stage on each output

@@ -21,7 +21,7 @@ vvdda vdda 0 {vdd}
 vvddd vddd 0 {vdd}
 iiref vdda vbn 10u
 
-xbias vbn vbc vdda 0 soaquad_bias
+xbias vbn vbc vdda 0 vss_sense soaquad_bias
 xload out_p out_n vdda 0 soaquad_load
 cnextp out_p 0 0.5p
 cnextn out_n 0 0.5p
@@ -32,7 +32,7 @@ xarray out_p out_n vbn vbc
 + g12 g13 g14 g15 g16 g17 g18 g19 g20 g21 g22 g23
 + g24 g25 g26 g27 g28 g29 g30 g31 g32 g33 g34 g35
 + g36 g37 g38 g39 g40 g41 g42 g43 g44 g45 g46 g47
-+ 0 soaquad_array
++ 0 vss_sense soaquad_array
 rhold4 vddd g4 500
 rhold5 0 g5 500
 rhold6 0 g6 500

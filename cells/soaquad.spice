@@ -7,7 +7,7 @@
 + iref out_p out_n vdda vddd vss
 
 * bias, iref drives the vbn bus directly
-xbias iref vbc vdda vss soaquad_bias
+xbias iref vbc vdda vss vss_sense soaquad_bias
 
 * drivers, one a cell
 xdrv0 clk rst_n ctl3 ctl2 ctl1 ctl0 gate3 gate2 gate1 gate0 vddd vss soaquad_driver
@@ -28,7 +28,7 @@ xarray out_p out_n iref vbc
 + gate12 gate13 gate14 gate15 gate16 gate17 gate18 gate19 gate20 gate21 gate22 gate23
 + gate24 gate25 gate26 gate27 gate28 gate29 gate30 gate31 gate32 gate33 gate34 gate35
 + gate36 gate37 gate38 gate39 gate40 gate41 gate42 gate43 gate44 gate45 gate46 gate47
-+ vss soaquad_array
++ vss vss_sense soaquad_array
 xload out_p out_n vdda vss soaquad_load
 
 * estimated wire loads

@@ -4,7 +4,13 @@
 + gate12 gate13 gate14 gate15 gate16 gate17 gate18 gate19 gate20 gate21 gate22 gate23
 + gate24 gate25 gate26 gate27 gate28 gate29 gate30 gate31 gate32 gate33 gate34 gate35
 + gate36 gate37 gate38 gate39 gate40 gate41 gate42 gate43 gate44 gate45 gate46 gate47
-+ vss
++ vss vss_sense
+
+* vss sense
+* The sense line is drawn as a branch of the vss grid, so it is the same net as vss. LVS takes
+* a ptap1 as a wire, which joins the two ports here; R only matters to a simulation of this
+* schematic, and 1 mohm matches the tie that the extraction writes.
+xsense vss_sense vss ptap1 R=1m w=0.78u l=0.78u
 
 * cell 0, binary, 1 unit
 xsrc0 src0 vbn vss vss sg13_lv_nmos w=8u l=4u ng=2 m=1   ; 32 um2 a unit, W/L 2 keeps Vdsat under 0.18 V hot

@@ -308,3 +308,17 @@ signoff did not count the fault as caught. The patch now clocks the driver
 through five weak inverters, late enough that it always takes the new code,
 half a period early. It then fails the glitch row at every corner (181 to
 190 pV s) and the model's check at typ (0.45 fs SFDR of 28.0 dBc).
+
+Full scale 23 % low from the drop on the array's vss
+----------------------------------------------------
+
+The bias grounded its reference device at the vss pin, while the unit sources
+sat on the array's vss metal, which carries the whole 1 mA back to that pin.
+signoff's C and RC extractions both hide the drop, because Magic ties every
+tap to one ideal substrate node. A metal-only extraction (layout/metal_extract.py)
+put the unit sources 15.7 mV above the pin at code 255 and typ, and full
+scale at 0.796 mA against 1.033 mA on the C-only netlist, under the 0.9 mA
+floor. The reference, the bias's copy and its cascode resistor now take
+their ground from a sense line drawn to the centre of the vss grid, and the
+grid got a Metal2 column in every free track gap and a Metal2 collector along
+the bottom of the matrix. The ground bench checks both in CI.

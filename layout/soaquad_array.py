@@ -214,9 +214,37 @@ for strip_y in (13.6, -10.0):
     box(top, "m1", side_x[0], strip_y + 0.1, side_x[1] + 1.0, strip_y + 0.68)
 label("vss", "m1", side_x[0] + 0.5, 0.0)
 
+
 # track gaps, where a cascode's source drop can rise through the bus field on Metal3
 track_lo, track_hi = track_x(0, 0) - 0.6, track_x(15, 11) + 0.6
 gaps = [track_x(c, 11) + (track_x(c + 1, 0) - track_x(c, 11)) / 2 for c in range(15)]
+
+# vss grid: a Metal2 column in every track gap but the two vbn joins, and a Metal2 collector
+# over the bottom dummy row from side to side
+# With only the dummy columns, the unit sources spread over 3 mV at full scale, which moved the
+# mid-scale DNL by 0.17 LSB.
+for gap in gaps[1:14]:
+    box(top, "m2", gap - 0.45, MATRIX_Y - 1.9, gap + 0.45, tile_origin(0, 17)[1] - 1.3)
+    for j in range(18):
+        via(top, "via1", gap, tile_origin(0, j)[1] - 1.6, pad=0.15)
+box(top, "m2", side_x[0], MATRIX_Y - 2.2, side_x[1] + 1.0, MATRIX_Y + 6.0)
+for sx in side_x:
+    box(top, "m2", sx, -9.9, sx + 1.0, MATRIX_Y - 2.2)
+    for step in range(int((MATRIX_Y + 9.0) / 1.0)):
+        via(top, "via1", sx + 0.5, -9.5 + step * 1.0, pad=0.15)
+
+# vss sense: vias up from the Metal2 column where it meets the centre row rail, then Metal4 to
+# the top edge
+# The bias's reference takes its ground here, so the line carries no array current and the
+# mean drop of the vss grid leaves the units' gate-source voltage.
+sense_x, sense_y = gaps[7], tile_origin(0, 9)[1] - 1.6
+for offset in (-0.25, 0.25):
+    via(top, "via2", sense_x + offset, sense_y)
+    via(top, "via3", sense_x + offset, sense_y)
+box(top, "m3", sense_x - 0.45, sense_y - 0.2, sense_x + 0.45, sense_y + 0.2)
+sense_top = tile_origin(0, 17)[1] + 4.4
+box(top, "m4", sense_x - 1.0, sense_y - 0.5, sense_x + 1.0, sense_top)
+label("vss_sense", "m4", sense_x, sense_top - 0.5)
 
 # quad row: cascode above four switches with their dummies, gate lines of one length below
 # The cascode keeps the 1 um fingers of the bias's replica, in rows of 16, so vbc sets its
