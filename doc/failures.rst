@@ -315,10 +315,12 @@ Full scale 23 % low from the drop on the array's vss
 The bias grounded its reference device at the vss pin, while the unit sources
 sat on the array's vss metal, which carries the whole 1 mA back to that pin.
 signoff's C and RC extractions both hide the drop, because Magic ties every
-tap to one ideal substrate node. A metal-only extraction (layout/metal_extract.py)
-put the unit sources 15.7 mV above the pin at code 255 and typ, and full
-scale at 0.796 mA against 1.033 mA on the C-only netlist, under the 0.9 mA
-floor. The reference, the bias's copy and its cascode resistor now take
-their ground from a sense line drawn to the centre of the vss grid, and the
-grid got a Metal2 column in every free track gap and a Metal2 collector along
-the bottom of the matrix. The ground bench checks both in CI.
+tap to one ideal substrate node. The ground bench on a metal-only extraction
+(layout/metal_extract.py) of commit 39b2a7b put the unit sources 15.7 mV above
+the pin at code 255 and typ, and full scale at 0.796 mA against 1.033 mA on
+the C-only netlist, under the 0.9 mA floor. The reference, the bias's copy and
+its cascode resistor now take their ground from a sense line drawn to the
+centre of the vss grid, and the grid got a Metal2 column in every track gap
+but the two vbn joins and a Metal2 collector along the bottom of the matrix.
+At typ the sources now sit 3.3 mV above the pin and full scale is within
+0.01 % of the C-only figure.

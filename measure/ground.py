@@ -1,10 +1,4 @@
-"""The array's ground: the metal-only extraction against the C-only one, at codes 0, 127, 128 and 255.
-
-Runs inside a signoff command bench. It reads SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST
-(bias, C-only array and loads) and the metal-only netlist that make layout writes, solves one
-operating point a code with both arrays side by side, and prints full scale, its shift and
-the largest unit-source rise against the vss pin.
-"""
+"""The array's ground: metal-only extraction against the C-only one, as a command bench and as make ground's sweep."""
 
 import argparse
 import os
