@@ -322,5 +322,17 @@ the C-only netlist, under the 0.9 mA floor. The reference, the bias's copy and
 its cascode resistor now take their ground from a sense line drawn to the
 centre of the vss grid, and the grid got a Metal2 column in every track gap
 but the two vbn joins and a Metal2 collector along the bottom of the matrix.
-At typ the sources now sit 3.3 mV above the pin and full scale is within
-0.01 % of the C-only figure.
+At typ the sources now sit 3.3 mV above the pin and full scale is 0.21 %
+above the C-only figure.
+
+Sense line with a drop of its own
+---------------------------------
+
+The first sense line was a stack of two vias a level and 2 um of Metal4, about
+11.7 ohm by Magic's sheet and via values. The reference, the copy and the
+cascode resistor draw 30 uA through it, so the reference sat 0.35 mV above the
+grid and full scale read 0.61 % high at typ and 0.74 % at slow_cold on the
+ground bench, most of the 1 % that the ground may take. The line now has eight
+vias a level and 3 um of Metal4 (4.1 ohm), which gives 0.21 % and 0.26 %. The
+metal-only netlist carries the line as one resistor, because Magic's
+resistance extraction stops on the second port label of the vss net.

@@ -75,7 +75,7 @@ def strip_taps(db, source, target, names):
 
     # The sense label leaves the GDS, since Magic's extresist crashes on two port labels of one
     # net. Its via stack is found under the label's Metal4, and the port is tied to the vss
-    # node nearest to it.
+    # node nearest to it through the line's own resistance (sense_ohms).
     sense = None
     for index in layout.layer_indexes():
         for shape in list(top.shapes(index).each()):
@@ -87,8 +87,11 @@ def strip_taps(db, source, target, names):
                 vias = region((49, 0)).interacting(line)
                 if vias.is_empty():
                     fail(f"the {SENSE} label's Metal4 has no Via3 under it")
+                lower = region((29, 0)).interacting(region((30, 0)).interacting(vias))
                 centre = vias.bbox().center()
-                sense = (centre.x * layout.dbu, centre.y * layout.dbu)
+                box = line.bbox()
+                squares = abs(point.y - centre.y) / box.width() if box.height() > box.width() else abs(point.x - centre.x) / box.height()
+                sense = (centre.x * layout.dbu, centre.y * layout.dbu, squares, vias.count(), lower.count())
                 top.shapes(index).erase(shape)
     layout.write(str(target))
     return removed.count(), sense
@@ -105,6 +108,22 @@ def magic(tcl_source, gds, folder):
     log = (folder / "extract.log").read_text(errors="replace")
     if "SCRIPT FINISHED" not in log or not (folder / "flat.spice").is_file():
         fail(f"Magic's resistance extraction did not finish, see {folder / 'extract.log'}")
+
+
+def sense_ohms(squares, via3, via2):
+    """The sense line's Metal4 and its Via3 and Via2, at the values of Magic's first extraction style"""
+    tech = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/magic/ihp-sg13g2-extract.tech"
+    text = tech.read_text(errors="replace")
+    values = {}
+    for key, pattern in (("metal4", r"^\s*resist \(allm4\)/metal4\s+(\d+)"), ("via3", r"^\s*contact via3\s+(\d+)"),
+                         ("via2", r"^\s*contact via2\s+(\d+)")):
+        found = re.search(pattern, text, re.MULTILINE)
+        if not found:
+            fail(f"{tech} gives no value for {key}")
+        values[key] = int(found.group(1)) / 1000
+    if not via3 or not via2:
+        fail(f"the sense line has {via3} Via3 and {via2} Via2")
+    return squares * values["metal4"] + values["via3"] / via3 + values["via2"] / via2
 
 
 def rnodes(path):
@@ -160,10 +179,10 @@ def netlist(folder, names, ports, sense):
             fail(f"the schematic has {SENSE} and the layout no label for it")
         ground_key = next(key for key, word in names.items() if word == GROUND)
         places = {name: place for name, place in rnodes(folder / "flat.res.ext").items() if name.partition(".")[0] == ground_key}
-        nearest = min(places, key=lambda name: math.dist(places[name], sense))
-        if math.dist(places[nearest], sense) > SENSE_REACH:
-            fail(f"no vss node within {SENSE_REACH} um of the sense via at {sense}")
-        ties.append(f"Rsense {SENSE} {node(nearest)} 1m")
+        nearest = min(places, key=lambda name: math.dist(places[name], sense[:2]))
+        if math.dist(places[nearest], sense[:2]) > SENSE_REACH:
+            fail(f"no vss node within {SENSE_REACH} um of the sense via at {sense[:2]}")
+        ties.append(f"Rsense {SENSE} {node(nearest)} {sense_ohms(*sense[2:]):.4g}")
     return devices, resistors, ties
 
 

@@ -238,12 +238,15 @@ for sx in side_x:
 # The bias's reference takes its ground here, so the line carries no array current and the
 # mean drop of the vss grid leaves the units' gate-source voltage.
 sense_x, sense_y = gaps[7], tile_origin(0, 9)[1] - 1.6
-for offset in (-0.25, 0.25):
-    via(top, "via2", sense_x + offset, sense_y)
-    via(top, "via3", sense_x + offset, sense_y)
-box(top, "m3", sense_x - 0.45, sense_y - 0.2, sense_x + 0.45, sense_y + 0.2)
+# The bias draws 30 uA through it, so eight vias a level and 3 um of Metal4 keep the line near
+# 4 ohm, 0.12 mV.
+for dx in (-0.25, 0.25):
+    for dy in (-0.75, -0.25, 0.25, 0.75):
+        via(top, "via2", sense_x + dx, sense_y + dy)
+        via(top, "via3", sense_x + dx, sense_y + dy)
+box(top, "m3", sense_x - 0.45, sense_y - 0.95, sense_x + 0.45, sense_y + 0.95)
 sense_top = tile_origin(0, 17)[1] + 4.4
-box(top, "m4", sense_x - 1.0, sense_y - 0.5, sense_x + 1.0, sense_top)
+box(top, "m4", sense_x - 1.5, sense_y - 1.0, sense_x + 1.5, sense_top)
 label("vss_sense", "m4", sense_x, sense_top - 0.5)
 
 # quad row: cascode above four switches with their dummies, gate lines of one length below
