@@ -335,4 +335,4 @@ grid and full scale read 0.61 % high at typ and 0.74 % at slow_cold on the
 ground bench, most of the 1 % that the ground may take. The line now has eight
 vias a level and 3 um of Metal4 (4.1 ohm), which gives 0.21 % and 0.26 %. The
 metal-only netlist carries the line as one resistor, because Magic's
-resistance extraction stops on the second port label of the vss net.
+resistance extraction crashes on a second port label of the vss net.
