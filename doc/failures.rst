@@ -346,3 +346,31 @@ rail and the old gate's data pull-down was weaker. At slow_cold the clock to
 gate fall delay grew from 757-770 ps to 812-840 ps and the 90-10 fall from
 142 ps to 194 ps. A 0.15/1 um pull-down, which still outruns the leakage by
 far, brought them back to 758-772 ps and 145-150 ps.
+
+Full scale 23 % low from the drop on the array's vss
+----------------------------------------------------
+
+The bias grounded its reference device at the vss pin, while the unit sources
+sat on the array's vss metal, which carries the whole 1 mA back to that pin.
+signoff's C and RC extractions both hide the drop, because Magic ties every
+tap to one ideal substrate node. The ground bench on a metal-only extraction
+(layout/metal_extract.py) of commit 39b2a7b put the unit sources 15.7 mV above
+the pin at code 255 and typ, and full scale at 0.796 mA against 1.033 mA on
+the C-only netlist, under the 0.9 mA floor. The reference, the bias's copy and
+its cascode resistor now take their ground from a sense line drawn to the
+centre of the vss grid, and the grid got a Metal2 column in every track gap
+but the two vbn joins and a Metal2 collector along the bottom of the matrix.
+At typ the sources now sit 3.3 mV above the pin and full scale is 0.21 %
+above the C-only figure.
+
+Sense line with a drop of its own
+---------------------------------
+
+The first sense line was a stack of two vias a level and 2 um of Metal4, about
+11.7 ohm by Magic's sheet and via values. The reference, the copy and the
+cascode resistor draw 30 uA through it, so the reference sat 0.35 mV above the
+grid and full scale read 0.61 % high at typ and 0.74 % at slow_cold on the
+ground bench, most of the 1 % that the ground may take. The line now has eight
+vias a level and 3 um of Metal4 (4.1 ohm), which gives 0.21 % and 0.26 %. The
+metal-only netlist carries the line as one resistor, because Magic's
+resistance extraction crashes on a second port label of the vss net.
