@@ -258,6 +258,106 @@ A review of the landed netlists and of the revised plan gave eight more cases.
      - the tolerance check kept in doc/runs; pytest on a log with a
        transient operating point
 
+Review of the signed-off design
+-------------------------------
+
+Once the specification was signed off, the design was reviewed as a block
+that a microcontroller team would drop in: a clock that stops, the drawn
+array's metal, the cost of CI and the modes that come next. R24 to R26
+belong to the modes and the drawn core, which are not built yet, so they
+are covered by nothing so far and stand here as the plan's input.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 26 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R21
+     - With clk held high at fast_hot and the next code different, the
+       idle pair's next gate had no pull-down and rose 0.37 V in 1 us.
+       The on gate's master followed it, and after about 2.7 us the cell
+       handed its 128 uA to the other output with no clock edge. A 500 ns
+       high phase still passed, so the driver needed a clock above about
+       250 kHz that never stopped high.
+     - serious
+     - Every driver node is held statically. Each pair joins its two
+       pull-down nodes while clk is high, so the idle pair's next gate
+       borrows its partner's pull-down, and every master is held by its
+       own gate between its clocked phases. The driver has 75
+       transistors and costs no more per period than the 71 before.
+     - clock_stop row at every corner (clk held high, then low, for 20 us
+       each), with the planted fault clock_stop_keeper; the driver bench
+       at the three corners; cell 11 on the array over the same stops, the
+       driver at 1 MS/s and 10 kS/s and the hot crossings (make
+       clock-stop, doc/runs/clock_stop.txt); sixteen sine periods side by
+       side (doc/runs/sixteen_periods.txt)
+   * - R22
+     - The array's vss metal drops about 15 mV at full scale, and the
+       bias's reference was grounded at the vss pin, so a metal-only
+       extraction gave a full scale 22.6 % low at typ, under the
+       specification's 0.9 mA. signoff's C-only and RC extractions tie
+       every tap to one ideal substrate node and show no drop.
+     - blocking
+     - The reference, its copy and the cascode resistor take their ground
+       from a sense line at the centroid of the array's vss grid, and the
+       grid has a Metal2 column in 13 of its 15 track gaps and a Metal2
+       collector under the matrix. The metal-only extraction is a build
+       product, and the pending row array_ground says why it stands in.
+     - ground bench at typ and slow_cold (rows ground_full_scale,
+       ground_source_rise, ground_midscale_dnl); the 256-code sweeps on
+       the metal-only extraction before and after (doc/runs/ground.txt)
+   * - R23
+     - One transistor sine a corner and a charge tolerance on the ramp
+       bring the CI run of record's 340 CPU minutes to about 280, not the
+       200 of the goal, and the static driver, drawn drivers and the modes
+       would add more.
+     - blocking
+     - The wall time is held instead: 45 min on 8 cores at the speed of
+       the CI run of record, with the longest runs started first. 200 CPU
+       minutes stays a goal in signoff/pending, every new row states its
+       cost, and comparisons, long records and sweeps at range ends are
+       make targets.
+     - CI's CPU and wall time at each landing (Run time, section Whole
+       CI); signoff/pending, ci_cpu_budget
+   * - R24
+     - Sleep: iref is sunk on the vbn bus from vdda, so pulling vbn down
+       leaves 10 uA flowing, and wake-up measured at mid-scale would pass
+       with any current.
+     - serious
+     - A series switch in iref and clamps on vbn and vbc; benches feed iref
+       from a source with compliance on its own supply; wake-up measured
+       at a full-scale code.
+     - not built yet (sleep mode)
+   * - R25
+     - Full-scale range at 12 uA and slow_cold: with vbc set by iref
+       through a resistor, the cascode keeps about 0 mV of margin through
+       a handover, which the DC sweep cannot see.
+     - moderate
+     - The units' Vds held independent of iref; the handover bench at both
+       ends of the range.
+     - not built yet (full-scale range mode)
+   * - R26
+     - LVS of the whole core against cells/soaquad.spice fails on its
+       ideal wire capacitors.
+     - moderate
+     - The core's LVS schematic holds only the leaf instances; the wire
+       loads move into an include that only the benches read.
+     - not built yet (the drawn core)
+   * - R27
+     - The transistor sine took point samples at the centre of each 1/32
+       of a period while the model gave the mean over it, which alone
+       moves a skew-type spur by about 0.4 dB at a 0.3 ns settling
+       constant.
+     - minor
+     - Both take the mean of v_diff over each 1/32 of a period, through
+       the same measurement code.
+     - model_agreement in the sine bench; pytest case that the model and
+       the transistor record use the same intervals
+
 The plan gave 55.4 to 61.9 dBc for the quantised 128-sample sine over its
 start phase. A scan of every phase gave 56.3 to 61.9 dBc, and the bench's
 fixed phase gives 57.4 dBc (59.0 dBc through the held-output measurement).

@@ -18,6 +18,8 @@ iref (10 µA from the bench) ─► bias (cascode NMOS mirror) ── vbn, vbc �
 
 The array is drawn by layout/soaquad_array.py (`make layout`, which also writes the picture above). The 255 units and a spare fill a 16 by 16 matrix inside a ring of dummy units. Every thermometer segment has 8 units in each quadrant, placed with point symmetry about the centre, and the binary cells sit around the centre. Each segment's bus runs to its cascode, which stands beside its quad switch, so the long bus is on the cascode's source and every common node stays short. The array is 315 by 166 um.
 
+The array's 1 mA returns to vss through the drawn metal, which drops a few mV between the unit sources and the vss pin. The bias's reference device, its copy and the cascode resistor therefore take their ground from vss_sense, a current-free line from the centroid of the array's vss grid, so the units copy iref against their own ground. The grid has a Metal2 column in 13 of its 15 track gaps and a Metal2 collector under the matrix, which keeps the remaining spread of the sources small. signoff's extractions tie every substrate tap to one ideal node and cannot show this drop, so the ground bench simulates a metal-only extraction of the array (layout/metal_extract.py: the tap contacts removed, Magic's resistance extraction) beside the C-only one at typ and slow_cold.
+
 ## Results
 
 Every figure below is judged on the extracted array: signoff simulates the merged netlist of the drawn array (layout/merge_extracted.py) in every bench, with the bias, drivers and loads as schematics. The figures come from the CI run of `bash .ci/run` on a clean clone of commit 06e60bc, which ran `signoff run` on signoff/soaquad.toml and signoff/soaquad_array.toml. Corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs) and fast_hot (ff, 1.32 V, 85 C, bcs). Linearity figures are the worst of 20 mismatch seeds at each corner, taken over both switch pairs. Transient benches are mismatch-free, and so is the model, whose parameters the same run took from block simulations at each corner. What the run printed is kept in doc/runs/ci.txt. The commit after it changed documents and the datasheet's plot script, which CI does not run.
@@ -70,7 +72,7 @@ The same four block benches ran once, outside CI, at the ten crossings of the ra
 | port | direction | description |
 |---|---|---|
 | data[7:0] | input | binary code, sampled on the rising edge of clk (setup 3.0 ns, hold 0.1 ns) |
-| clk | input | 100 MHz conversion clock, CMOS levels |
+| clk | input | conversion clock, CMOS levels, up to 100 MHz; it may stop high or low for any time |
 | rst_n | input | asynchronous reset, active low, to the decoder and the drivers |
 | iref | input | 10 uA reference current, sunk to vss; it is the vbn bus |
 | out_p, out_n | output | current outputs with internal 250 ohm loads to vdda |
@@ -83,12 +85,12 @@ A host may launch data on the same rising edge that samples it, as long as data 
 | folder | contents |
 |---|---|
 | cells/ | the analog blocks, one subcircuit a file: soaquad_bias, soaquad_array, soaquad_driver, soaquad_load, and the top soaquad |
-| layout/ | the array's klayout.db script, and the merge of its extracted netlist |
+| layout/ | the array's klayout.db script, the merge of its extracted netlist, and the metal-only extraction with its configuration |
 | rtl/ | soaquad_decoder.sv, its self-checking testbench (Verilator), its reset test (Icarus) and the script that runs both |
 | model/ | soaquad_model.sv, the behavioural model, its testbench behind the decoder, and the configuration of make model-check |
 | flow/ | the decoder's stock OpenROAD flow: configuration, SDC, track and routing settings, the timing script and the reader of its figures |
-| benches/ | ngspice decks: linearity and array_linearity (one DC sweep, array_sweep.inc), ramp, sine, glitch, handover, driver, noise; the model's block simulations (model_levels.inc, model_steps.inc); the decoder's d_cosim fragment and wrapper; stimulus/ holds the data sources that measure/stimulus.py writes |
-| measure/ | post steps in Python (numpy and scipy): endpoint INL and DNL, coherent-FFT SFDR, glitch area, stimulus; the model bench (model.py) and the datasheet's pictures (plots.py, matplotlib) |
+| benches/ | ngspice decks: linearity and array_linearity (one DC sweep, array_sweep.inc), ramp, the transistor sine (sine_run.inc), glitch, handover, driver, clock_stop (one driver's harness in driver_load.inc), cell_stop, driver_rate, noise; the model's block simulations (model_levels.inc, model_steps.inc); the decoder's d_cosim fragment and wrapper; stimulus/ holds the data sources that measure/stimulus.py writes |
+| measure/ | post steps in Python (numpy and scipy): endpoint INL and DNL, coherent-FFT SFDR, glitch area, stimulus; the sine bench with the model (model.py), the ground bench (ground.py) and the datasheet's pictures (plots.py, matplotlib) |
 | tests/ | pytest cases of the measurements; tests/cases holds the small bad input files; tests/faults holds the planted faults |
 | signoff/ | the locked limits, the two configurations (the whole DAC, kind models, and the drawn array, kind analog) and the list of open items |
 | crossed/ | the configuration of the crossed corners, which CI does not run |
@@ -105,7 +107,7 @@ make build
 
 | target | what it runs |
 |---|---|
-| make layout | the array's GDS (build/gds) and picture, its extraction and the merged netlist that both configurations simulate |
+| make layout | the array's GDS (build/gds) and picture, its extraction, the merged netlist that both configurations simulate, and the metal-only extraction of the ground bench |
 | make typ | ramp and sine at typical, then the DC sweep at typical: INL, DNL, full-scale current and SFDR |
 | make post | ramp, sine and glitch on the extracted array at typical |
 | make corners | ramp and sine at the three corners, and the DC sweep with 20 mismatch seeds at each |
@@ -114,7 +116,9 @@ make build
 | make driver | one driver at slow_cold and fast_hot: delays, edges, crossing level, setup and hold |
 | make cosim | the decoder in d_cosim alone: every ctl level against the quad code, clock to ctl delay |
 | make crossed | linearity (20 seeds), handover, driver and glitch at the crossings of the ranges that the locked corners leave out |
-| make model | the model bench at the three corners: block simulations, transistor bin-7 sine, and the model's bin-7 and bin-7373 spectra |
+| make clock-stop | cell 11 with its driver on the array over the clock stops, the driver at 1 MS/s and 10 kS/s, and the clock-stop bench at the hot crossings |
+| make ground | all 256 codes on the metal-only and the C-only extraction of the array at typical: INL, DNL, full scale and their shifts |
+| make model | the sine bench at the three corners: transistor bin-7 sine beside the model's block simulations, then the model's bin-7 and bin-7373 spectra |
 | make model-check | the model's block simulations and the model at typical, without the transistor sine, judged against the 0.45 fs SFDR limit |
 | make decoder | the decoder's self-checking testbench and reset test |
 | make flow | the decoder through the stock OpenROAD flow into build/flow |
@@ -126,7 +130,7 @@ make build
 
 ## Behavioural model
 
-model/soaquad_model.sv is a real-number SystemVerilog model of the drivers, the array and the loads, run in Verilator behind the decoder's RTL. On every falling edge of clk it takes the decoder's ctl, as the drivers do, and steps v_diff to the new code's level with one first-order time constant. Each cell adds a glitch area chosen by what the cell does (turns on, turns off or stays on) and by the pair that takes over (A or B), all measured against one common delay after the falling edge. A skew between the two handovers therefore stays in the areas and makes its spur near fs/2 - f. The model gives 32 samples a period, each the mean of its output over 1/32 of the period, centred where the transistor sine bench samples v_diff, and the same measurement code takes both spectra.
+model/soaquad_model.sv is a real-number SystemVerilog model of the drivers, the array and the loads, run in Verilator behind the decoder's RTL. On every falling edge of clk it takes the decoder's ctl, as the drivers do, and steps v_diff to the new code's level with one first-order time constant. Each cell adds a glitch area chosen by what the cell does (turns on, turns off or stays on) and by the pair that takes over (A or B), all measured against one common delay after the falling edge. A skew between the two handovers therefore stays in the areas and makes its spur near fs/2 - f. The model gives 32 samples a period, each the mean of its output over 1/32 of the period. The sine bench takes the transistors' samples the same way, as the mean of v_diff over each 1/32 of a period from the handover, because a point sample near a switching edge depends on where the edge falls and on the simulator's time grid, while the mean takes the edge's whole area, which is what the model's glitch areas describe. The same measurement code takes both spectra.
 
 Every parameter comes from block simulations of the same run and corner, with no mismatch (measure/model.py):
 
@@ -136,7 +140,7 @@ Every parameter comes from block simulations of the same run and corner, with no
 | common delay and settling time constant | the four full-scale steps of the step record: area-equivalent delay, and the 20 to 80 % time |
 | glitch areas of every cell (on, off and held on) into each pair, and the areas with every cell off | the step record of the whole DAC (benches/model_steps.inc), which turns each cell on and off alone in both handovers, fitted by least squares over its windows |
 
-A window runs from the rising edge that samples a code to the next one, as in the glitch bench, so the kick of the decoder's outputs at that edge goes to the code that causes it. The model bench then runs the transistor bin-7 sine, and the model on the same codes and on the 16384-sample sine in bin 7373. It prints the agreement of the two bin-7 SFDRs and the model's 0.45 fs SFDR, and also both circuit spurs, which show the agreement below the quantisation floor. full_scale_lag_ps tells how far a full-scale step runs ahead of the sum of its cells' own steps, a large-signal effect that a model of separate cells cannot carry.
+A window runs from the rising edge that samples a code to the next one, as in the glitch bench, so the kick of the decoder's outputs at that edge goes to the code that causes it. The sine bench runs the transistor bin-7 sine beside these block simulations, then the model on the same codes and on the 16384-sample sine in bin 7373. It prints the agreement of the two bin-7 SFDRs and the model's 0.45 fs SFDR, and also both circuit spurs, which show the agreement below the quantisation floor. full_scale_lag_ps tells how far a full-scale step runs ahead of the sum of its cells' own steps, a large-signal effect that a model of separate cells cannot carry.
 
 ## Decoder bench and flow
 
