@@ -105,26 +105,57 @@ The crossings, run with up to 16 ngspice runs on the 8 cores, give the
 longest runs of the block benches: a DC sweep took 14.6 min (ss, 1.32 V,
 -40 C, where each sweep falls back to gmin stepping about 300 times), a
 handover run 24.1 min, a driver run 11.3 min and a glitch run 20.3 min
-(doc/runs/crossed.txt). The time-outs are 110 min for the ramp, 65 for the
-sine, 45 for the glitch bench, 30 for the DC sweep (signoff's default, written
-out), 50 for the handover bench and 25 for the driver bench. The model bench
-has 60 min, against 14.6 min for its longest run (typ in the CI run on
-e8b1318, with more runs than cores), the decoder bench 5 min against 28 s,
-and the flow 10 min against 2.7 min (the longest of the runs that built it).
+(doc/runs/crossed.txt). The time-outs are 110 min for the ramp, 70 for the
+sine bench (the transistor sine beside the model's block simulations, against
+the first circuit's 1835 s sine alone), 45 for the glitch bench, 30 for the DC
+sweep (signoff's default, written out), 50 for the handover bench and 25 for
+the driver bench. The clock-stop bench has 10 min against its longest run of
+about 8 s, the ground bench 10 min against 161 s (slow_cold, two runs on a
+shared machine), the cell-stop record 60 min and the rate record 20 min
+(doc/runs/clock_stop.txt), the decoder bench 5 min against 28 s, and the flow
+10 min against 2.7 min (the longest of the runs that built it).
 
-Model bench
------------
+One transistor sine a corner
+----------------------------
 
-The model bench runs three simulations at each corner, side by side in its own
-folder: the DC sweep of each cell alone (seconds), the step record of 88 codes
-(about 9 min of one core) and the transistor bin-7 sine, the same run as the
-sine bench (about 13 min). The model itself builds in about 20 s in Verilator
-and runs both sines in under a second. `make model` took 63 CPU minutes and
-13.3 min on 8 cores for the three corners (doc/runs/model.txt). The planted
-fault on cell 8's driver reruns the glitch bench at the three corners, and
-its model side runs `make model-check` (the step record and the model at
-typ, about 9 min of one core), which signoff runs on a clean copy as well as
-on the patched one.
+The sine bench runs three simulations at each corner, side by side in its own
+folder: the transistor bin-7 sine, the step record of 88 codes (about 9 min of
+one core) and the DC sweep of each cell alone (seconds). The model then builds
+in about 20 s in Verilator and runs both of its sines in under a second. The
+three corners took 64 CPU minutes (doc/runs/model.txt). Before, the sine deck
+and the model bench each ran the same transistor sine, so the CI run of record
+paid 63 CPU minutes for the model bench on top of about 40 for the sine decks;
+the single sine saves about 40 CPU minutes of every CI run.
+
+The planted fault on cell 8's driver reruns the glitch bench at the three
+corners, and its model side runs `make model-check` (the step record and the
+model at typ, about 9 min of one core), which signoff runs on a clean copy as
+well as on the patched one.
+
+Static driver
+-------------
+
+The static driver has 75 transistors against 71, so the whole DAC holds 1064
+MOS instances against 1016. The sine deck cut to 180 ns (2 reset periods and
+16 sine periods) ran through signoff at typ for the static driver and for the
+driver before it, side by side, three pairs on a machine shared with other
+runs. The static driver took 0.958, 0.948 and 0.984 of the CPU, 0.963 over
+the three pairs, with 1869 time points against 1866
+(doc/runs/sixteen_periods.txt). Why it costs a little less with more
+devices was not looked into; single pairs on this machine differ by a few
+per cent.
+
+New rows and their cost
+-----------------------
+
+* clock_stop, one driver with the clock stopped high and then low for 20 us:
+  about 7 CPU s a corner, 22 CPU s for the three, and as much again for its
+  planted fault.
+* ground_full_scale, ground_source_rise and ground_midscale_dnl, one ground
+  bench of four operating points on the metal-only and the C-only array side
+  by side: 117 to 161 CPU s at each of typ and slow_cold. The metal-only
+  extraction is made once by `make layout`, which takes 130 to 166 CPU s more
+  for it.
 
 Cuts in this round
 ------------------
