@@ -137,14 +137,16 @@ clock-stop: build
 ground: layout
 	$(PYTHON) -m measure.ground --sweep build/ground
 
-# The configurations run side by side, so that the array's DC sweeps fill the cores that
-# the whole DAC's last transients and faults leave idle. Each log is printed once its run ends.
+# The configurations run side by side. The whole DAC's configuration runs the long transients,
+# which set the wall time, so the block configurations run at a lower priority and take the cores
+# that those transients and the faults leave idle. Each log is printed once its run ends.
 test: build
 	$(PYTHON) -m pytest -q tests
 	mkdir -p build/test && rm -f build/test/*.status build/test/*.log
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  ( $(SIGNOFF) run $$config > build/test/$$name.log 2>&1; echo $$? > build/test/$$name.status ) & \
+	  priority=10; [ "$$config" = "$(CONFIG)" ] && priority=0; \
+	  ( nice -n $$priority $(SIGNOFF) run $$config > build/test/$$name.log 2>&1; echo $$? > build/test/$$name.status ) & \
 	done; wait
 	status=0; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
