@@ -45,10 +45,10 @@ Xm_bp_hold_n m_bp gate_bp vss vss sg13_lv_nmos w=0.15u l=1u
 Xm_bp_rst m_bp rst_n vddd vddd sg13_lv_pmos w=2u l=0.13u
 
 * bn resets to on, so reset also cuts its pull-ups
-Xm_bn_clk m_bn_up clkd vddd vddd sg13_lv_pmos w=3u l=0.13u            ; three in series match the others' pair
+Xm_bn_clk m_bn_up clkd vddd vddd sg13_lv_pmos w=3.3u l=0.13u          ; three in series match the others' pair, 3 um left bn falling 3 ps late
 Xm_bn_hold_p m_bn_up gate_bn vddd vddd sg13_lv_pmos w=0.3u l=0.13u    ; as the others' hold_p
-Xm_bn_cut m_bn_mid rst m_bn_up vddd sg13_lv_pmos w=3u l=0.13u         ; open in reset, so reset never fights ctl_bn
-Xm_bn_ctl_p m_bn ctl_bn m_bn_mid vddd sg13_lv_pmos w=3u l=0.13u       ; as m_bn_clk
+Xm_bn_cut m_bn_mid rst m_bn_up vddd sg13_lv_pmos w=3.3u l=0.13u       ; open in reset, so reset never fights ctl_bn
+Xm_bn_ctl_p m_bn ctl_bn m_bn_mid vddd sg13_lv_pmos w=3.3u l=0.13u     ; as m_bn_clk
 Xm_bn_ctl_n m_bn ctl_bn m_down vss sg13_lv_nmos w=1u l=0.13u
 Xm_bn_hold_n m_bn gate_bn vss vss sg13_lv_nmos w=0.15u l=1u
 Xm_bn_rst m_bn rst vss vss sg13_lv_nmos w=1u l=0.13u                  ; as the others' reset pull-ups
