@@ -341,18 +341,19 @@ Late bn fall after the masters were held
 
 Once every master was held low by its own high gate, gate_bn fell about 3 ps
 later and 4 ps slower than the other three gates in the driver bench (90-10
-fall 110.8 and 111.7 ps against 107.3 to 108.2 ps at typ). bn falls only when
-pair A takes over, so those handovers differed from the rest, and the glitch
-bench's area_delta_pvs rose to 0.47 pV s at typ and 0.58 pV s at slow_cold.
-bn's master is the only one with three pull-up devices in series (clk, reset
-cut, ctl), sized 3 um against the others' two of 2 um. In the dynamic driver
-its master sat at about 0.18 V when clk fell, charged by the stack's two inner
-nodes when ctl_bn fell, and that head start hid the slower stack. The hold
-pull-down now bleeds the master to 0 V during clk high, so bn's master rose
-about 20 ps behind the others and its data pull-down was weaker when busy_a
-came up. Weakening the hold pull-down could not help, because even a weak one
-finishes the bleed within the half period. The three devices are now 3.3 um
-wide. On commit cda987f the driver bench gives clock to gate fall delays of
-487.1 to 494.4 ps and 90-10 falls of 107.3 to 108.2 ps over the four gates at
-typ (144.5 to 146.2 ps at slow_cold), and the glitch bench reads 0.19 pV s at
-typ and 0.16 pV s at slow_cold.
+fall 110.8 and 111.7 ps against 107.3 to 108.2 ps at typ). The handovers
+that turn bn off (from pair B to pair A) then differed from the rest, and
+the glitch bench's area_delta_pvs rose to 0.47 pV s at typ and 0.58 pV s at
+slow_cold. bn's master is the only one with three pull-up devices in series
+(clk, reset cut, ctl), sized 3 um against the others' two of 2 um. In the
+dynamic driver its master sat at about 0.18 V when clk fell, charged by the
+stack's two inner nodes when ctl_bn fell, and that head start hid the slower
+stack. The hold pull-down now bleeds the master to 0 V during clk high, so
+bn's master rose about 20 ps behind the others and its data pull-down was
+weaker when busy_a came up. The bleed is quick (from 0.11 V to 0.01 V in 2.5
+ns at typ), so a weaker hold pull-down would still let the master start from
+about 0 V. The three devices are now 3.3 um wide. On commit cda987f the
+driver bench gives clock to gate fall delays of 487.1 to 494.4 ps and 90-10
+falls of 107.3 to 108.2 ps over the four gates at typ (144.5 to 146.2 ps at
+slow_cold), and the glitch bench reads 0.19 pV s at typ and 0.16 pV s at
+slow_cold.
