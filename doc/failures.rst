@@ -350,10 +350,9 @@ dynamic driver its master sat at about 0.18 V when clk fell, charged by the
 stack's two inner nodes when ctl_bn fell, and that head start hid the slower
 stack. The hold pull-down now bleeds the master to 0 V during clk high, so
 bn's master rose about 20 ps behind the others and its data pull-down was
-weaker when busy_a came up. The bleed is quick (from 0.11 V to 0.01 V in 2.5
-ns at typ), so a weaker hold pull-down would still let the master start from
-about 0 V. The three devices are now 3.3 um wide. On commit cda987f the
-driver bench gives clock to gate fall delays of 487.1 to 494.4 ps and 90-10
-falls of 107.3 to 108.2 ps over the four gates at typ (144.5 to 146.2 ps at
-slow_cold), and the glitch bench reads 0.19 pV s at typ and 0.16 pV s at
-slow_cold.
+weaker when busy_a came up. The bleed takes about 2.5 ns at typ (from 0.11 V
+to 0.01 V), well inside the 5 ns half period. The three devices are now 3.3
+um wide. On commit cda987f the driver bench gives clock to gate fall delays
+of 487.1 to 494.4 ps and 90-10 falls of 107.3 to 108.2 ps over the four
+gates at typ (144.5 to 146.2 ps at slow_cold), and the glitch bench reads
+0.19 pV s at typ and 0.16 pV s at slow_cold.
