@@ -355,4 +355,7 @@ to 0.01 V), well inside the 5 ns half period. The three devices are now 3.3
 um wide. On commit cda987f the driver bench gives clock to gate fall delays
 of 487.1 to 494.4 ps and 90-10 falls of 107.3 to 108.2 ps over the four
 gates at typ (144.5 to 146.2 ps at slow_cold), and the glitch bench reads
-0.19 pV s at typ and 0.16 pV s at slow_cold.
+0.19 pV s at typ and 0.16 pV s at slow_cold. The bin-7 sine's largest
+circuit spur, which had moved to bin 64 (fs/2), is back at bin 21 with -73.7
+dBc at typ and -78.1 dBc at slow_cold (signoff sim of the sine bench on
+commit cda987f).
