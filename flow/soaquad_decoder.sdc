@@ -22,7 +22,7 @@ set_input_delay -clock clk -max 7.0 $host_inputs
 set_input_delay -clock clk -min 0.1 $host_inputs
 
 # The drivers retime ctl on the falling edge of clk, so both checks of ctl refer to
-# that edge. The numbers are the driver bench's worst setup (100 ps, slow_cold) and
-# hold (50 ps, fast_hot) around the falling edge (soaquad, Results).
+# that edge. The numbers cover the driver bench's worst setup (50 ps at slow_cold, with
+# 100 ps kept) and hold (50 ps) around the falling edge (soaquad, Results).
 set_output_delay -clock clk -clock_fall -max 0.1 [get_ports {ctl[*]}]
 set_output_delay -clock clk -clock_fall -min -0.05 [get_ports {ctl[*]}]

@@ -54,18 +54,21 @@ Other figures of the same run, which the specification does not bound:
 
 The ideal 8-bit DAC gives 59.0 dBc through the same sine measurement (its held output has the sinc droop), so the bin-7 SFDR sits on the quantisation floor. The circuit spur, the largest bin of the output's spectrum less that of the ideal held codes fitted in gain and delay, shows what the circuit adds below that floor (the third harmonic in each corner).
 
-The block benches give these figures (doc/runs/driver.txt, doc/runs/handover.txt, and doc/runs/crossed.txt for the handover at fast_hot). The driver bench drives four MSB switch loads. The handover bench switches cells 0, 4 and 11 with their drivers on the extracted array, and a unit and a cascode beside the array give the Vdsat that each margin is taken from.
+The block benches give these figures for the static driver (doc/runs/driver.txt, doc/runs/handover.txt and doc/runs/clock_stop.txt, on commit cda987f of the driver). The driver bench drives four MSB switch loads. The handover bench switches cells 0, 4 and 11 with their drivers on the extracted array, and a unit and a cascode beside the array give the Vdsat that each margin is taken from. The clock-stop bench holds clk high for 20 us and then low for 20 us, each time with the next code different, and takes the largest distance of any gate from its rail until the falling edge applies the code.
 
 | figure | typ | slow_cold | fast_hot | bench |
 |---|---|---|---|---|
-| clock to gate, rise / fall (ps) | 221 / 487-495 | 334-335 / 757-770 | 160-161 / 355-361 | driver |
-| gate edges, rise 10-90 / fall 90-10 (ps) | 130-132 / 107 | 168-174 / 141-142 | 106 / 96 | driver |
-| driver setup / hold around the falling edge (ps) | 50 / 0 | 100 / 0 | 50 / 50 | driver |
+| clock to gate, rise / fall (ps) | 215 / 487-494 | 324-325 / 759-769 | 155-156 / 354-360 | driver |
+| gate edges, rise 10-90 / fall 90-10 (ps) | 121 / 107-108 | 158 / 145-146 | 98-99 / 94-95 | driver |
+| rising gate when the old gate starts to fall (fraction of vddd) | 0.966 | 0.972 | 0.968 | driver |
+| driver setup / hold around the falling edge (ps) | 0 / 50 | 50 / 50 | 0 / 50 | driver |
 | overlap of a pair's gates in a reset during operation (ps) | 0 | 0 | 0 | driver |
+| energy per clock, one driver (pJ) | 0.385 | 0.296 | 0.500 | driver |
+| largest gate distance from its rail, clock stopped (fraction of vddd, row 0.1) | 0.026 | 0.023 | 0.026 | clock_stop |
 | smallest cascode / source margin through a handover (mV, design target 50) | | 70 / 137 | 383 / 99 | handover |
 | clock-to-gate skew of cells 0, 4 and 11, rise / fall (ps, budget 5) | | 6.4 / 2.6 | 0.6 / 4.0 | handover |
 
-The same four block benches ran once, outside CI, at the ten crossings of the ranges that the locked corners leave out: ss at 1.32 V and -40 C and at 1.08 V and 85 C, ff at 1.08 V at both temperatures, sf and fs at 1.08 V at both temperatures, ss at -40 C with the passives bcs and ff at 85 C with the passives wcs (`make crossed`, doc/runs/crossed.txt). Every row these benches give is met at every crossing. The worst figures are INL 0.301 LSB and DNL 0.299 LSB over 20 seeds, a glitch of 0.351 pV s, a cascode margin of 75.7 mV and a source margin of 71.3 mV. The clock-to-gate rise skew between cells is 6.4 and 6.2 ps at the two ss crossings at 1.08 V, over its 5 ps budget as at slow_cold.
+With the driver before the static one, the same four block benches ran once, outside CI, at the ten crossings of the ranges that the locked corners leave out: ss at 1.32 V and -40 C and at 1.08 V and 85 C, ff at 1.08 V at both temperatures, sf and fs at 1.08 V at both temperatures, ss at -40 C with the passives bcs and ff at 85 C with the passives wcs (`make crossed`, doc/runs/crossed.txt). Every row these benches give is met at every crossing. The worst figures are INL 0.301 LSB and DNL 0.299 LSB over 20 seeds, a glitch of 0.351 pV s, a cascode margin of 75.7 mV and a source margin of 71.3 mV. The clock-to-gate rise skew between cells is 6.4 and 6.2 ps at the two ss crossings at 1.08 V, over its 5 ps budget as at slow_cold. With the static driver only the clock-stop bench has run at the crossings, at the five hot ones (ss and ff at 1.08 V and 85 C, sf and fs hot, ff hot with the passives wcs), where the largest gate distance is 0.023 to 0.026 of vddd (`make clock-stop`).
 
 ## Ports
 
@@ -77,6 +80,8 @@ The same four block benches ran once, outside CI, at the ten crossings of the ra
 | iref | input | 10 uA reference current, sunk to vss; it is the vbn bus |
 | out_p, out_n | output | current outputs with internal 250 ohm loads to vdda |
 | vdda, vddd, vss | supply | analog (bias, array, loads), driver and common ground, 1.2 V nominal |
+
+The clock may run at any rate up to 100 MHz, and the host may stop it high or low for as long as it likes: every node of the drivers is held by a static path or a keeper, so the gates keep the last code and the next one is applied by the first falling edge after the clock restarts. The clock_stop row shows this at every corner in the CI run on 7e0d7ea, and `make clock-stop` records cell 11 on the array through the same stops (the output within 0.09 mV of its level), the driver at 1 MS/s and 10 kS/s, and the hot crossings (doc/runs/clock_stop.txt).
 
 A host may launch data on the same rising edge that samples it, as long as data changes no sooner than 0.1 ns after that edge at the port. The output follows the sampled code half a period later plus the driver delay (about 5.7 ns in all at typ), since the drivers retime every gate on the falling edge. The code current flows in out_p, so v(out_n) - v(out_p) rises with the code by 2.0 mV per LSB.
 
@@ -146,4 +151,4 @@ A window runs from the rising edge that samples a code to the next one, as in th
 
 rtl/soaquad_decoder_tb.sv drives the decoder with every code in both phases, 4000 codes from a fixed-seed generator and five resets (four of them in the middle of the run), and feeds its ctl into the behavioural model with ideal parameters. Every cycle it checks the quad rule (one gate of the active pair high, both gates of the idle pair low), that every cell changes pairs, the cells against its own decoding of the code, the reset code, and the model's settled output against (2 code - 255) mV. rtl/soaquad_decoder_reset_tb.sv checks in Icarus that no ctl bit is unknown after reset. rtl/run_decoder_bench.py builds and runs both and prints decoder.failures and decoder.unknown_outputs.
 
-flow/run.sh runs the kit's stock OpenROAD flow on the decoder with the slow and fast corners and a 5 % derate, then times the routed block at each corner in a session of its own. The SDC (flow/soaquad_decoder.sdc) gives data and rst_n the port timing above (maximum input delay 7.0 ns, minimum 0.1 ns), and ctl output delays against the falling edge from the driver bench's worst setup (100 ps, slow_cold) and hold (50 ps, fast_hot).
+flow/run.sh runs the kit's stock OpenROAD flow on the decoder with the slow and fast corners and a 5 % derate, then times the routed block at each corner in a session of its own. The SDC (flow/soaquad_decoder.sdc) gives data and rst_n the port timing above (maximum input delay 7.0 ns, minimum 0.1 ns), and ctl output delays against the falling edge that cover the driver bench's worst setup (50 ps at slow_cold, with 100 ps kept) and hold (50 ps).
