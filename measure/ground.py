@@ -8,7 +8,7 @@ from pathlib import Path
 
 from measure import linearity
 from measure.cli import run
-from measure.model import flatten
+from measure.model import flatten, write_spiceinit
 from measure.waveform import MeasureError
 
 TOOL = "measure.ground"
@@ -20,7 +20,6 @@ CELL = "soaquad_array"
 CODES = (0, 127, 128, 255)
 UNITS = [1, 2, 4, 8, 16] + [32] * 7
 RUN_MINUTES = 8
-OSDI = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
 VALUE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
 
 
@@ -123,19 +122,6 @@ def write_deck(folder, metal_path):
     deck = folder / "ground.sp"
     deck.write_text("\n".join(lines + control) + "\n.end\n")
     return deck, sources, metal_ports
-
-
-def write_spiceinit(folder):
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        raise MeasureError("PDK_ROOT is not set")
-    osdi = Path(pdk) / "ihp-sg13g2/libs.tech/ngspice/osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck"]
-    for name in OSDI:
-        if not (osdi / name).is_file():
-            raise MeasureError(f"{osdi / name}: no such file")
-        lines.append(f"osdi {osdi / name}")
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
 def simulate(folder, deck):
