@@ -21,7 +21,7 @@ The decoder samples data on the rising edge of clk. The drivers retime every gat
 | pin | direction | description |
 |---|---|---|
 | data[7:0] | input | binary code, sampled on the rising edge of clk (setup 3.0 ns, hold 0.1 ns) |
-| clk | input | 100 MHz conversion clock, CMOS levels |
+| clk | input | conversion clock, CMOS levels, up to 100 MHz; it may stop high or low |
 | rst_n | input | asynchronous reset, active low, to the decoder and the drivers |
 | iref | input | 10 uA reference current, sunk to vss (the vbn bus) |
 | out_p, out_n | output | current outputs with internal 250 ohm loads to vdda |
@@ -41,50 +41,63 @@ Every figure below is taken at three corners, the extremes of the ranges in the 
 
 The supply range is 1.08 to 1.32 V and the temperature range -40 to 85 C. The reference current is 10 uA. The ten crossings of these ranges that the three corners leave out were run once outside CI (see Crossings below).
 
+The clock may run at any rate up to 100 MHz, and it may stop high or low for as long as the host likes. Every node of the drivers is held by a static path or a keeper, so the switch gates keep the last code through a stop, and the first falling edge after the clock restarts applies the next one. The clock_stop row of the CI run on 7e0d7ea holds one driver's clock high for 20 us and then low for 20 us, with the next code different each time, and finds every gate within 0.026 of vddd of its rail at every corner (the row allows 0.1). Outside CI, `make clock-stop` ran cell 11 with its driver on the array through the same stops (the differential output within 0.09 mV of its level at every corner), the driver at 1 MS/s and 10 kS/s, and the clock-stop bench at the five hot crossings, with every gate within 0.026 of vddd of its rail (doc/runs/clock_stop.txt).
+
 ## Electrical characteristics
 
-The figures come from the CI run of `bash .ci/run` on a clean clone of commit 06e60bc, which ran `signoff run` on signoff/soaquad.toml and signoff/soaquad_array.toml. What that run printed is kept in doc/runs/ci.txt. Model figures come from the behavioural model, whose parameters that same run took from block simulations at each corner. "Extracted" means the whole circuit of the bench with the merged extraction of the drawn array, and the bias, drivers and loads as schematics. Linearity rows are the worst of 20 mismatch seeds at each corner, taken over both switch pairs. Transient rows are mismatch-free.
+The figures come from the CI run of `bash .ci/run` on a clean clone of commit 7e0d7ea, which ran `signoff run` on signoff/soaquad.toml and signoff/soaquad_array.toml. What that run printed is kept in doc/runs/ci.txt. Model figures come from the behavioural model, whose parameters the sine bench of that same run took from block simulations at each corner. "Extracted" means the whole circuit of the bench with the merged extraction of the drawn array, and the bias, drivers and loads as schematics. Linearity rows are the worst of 20 mismatch seeds at each corner, taken over both switch pairs. Transient rows are mismatch-free. The commits after 7e0d7ea change documents, records and comments, and the ground bench's way of writing its simulator start-up file (measure/ground.py), which was rerun at typ with the same figures.
 
 | row | figure | specification's limit | typ | slow_cold | fast_hot | view | bench, run |
 |---|---|---|---|---|---|---|---|
-| inl | \|INL\|, endpoint fit, worst of 20 seeds (LSB) | at most 0.8 | 0.272 | 0.301 | 0.252 | extracted | linearity, CI 06e60bc |
-| dnl | \|DNL\|, endpoint fit, worst of 20 seeds (LSB) | at most 0.5 | 0.256 | 0.297 | 0.231 | extracted | linearity, CI 06e60bc |
-| array_inl | \|INL\| of the array alone, worst of 20 seeds (LSB) | at most 0.8 | 0.272 | 0.301 | 0.252 | extracted | array_linearity, CI 06e60bc |
-| full_scale | code 255 less code 0, mismatch-free (mA) | 0.9 to 1.1 | 1.033 | 1.023 | 1.051 | extracted | linearity, CI 06e60bc |
-| glitch | \|0x7F to 0x80 step less held 0x80\| (pV s) | at most 2 | 0.205 | 0.123 | 0.311 | extracted | glitch, CI 06e60bc |
-| sfdr | 128-sample sine in bin 7 (dBc) | at least 48 | 59.05 | 58.89 | 58.91 | extracted | sine, CI 06e60bc |
-| power | vdda and vddd during the bin-7 sine (mW) | at most 3.5, at typ | 1.72 | 1.47 (not bound) | 2.01 (not bound) | extracted | sine, CI 06e60bc |
-| function_typ | ramp steps outside 0 to 2 LSB | 0, at typ | 0 | typ only | typ only | extracted | ramp, CI 06e60bc |
-| function | ramp steps outside 0 to 2 LSB | 0 | 0 | 0 | 0 | extracted | ramp, CI 06e60bc |
-| model_agreement | \|model SFDR less transistor SFDR\| on the bin-7 sine (dB) | at most 3 | 0.13 | 0.32 | 0.17 | model and extracted | model, CI 06e60bc |
-| sfdr_045fs | 16384-sample sine in bin 7373, 0.45 fs (dBc) | at least 45 | 63.2 | 59.6 | 66.4 | model | model, CI 06e60bc |
-| sfdr_045fs_stretch | the same, stretch row that gates nothing (dBc) | at least 50 | 63.2 | 59.6 | 66.4 | model | model, CI 06e60bc |
-| decoder_bench | mismatches against the reference model | 0 | 0 | typ only | typ only | RTL | decoder, CI 06e60bc |
-| decoder_reset | outputs unknown after reset, Icarus | 0 | 0 | typ only | typ only | RTL | decoder, CI 06e60bc |
-| decoder_routed | detailed-route violations | 0 | 0 | typ only | typ only | routed decoder | flow, CI 06e60bc |
-| decoder_setup | worst setup slack, 5 % derate (ns) | at least 0 | 1.323 | typ only | typ only | routed decoder | flow, CI 06e60bc |
-| decoder_hold | worst hold slack, 5 % derate (ns) | at least 0 | 0.147 | typ only | typ only | routed decoder | flow, CI 06e60bc |
+| inl | \|INL\|, endpoint fit, worst of 20 seeds (LSB) | at most 0.8 | 0.272 | 0.301 | 0.252 | extracted | linearity, CI 7e0d7ea |
+| dnl | \|DNL\|, endpoint fit, worst of 20 seeds (LSB) | at most 0.5 | 0.256 | 0.297 | 0.231 | extracted | linearity, CI 7e0d7ea |
+| array_inl | \|INL\| of the array alone, worst of 20 seeds (LSB) | at most 0.8 | 0.272 | 0.301 | 0.252 | extracted | array_linearity, CI 7e0d7ea |
+| full_scale | code 255 less code 0, mismatch-free (mA) | 0.9 to 1.1 | 1.033 | 1.023 | 1.051 | extracted | linearity, CI 7e0d7ea |
+| glitch | \|0x7F to 0x80 step less held 0x80\| (pV s) | at most 2 | 0.188 | 0.160 | 0.285 | extracted | glitch, CI 7e0d7ea |
+| sfdr | 128-sample sine in bin 7 (dBc) | at least 48 | 58.92 | 58.81 | 58.89 | extracted | sine, CI 7e0d7ea |
+| power | vdda and vddd during the bin-7 sine (mW) | at most 3.5, at typ | 1.74 | 1.50 (not bound) | 2.02 (not bound) | extracted | sine, CI 7e0d7ea |
+| function_typ | ramp steps outside 0 to 2 LSB | 0, at typ | 0 | typ only | typ only | extracted | ramp, CI 7e0d7ea |
+| function | ramp steps outside 0 to 2 LSB | 0 | 0 | 0 | 0 | extracted | ramp, CI 7e0d7ea |
+| model_agreement | \|model SFDR less transistor SFDR\| on the bin-7 sine (dB) | at most 3 | 0.07 | 0.69 | 0.17 | model and extracted | sine, CI 7e0d7ea |
+| sfdr_045fs | 16384-sample sine in bin 7373, 0.45 fs (dBc) | at least 45 | 66.4 | 66.4 | 66.4 | model | sine, CI 7e0d7ea |
+| sfdr_045fs_stretch | the same, stretch row that gates nothing (dBc) | at least 50 | 66.4 | 66.4 | 66.4 | model | sine, CI 7e0d7ea |
+| decoder_bench | mismatches against the reference model | 0 | 0 | typ only | typ only | RTL | decoder, CI 7e0d7ea |
+| decoder_reset | outputs unknown after reset, Icarus | 0 | 0 | typ only | typ only | RTL | decoder, CI 7e0d7ea |
+| decoder_routed | detailed-route violations | 0 | 0 | typ only | typ only | routed decoder | flow, CI 7e0d7ea |
+| decoder_setup | worst setup slack, 5 % derate (ns) | at least 0 | 1.323 | typ only | typ only | routed decoder | flow, CI 7e0d7ea |
+| decoder_hold | worst hold slack, 5 % derate (ns) | at least 0 | 0.147 | typ only | typ only | routed decoder | flow, CI 7e0d7ea |
 
 The decoder rows run once. The flow times its own slow and fast corners, and the typ column holds the worse of the two: setup is worst on data at the slow corner, and hold on data at the fast corner.
+
+The project adds rows of its own, which the specification does not state, in the same run:
+
+| row | figure | limit | typ | slow_cold | fast_hot | bench |
+|---|---|---|---|---|---|---|
+| clock_stop | largest distance of a gate from its rail, clock stopped high and then low for 20 us (fraction of vddd) | at most 0.1 | 0.026 | 0.023 | 0.026 | clock_stop |
+| ground_full_scale | full scale on the metal-only extraction of the array less that on the C-only one (%) | -1 to 1 | 0.21 | 0.26 | not run | ground |
+| ground_source_rise | largest unit source above the vss pin at code 255, metal-only extraction (mV) | at most 6 | 3.35 | 3.31 | not run | ground |
+| ground_midscale_dnl | step from code 127 to 128, metal-only less C-only (LSB) | -0.05 to 0.05 | -0.008 | -0.008 | not run | ground |
+
+The ground rows run at typ and slow_cold: the metal has one resistance at every corner, and slow_cold gives the units the highest gm/I, so a given rise moves their current most. They stand in for signoff's extractions, which tie every substrate tap to one ideal node and so cannot show the drop on the array's vss metal (signoff/pending, array_ground). Over all 256 codes at typ, the metal-only extraction moves INL by 0.032 LSB, DNL by 0.025 LSB and full scale by 0.21 % against the C-only one (`make ground`, doc/runs/ground.txt). Before the reference took its ground from the sense line, the same sweep gave a full scale 23.0 % low.
 
 The same CI run gives these figures, which the specification does not bound:
 
 | figure | typ | slow_cold | fast_hot | bench |
 |---|---|---|---|---|
-| \|INL\| / \|DNL\| of the transient ramp, mismatch-free (LSB) | 0.015 / 0.017 | 0.017 / 0.017 | 0.024 / 0.027 | ramp |
-| largest circuit spur, output less the ideal held codes (dBc) | -73.7 | -76.0 | -71.7 | sine |
-| 0x80 to 0x81 step less held 0x80 (pV s) | 0.096 | 0.069 | 0.099 | glitch |
-| delay from the sampling edge to the output, area-equivalent (ns) | 5.71 | 5.93 | 5.59 | glitch |
-| model's SFDR on the bin-7 sine, against the transistors' (dBc) | 58.92 / 59.05 | 58.58 / 58.89 | 58.74 / 58.91 | model |
-| largest circuit spur on the bin-7 sine, model against transistors (dBc) | -81.1 / -73.7 | -69.2 / -76.0 | -78.2 / -71.7 | model |
-| model's common delay after the falling edge, and settling time constant (ns, ps) | 0.704, 239 | 0.929, 285 | 0.589, 209 | model |
-| lead of a full-scale step over the sum of its cells' own steps (ps) | 17.5 | 14.4 | 20.7 | model |
+| \|INL\| / \|DNL\| of the transient ramp, mismatch-free (LSB) | 0.019 / 0.020 | 0.017 / 0.022 | 0.021 / 0.020 | ramp |
+| largest circuit spur, output less the ideal held codes (dBc) | -72.5 | -77.1 | -72.4 | sine |
+| 0x80 to 0x81 step less held 0x80 (pV s) | 0.123 | 0.133 | 0.117 | glitch |
+| delay from the sampling edge to the output, area-equivalent (ns) | 5.73 | 5.99 | 5.60 | glitch |
+| model's SFDR on the bin-7 sine, against the transistors' (dBc) | 58.85 / 58.92 | 58.12 / 58.81 | 58.72 / 58.89 | sine |
+| largest circuit spur on the bin-7 sine, model against transistors (dBc) | -79.2 / -72.5 | -74.2 / -77.1 | -77.9 / -72.4 | sine |
+| model's common delay after the falling edge, and settling time constant (ns, ps) | 0.716, 242 | 0.967, 277 | 0.589, 211 | sine |
+| lead of a full-scale step over the sum of its cells' own steps (ps) | 20.6 | 17.6 | 21.5 | sine |
 
-An ideal 8-bit DAC gives 59.0 dBc through the same sine measurement, because its held output has the sinc droop, so the bin-7 SFDR sits on the quantisation floor. The circuit spur shows what the circuit adds below that floor. The model agrees with the transistors on the SFDR within 0.32 dB at every corner. Below the floor it differs: it leaves out the transistors' third harmonic (bin 21), which comes from the output's large-signal behaviour, and at slow_cold it adds a tone at fs/2 that the transistors do not show (-69.2 against -76.3 dBc in bin 64). That tone sets the model's 0.45 fs SFDR at slow_cold. At fast_hot the model's 0.45 fs SFDR equals the quantisation floor of 66.4 dBc. A full-scale step leads the sum of its cells' own steps by 14 to 21 ps, a large-signal effect that a model of separate cells cannot carry (doc/runs/model.txt).
+An ideal 8-bit DAC gives 59.0 dBc through the same sine measurement, because its held output has the sinc droop, so the bin-7 SFDR sits on the quantisation floor. The circuit spur shows what the circuit adds below that floor. Both the transistors' and the model's samples are the mean of v_diff over each 1/32 of a period. The model agrees with the transistors on the SFDR within 0.69 dB at every corner, worst at slow_cold. Below the floor the two differ by up to 7 dB. At typ and fast_hot the largest circuit spur of both is the third harmonic (bin 21), which the model reads 5.5 to 6.8 dB lower, since it adds its cells' levels and glitch areas linearly and leaves out the output's large-signal behaviour. At slow_cold the model's bin-21 spur is -74.2 dBc, against the transistors' largest of -77.1 dBc in bin 14. The tone at fs/2 that the model gave at slow_cold in the CI run on 06e60bc (-69.2 dBc) is gone, and the model's 0.45 fs SFDR now equals the quantisation floor of 66.4 dBc at every corner. A full-scale step leads the sum of its cells' own steps by 18 to 22 ps, a large-signal effect that a model of separate cells cannot carry (doc/runs/ci.txt).
 
 ## Crossings
 
-The ten crossings were run once with `make crossed`, with the benches of commit abe6208 from the working tree just before that commit, on the extracted array (doc/runs/crossed.txt). They are ss at 1.32 V and -40 C, ss at 1.08 V and 85 C, ff at 1.08 V at -40 C and at 85 C, sf and fs at 1.08 V at -40 C and at 85 C, ss at -40 C with the passives bcs, and ff at 85 C with the passives wcs. Every row that these benches give is met at every crossing.
+The ten crossings were run once with `make crossed`, with the benches of commit abe6208 from the working tree just before that commit, on the extracted array (doc/runs/crossed.txt). That was the driver before the static one and the reference grounded at the vss pin; with the static driver only the clock-stop bench has run at the hot crossings (Operating conditions). They are ss at 1.32 V and -40 C, ss at 1.08 V and 85 C, ff at 1.08 V at -40 C and at 85 C, sf and fs at 1.08 V at -40 C and at 85 C, ss at -40 C with the passives bcs, and ff at 85 C with the passives wcs. Every row that these benches give is met at every crossing.
 
 | figure | worst over the crossings | where |
 |---|---|---|
@@ -138,4 +151,4 @@ The drawn array, 315 by 166 um, as written by `make layout`: the 16 by 16 unit m
 
 ## Making this document
 
-`make datasheet` runs the linearity, glitch and model benches at typ and then measure/plots.py, which writes the pictures above into doc/. Each picture carries a line that names the simulation command, its run folder and the commit of the tree. `make noise` runs the noise bench at the three corners.
+`make datasheet` runs the linearity, glitch and sine benches at typ and then measure/plots.py, which writes the pictures above into doc/. Each picture carries a line that names the run that made it with the commit of its tree, and the commit of the plot script. `make noise` runs the noise bench at the three corners.
