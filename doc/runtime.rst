@@ -181,19 +181,24 @@ doc/runs/dc_solver.txt).
 Whole CI
 --------
 
-``bash .ci/run`` ran on a clean clone of commit 06e60bc, with an empty HOME
-and a copy of the shared folder beside it, under /usr/bin/time, with no other
-run on the machine. It exited 0 after 72.0 min of wall time and 340 CPU
-minutes (20238 s user and 153 s system), with SIGNOFF PASS for both
-signoff/soaquad.toml and signoff/soaquad_array.toml (doc/runs/ci.txt). The
-whole DAC's spec check took 2825 s and its four planted faults 1309 s after
-it. The array's configuration ran beside it and ended within its spec check.
+``bash .ci/run`` ran on a clean clone of commit 7e0d7ea, with an empty HOME
+and a copy of the shared folder beside it, under /usr/bin/time. It exited 0
+after 70.8 min of wall time and 302 CPU minutes (17985 s user and 152 s
+system), with SIGNOFF PASS for both signoff/soaquad.toml and
+signoff/soaquad_array.toml (doc/runs/ci.txt). Nothing else ran on the
+machine until its last 16 minutes, when the handover record and one ground
+bench ran beside the faults on cores that the faults left idle. An earlier
+clean-clone run on a6afe71, started while other simulations filled the
+machine, was stopped partway and gave no figures.
 
-From the start and end of each run's files, the runs took the wall times
-below. With both configurations side by side and the model bench running two
-simulations in each of its slots, up to 16 simulations shared the 8 cores, so
-these are not CPU times, and each run took longer than alone (the ramp 50 min
-against 22 min, the sine 30 against 14).
+The run took 5.4 min to build (the metal-only extraction about 2.5 of them)
+and run pytest, then 28.8 min for the whole DAC's spec check and 36.9 min
+for its five planted faults. The array's configuration ran beside the spec
+check at a lower priority and ended within it. From the start and end of
+each run's files, the runs took the wall times below. These are not CPU
+times: in the first 20 minutes the three ramps, the three sine benches with
+their two simulations each, two glitch runs and the array's sweeps shared
+the 8 cores.
 
 .. list-table::
    :header-rows: 1
@@ -204,50 +209,58 @@ against 22 min, the sine 30 against 14).
      - Longest (min)
    * - ramp
      - 3
-     - 141.6
-     - 50.0
-   * - sine
+     - 82.9
+     - 28.6
+   * - sine (transistor sine beside the model's block simulations, then the model)
      - 3
-     - 90.6
-     - 30.5
+     - 56.5
+     - 19.1
    * - glitch
      - 3
-     - 66.9
-     - 22.6
-   * - model (step record and transistor sine side by side)
-     - 3
-     - 47.6
-     - 16.9
+     - 29.0
+     - 10.7
    * - linearity (signoff/soaquad.toml)
      - 63
-     - 81.9
-     - 1.8
-   * - array_linearity (signoff/soaquad_array.toml)
+     - 39.1
+     - 1.0
+   * - array_linearity (signoff/soaquad_array.toml, lower priority)
      - 60
-     - 79.6
-     - 2.0
+     - 235.1
+     - 14.1
+   * - ground, clock_stop
+     - 2, 3
+     - 4.3, 0.4
+     - 2.1, 0.1
    * - flow, decoder
      - 1, 1
-     - 2.1, 0.4
-     - 
+     - 2.3, 0.4
+     -
 
-The CI run before it, on commit e8b1318 (ramp at xtrtol=50), took 54.7 min
-and 266 CPU minutes and failed on the typ ramp and on the driver fault
-(Design failures, Ramp stopped at a looser time step, and Planted driver
-fault that raced the decoder). The CI run of record of the previous round,
-on commit f1af327 with the two configurations one after the other and no
-model, took 44.8 min and 218 CPU minutes.
+A lower-priority sweep of the array waited for the cores while the
+transients ran, which is why its longest run took 14.1 min for about half a
+CPU minute of work; that is within half of the 30 min time-out.
 
-The 340 CPU minutes are over the 200 that the plan allows with the model and
-its faults, and the 72.0 min over the 30 min aim on 8 cores. A machine of 2
-cores would need about 170 min, as an estimate from the CPU time, over CI's
-120 min. The model bench and the faults added about 120 CPU minutes: the
-model's three corners (63 CPU minutes alone, Model bench), the glitch bench
-rerun at three corners by the driver fault, and make model-check twice (on
-the clean and the patched copy). Whether running the two configurations side by side
-shortens the wall time was not measured: in this run the ramps, which signoff
-starts after the sweeps, the glitch runs, the sines and the model benches,
-shared their cores with the array's sweeps and took 50 min. The cuts of this
-round (Cuts in this round) take about 12 CPU minutes off the glitch bench and
-as much off the driver fault's rerun of it. Both misses stand in
-signoff/pending (ci_cpu_budget).
+The faults set the rest of the wall time. signoff reruns a fault's row at
+its corners one after another, and the driver fault's glitch runs took
+11.6, 14.8 and 10.2 min, 36.9 min in all, while its model side (make
+model-check on a clean and a patched copy, one after the other) took
+25.8 min beside them. The other three faults ended within 2.5 min.
+
+The full typ sine took 838 and 841 CPU s (14.0 CPU min) in runs by hand on
+this machine while up to eight other simulations shared it, against about
+11 CPU minutes on the machine of the CI run of record of the previous round
+(06e60bc). At that machine's speed the 70.8 min would be about 56 min, an
+estimate, which is 11 min over the 45 min that the plan allows on 8 cores.
+The CPU time, 302 minutes, is over the 200 minute goal, and a machine of 2
+cores would need about 150 min, over CI's 120 min, as an estimate from the
+CPU time. Against the 340 CPU minutes and 72.0 min of the run on 06e60bc,
+the single sine saved about 40 CPU minutes, the static driver about 4 % of
+every whole-DAC period, and the new rows added about 5 CPU minutes.
+
+Three cuts are left that keep every gate. The driver fault can target a row
+of its own that holds the glitch limit at typ alone, as function_typ does for
+the ramp, which would end the fault phase with the model side at about 26 min
+instead of 37. The model side's two runs of the step record are the next
+limit. Running pytest beside the configurations would save its 2.5 min.
+These were not tried in a CI run and stand in signoff/pending
+(ci_cpu_budget).

@@ -22,7 +22,7 @@ The array's 1 mA returns to vss through the drawn metal, which drops a few mV be
 
 ## Results
 
-Every figure below is judged on the extracted array: signoff simulates the merged netlist of the drawn array (layout/merge_extracted.py) in every bench, with the bias, drivers and loads as schematics. The figures come from the CI run of `bash .ci/run` on a clean clone of commit 06e60bc, which ran `signoff run` on signoff/soaquad.toml and signoff/soaquad_array.toml. Corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs) and fast_hot (ff, 1.32 V, 85 C, bcs). Linearity figures are the worst of 20 mismatch seeds at each corner, taken over both switch pairs. Transient benches are mismatch-free, and so is the model, whose parameters the same run took from block simulations at each corner. What the run printed is kept in doc/runs/ci.txt. The commit after it changed documents and the datasheet's plot script, which CI does not run.
+Every figure below is judged on the extracted array: signoff simulates the merged netlist of the drawn array (layout/merge_extracted.py) in every bench, with the bias, drivers and loads as schematics. The figures come from the CI run of `bash .ci/run` on a clean clone of commit 7e0d7ea, which ran `signoff run` on signoff/soaquad.toml and signoff/soaquad_array.toml, both with SIGNOFF PASS. Corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs) and fast_hot (ff, 1.32 V, 85 C, bcs). Linearity figures are the worst of 20 mismatch seeds at each corner, taken over both switch pairs. Transient benches are mismatch-free, and so is the model, whose parameters the sine bench of the same run took from block simulations at each corner. What the run printed is kept in doc/runs/ci.txt. The commits after it change documents, records, comments and the ground bench's start-up file writer, whose bench gave the same figures when rerun at typ.
 
 | row | limit | typ | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
@@ -30,14 +30,23 @@ Every figure below is judged on the extracted array: signoff simulates the merge
 | \|DNL\|, worst of 20 seeds | 0.5 LSB | 0.256 | 0.297 | 0.231 | linearity |
 | \|INL\| of the array alone, worst of 20 seeds | 0.8 LSB | 0.272 | 0.301 | 0.252 | array_linearity |
 | full-scale current | 0.9 to 1.1 mA | 1.033 | 1.023 | 1.051 | linearity |
-| glitch, \|0x7F to 0x80 step less held 0x80\| | 2 pV s | 0.205 | 0.123 | 0.311 | glitch |
-| SFDR, 128-sample sine in bin 7 | 48 dBc min | 59.05 | 58.89 | 58.91 | sine |
-| power of vdda and vddd | 3.5 mW (typical) | 1.72 | 1.47 | 2.01 | sine |
+| glitch, \|0x7F to 0x80 step less held 0x80\| | 2 pV s | 0.188 | 0.160 | 0.285 | glitch |
+| SFDR, 128-sample sine in bin 7 | 48 dBc min | 58.92 | 58.81 | 58.89 | sine |
+| power of vdda and vddd | 3.5 mW (typical) | 1.74 | 1.50 | 2.02 | sine |
 | ramp steps outside 0 to 2 LSB | 0 | 0 | 0 | 0 | ramp |
-| \|model SFDR less transistor SFDR\|, bin-7 sine | 3 dB | 0.13 | 0.32 | 0.17 | model |
-| SFDR at 0.45 fs, model (stretch: 50 dBc) | 45 dBc min | 63.2 | 59.6 | 66.4 | model |
+| \|model SFDR less transistor SFDR\|, bin-7 sine | 3 dB | 0.07 | 0.69 | 0.17 | sine |
+| SFDR at 0.45 fs, model (stretch: 50 dBc) | 45 dBc min | 66.4 | 66.4 | 66.4 | sine |
 | decoder testbench mismatches, unknown outputs after reset | 0, 0 | 0, 0 | | | decoder |
 | decoder flow: route violations, worst setup and hold slack | 0, 0 ns, 0 ns | 0, 1.323 ns, 0.147 ns | | | flow |
+
+Rows of the project's own, from the same run:
+
+| row | limit | typ | slow_cold | fast_hot | bench |
+|---|---|---|---|---|---|
+| largest gate distance from its rail, clock stopped high and then low for 20 us (fraction of vddd) | 0.1 | 0.026 | 0.023 | 0.026 | clock_stop |
+| full scale, metal-only less C-only extraction of the array | -1 to 1 % | 0.21 % | 0.26 % | | ground |
+| largest unit source above the vss pin at code 255, metal-only | 6 mV | 3.35 | 3.31 | | ground |
+| mid-scale step, metal-only less C-only | 0.05 LSB | -0.008 | -0.008 | | ground |
 
 The [datasheet](doc/datasheet.md) gives every row with its view and run, the crossings, the output noise and the main curves.
 
@@ -45,14 +54,16 @@ Other figures of the same run, which the specification does not bound:
 
 | figure | typ | slow_cold | fast_hot | bench |
 |---|---|---|---|---|
-| \|INL\| / \|DNL\| of the transient ramp, mismatch-free (LSB) | 0.015 / 0.017 | 0.017 / 0.017 | 0.024 / 0.027 | ramp |
-| largest circuit spur, output less the ideal held codes (dBc) | -73.7 | -76.0 | -71.7 | sine |
-| the same for the model on the same codes (dBc) | -81.1 | -69.2 | -78.2 | model |
-| 0x80 to 0x81 step less held 0x80 (pV s) | 0.096 | 0.069 | 0.099 | glitch |
-| delay from the sampling edge to the output, area-equivalent (ns) | 5.71 | 5.93 | 5.59 | glitch |
-| largest vbn drift over a record (mV) | 0.014 | 0.008 | 0.017 | ramp, sine, glitch |
+| \|INL\| / \|DNL\| of the transient ramp, mismatch-free (LSB) | 0.019 / 0.020 | 0.017 / 0.022 | 0.021 / 0.020 | ramp |
+| largest circuit spur, output less the ideal held codes (dBc) | -72.5 | -77.1 | -72.4 | sine |
+| the same for the model on the same codes (dBc) | -79.2 | -74.2 | -77.9 | sine |
+| 0x80 to 0x81 step less held 0x80 (pV s) | 0.123 | 0.133 | 0.117 | glitch |
+| delay from the sampling edge to the output, area-equivalent (ns) | 5.73 | 5.99 | 5.60 | glitch |
+| largest vbn drift over a record (mV) | 0.014 | 0.007 | 0.017 | ramp, sine, glitch |
 
-The ideal 8-bit DAC gives 59.0 dBc through the same sine measurement (its held output has the sinc droop), so the bin-7 SFDR sits on the quantisation floor. The circuit spur, the largest bin of the output's spectrum less that of the ideal held codes fitted in gain and delay, shows what the circuit adds below that floor (the third harmonic in each corner).
+Against the CI run on 06e60bc, with the first driver and point samples of the transistor sine, the linearity rows and full scale are unchanged to the printed digit, since the sense line changes nothing on the C-only extraction. The transient figures moved with the static driver and with the sampling. Read on the same typ record, interval means instead of point samples moved the bin-7 SFDR by -0.09 dB and the circuit spur by +1.9 dB (to -71.8 dBc), and left the model unchanged (doc/runs/model.txt). The static driver then moved the glitch from 0.205, 0.123 and 0.311 pV s to 0.188, 0.160 and 0.285 pV s (doc/runs/glitch.txt). The model's 0.45 fs SFDR rose from 63.2 and 59.6 dBc at typ and slow_cold to the quantisation floor of 66.4 dBc, and its agreement at slow_cold went from 0.32 to 0.69 dB. These two changes were not split between the driver and the sampling.
+
+The ideal 8-bit DAC gives 59.0 dBc through the same sine measurement (its held output has the sinc droop), so the bin-7 SFDR sits on the quantisation floor. The circuit spur, the largest bin of the output's spectrum less that of the ideal held codes fitted in gain and delay, shows what the circuit adds below that floor (the third harmonic at typ and fast_hot, bin 14 at slow_cold).
 
 The block benches give these figures for the static driver (doc/runs/driver.txt, doc/runs/handover.txt and doc/runs/clock_stop.txt, on commit cda987f of the driver). The driver bench drives four MSB switch loads. The handover bench switches cells 0, 4 and 11 with their drivers on the extracted array, and a unit and a cascode beside the array give the Vdsat that each margin is taken from. The clock-stop bench holds clk high for 20 us and then low for 20 us, each time with the next code different, and takes the largest distance of any gate from its rail until the falling edge applies the code.
 

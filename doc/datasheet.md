@@ -131,19 +131,19 @@ The rppd loads make noise in .noise. Their thermal density matches 4kTR of their
 
 ![INL and DNL against code for the 20 mismatch seeds at typ](datasheet_linearity.png)
 
-INL and DNL of the 20 mismatch seeds through pair A, and of the mismatch-free sweep, at typ on the extracted array, from the DC sweeps of the CI run on 06e60bc (`signoff run signoff/soaquad.toml`). Pair B lies within 0.005 LSB of pair A at every code, and the worst figures printed on the picture cover both pairs.
+INL and DNL of the 20 mismatch seeds through pair A, and of the mismatch-free sweep, at typ on the extracted array, from the DC sweeps of the CI run on 7e0d7ea (`signoff run signoff/soaquad.toml`). Pair B lies within 0.005 LSB of pair A at every code, and the worst figures printed on the picture cover both pairs.
 
 ![The 0x7F to 0x80 carry against the held 0x80 at typ](datasheet_glitch.png)
 
-v(out_n) - v(out_p) over the carry window (0x7F to 0x80) and over the held 0x80 window, each from its own sampling edge and less its own settled 0x80 level, with the ideal step at the area-equivalent delay of the full-scale step. From the glitch bench of the CI run on 06e60bc at typ, 0.205 pV s.
+v(out_n) - v(out_p) over the carry window (0x7F to 0x80) and over the held 0x80 window, each from its own sampling edge and less its own settled 0x80 level, with the ideal step at the area-equivalent delay of the full-scale step. From the glitch bench of the CI run on 7e0d7ea at typ, 0.188 pV s.
 
 ![The bin-7 sine of the transistors with the model's over it, typ](datasheet_model_bin7.png)
 
-The bin-7 spectrum of the transistors, with the model's on the same codes over it, at typ on the extracted array, from the model bench of the CI run on 06e60bc.
+The bin-7 spectrum of the transistors, with the model's on the same codes over it, at typ on the extracted array, from the sine bench of the CI run on 7e0d7ea.
 
 ![The model's 16384-sample sine in bin 7373, typ](datasheet_model_045fs.png)
 
-The model's 16384-sample spectrum in bin 7373 (0.45 fs) at typ, from the same run. The largest spur, -63.2 dBc, sits in bin 819 at fs/2 - f, where the difference between the handovers into pair A and into pair B puts it (Design review, case R11). An ideal 8-bit DAC has -94.8 dBc there, and its own largest quantisation spur is -66.4 dBc in bin 977, which the model repeats.
+The model's 16384-sample spectrum in bin 7373 (0.45 fs) at typ, from the same run. The largest spur, -66.4 dBc in bin 977, is the quantisation's own, which an ideal 8-bit DAC gives too. The image at fs/2 - f (bin 819), where a difference between the handovers into pair A and into pair B would put a spur (Design review, case R11), stays below it.
 
 ![The drawn array](soaquad_array.png)
 
