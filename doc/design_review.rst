@@ -105,10 +105,10 @@ column names the test or run that now covers each finding.
      - minor
      - Skew held under 5 ps; the model carries each cell's glitch area for
        each direction of a flip.
-     - model bench at every corner: sfdr_045fs and its stretch row from the
-       model, with each cell's areas for every flip and handover: 63.2, 59.6
-       and 66.4 dBc at typ, slow_cold and fast_hot in the CI run on 06e60bc
-       (doc/runs/model.txt)
+     - sine bench at every corner: sfdr_045fs and its stretch row from the
+       model, with each cell's areas for every flip and handover: 66.4 dBc
+       at typ, slow_cold and fast_hot in the CI run on 7e0d7ea (63.2, 59.6
+       and 66.4 dBc with the first driver in the CI run on 06e60bc)
 
 Second review
 -------------
@@ -133,11 +133,13 @@ A second reading of the plan and the specification gave two more cases.
      - The model takes each cell's glitch area for both flip directions and
        both handovers (A to B, B to A), measured against one common delay, and
        selects them by the pair phase.
-     - model bench: the model selects each cell's areas by the pair that
+     - sine bench: the model selects each cell's areas by the pair that
        takes over, and pytest (tests/test_model.py) plants a late handover
        into pair B on the MSB cells and finds it again in the fitted areas.
        In the CI run on 06e60bc the largest spur of the model's 0.45 fs sine
-       at typ is the fs/2 - f image (bin 819), at -63.2 dBc
+       at typ was the fs/2 - f image (bin 819), at -63.2 dBc; with the
+       static driver, in the CI run on 7e0d7ea, it stays under the
+       quantisation spur of -66.4 dBc
    * - R12
      - Data timing at the ports is not stated. A host that launches data on
        the rising edge that samples it can break hold inside the decoder,
@@ -224,10 +226,11 @@ A review of the landed netlists and of the revised plan gave eight more cases.
        Dummies on the common node). The dummies are back on vss, sized to
        an MSB gate's charge at mid swing, and the skew is measured.
      - handover bench: clock to gate of cells 0, 4 and 11 with their real
-       loads, 6.4 ps of rise skew and 2.6 ps of fall skew at slow_cold, and
-       3.98 ps of fall skew at fast_hot, with cell 0 early on the rise when
-       cold and late on the fall when hot (doc/runs/handover.txt; listed as
-       open in signoff/pending); glitch at every corner and crossing
+       loads, 6.28 ps of rise skew at slow_cold and 4.19 ps of fall skew at
+       fast_hot with the static driver on 7e0d7ea (6.4 and 3.98 ps with the
+       first driver), cell 0 early on the rise when cold
+       (doc/runs/handover.txt; listed as open in signoff/pending); glitch at
+       every corner, and at every crossing with the first driver
    * - R18
      - With rst_n pulled low while bp is high, bn rose at once but bp fell
        only through the keeper, so both B gates were high for 3.7 ns at

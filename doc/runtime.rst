@@ -143,7 +143,10 @@ runs. The static driver took 0.958, 0.948 and 0.984 of the CPU, 0.963 over
 the three pairs, with 1869 time points against 1866
 (doc/runs/sixteen_periods.txt). Why it costs a little less with more
 devices was not looked into; single pairs on this machine differ by a few
-per cent.
+per cent. The comparison ran on the first static netlist (commit
+382f368). The final one differs from it only in the width of the three
+pull-up devices of bn's master (3.3 um against 3 um), and was not compared
+again.
 
 New rows and their cost
 -----------------------

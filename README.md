@@ -65,7 +65,7 @@ Against the CI run on 06e60bc, with the first driver and point samples of the tr
 
 The ideal 8-bit DAC gives 59.0 dBc through the same sine measurement (its held output has the sinc droop), so the bin-7 SFDR sits on the quantisation floor. The circuit spur, the largest bin of the output's spectrum less that of the ideal held codes fitted in gain and delay, shows what the circuit adds below that floor (the third harmonic at typ and fast_hot, bin 14 at slow_cold).
 
-The block benches give these figures for the static driver (doc/runs/driver.txt, doc/runs/handover.txt and doc/runs/clock_stop.txt, on commit cda987f of the driver). The driver bench drives four MSB switch loads. The handover bench switches cells 0, 4 and 11 with their drivers on the extracted array, and a unit and a cascode beside the array give the Vdsat that each margin is taken from. The clock-stop bench holds clk high for 20 us and then low for 20 us, each time with the next code different, and takes the largest distance of any gate from its rail until the falling edge applies the code.
+The block benches give these figures for the static driver (doc/runs/driver.txt and doc/runs/clock_stop.txt on commit cda987f of the driver, doc/runs/handover.txt on commit 7e0d7ea). The rise skew at slow_cold is over its budget and stands in signoff/pending (gate_skew). The driver bench drives four MSB switch loads. The handover bench switches cells 0, 4 and 11 with their drivers on the extracted array, and a unit and a cascode beside the array give the Vdsat that each margin is taken from. The clock-stop bench holds clk high for 20 us and then low for 20 us, each time with the next code different, and takes the largest distance of any gate from its rail until the falling edge applies the code.
 
 | figure | typ | slow_cold | fast_hot | bench |
 |---|---|---|---|---|
@@ -76,8 +76,8 @@ The block benches give these figures for the static driver (doc/runs/driver.txt,
 | overlap of a pair's gates in a reset during operation (ps) | 0 | 0 | 0 | driver |
 | energy per clock, one driver (pJ) | 0.385 | 0.296 | 0.500 | driver |
 | largest gate distance from its rail, clock stopped (fraction of vddd, row 0.1) | 0.026 | 0.023 | 0.026 | clock_stop |
-| smallest cascode / source margin through a handover (mV, design target 50) | | 70 / 137 | 383 / 99 | handover |
-| clock-to-gate skew of cells 0, 4 and 11, rise / fall (ps, budget 5) | | 6.4 / 2.6 | 0.6 / 4.0 | handover |
+| smallest cascode / source margin through a handover (mV, design target 50) | | 74 / 137 | 384 / 99 | handover |
+| clock-to-gate skew of cells 0, 4 and 11, rise / fall (ps, budget 5) | | 6.28 / 2.2 | 0.58 / 4.19 | handover |
 
 With the driver before the static one, the same four block benches ran once, outside CI, at the ten crossings of the ranges that the locked corners leave out: ss at 1.32 V and -40 C and at 1.08 V and 85 C, ff at 1.08 V at both temperatures, sf and fs at 1.08 V at both temperatures, ss at -40 C with the passives bcs and ff at 85 C with the passives wcs (`make crossed`, doc/runs/crossed.txt). Every row these benches give is met at every crossing. The worst figures are INL 0.301 LSB and DNL 0.299 LSB over 20 seeds, a glitch of 0.351 pV s, a cascode margin of 75.7 mV and a source margin of 71.3 mV. The clock-to-gate rise skew between cells is 6.4 and 6.2 ps at the two ss crossings at 1.08 V, over its 5 ps budget as at slow_cold. With the static driver only the clock-stop bench has run at the crossings, at the five hot ones (ss and ff at 1.08 V and 85 C, sf and fs hot, ff hot with the passives wcs), where the largest gate distance is 0.023 to 0.026 of vddd (`make clock-stop`).
 
