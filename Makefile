@@ -139,16 +139,19 @@ ground: layout
 
 # The configurations run side by side. The whole DAC's configuration runs the long transients,
 # which set the wall time, so the block configurations run at a lower priority and take the cores
-# that those transients and the faults leave idle. Each log is printed once its run ends.
+# that those transients and the faults leave idle. pytest runs beside them. Each log is printed
+# once every run has ended.
 test: build
-	$(PYTHON) -m pytest -q tests
 	mkdir -p build/test && rm -f build/test/*.status build/test/*.log
+	( $(PYTHON) -m pytest -q tests > build/test/pytest.log 2>&1; echo $$? > build/test/pytest.status ) & \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  priority=10; [ "$$config" = "$(CONFIG)" ] && priority=0; \
 	  ( nice -n $$priority $(SIGNOFF) run $$config > build/test/$$name.log 2>&1; echo $$? > build/test/$$name.status ) & \
 	done; wait
-	status=0; for config in $(CONFIGS); do \
+	cat build/test/pytest.log
+	status=0; [ "$$(cat build/test/pytest.status 2>/dev/null)" = 0 ] || status=1; \
+	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  cat build/test/$$name.log; \
 	  [ "$$(cat build/test/$$name.status 2>/dev/null)" = 0 ] || status=1; \
