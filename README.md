@@ -140,7 +140,7 @@ make build
 | make flow | the decoder through the stock OpenROAD flow into build/flow |
 | make noise | output noise at mid-scale from .noise at the three corners, an estimate |
 | make datasheet | the datasheet's runs at typical and its pictures in doc/ |
-| make test | pytest, then `signoff run` on each configuration in signoff/ |
+| make test | pytest and `signoff run` on each configuration in signoff/, side by side, the block configurations at a lower priority |
 
 `signoff` is a tool that this project needs; it is installed on the machine and is not part of the project. It runs the benches at every corner and holds each figure to the specification. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every unmet row and every part of the specification not built yet. CI runs `bash .ci/run`, which installs what the project uses and calls `make test`.
 
