@@ -260,10 +260,20 @@ CPU time. Against the 340 CPU minutes and 72.0 min of the run on 06e60bc,
 the single sine saved about 40 CPU minutes, the static driver about 4 % of
 every whole-DAC period, and the new rows added about 5 CPU minutes.
 
-Three cuts are left that keep every gate. The driver fault can target a row
-of its own that holds the glitch limit at typ alone, as function_typ does for
-the ramp, which would end the fault phase with the model side at about 26 min
-instead of 37. The model side's two runs of the step record are the next
-limit. Running pytest beside the configurations would save its 2.5 min.
-These were not tried in a CI run and stand in signoff/pending
-(ci_cpu_budget).
+Two of the cuts that keep every gate were then taken. The driver fault is
+judged on glitch_typ, a row of the project's own with the glitch limit at
+typ alone, as function_typ does for the ramp, so it reruns one glitch run
+instead of three; the locked glitch row still holds at every corner, and the
+fault's glitch is 189 pV s at typ. pytest runs beside the configurations.
+A second clean-clone run, on commit bd3192d with nothing else on the
+machine, exited 0 after 53.9 min and 265 CPU minutes (15763 s user and 139 s
+system), with SIGNOFF PASS for both configurations and every figure equal
+to the run on 7e0d7ea (doc/runs/ci.txt). It is the CI run of record for time. The spec check took 28.0 min and
+the faults 23.4 min, now set by make model-check on a clean and a patched
+copy one after the other (9.2 and about 14 min). At the previous record's
+speed (11 against 14.0 CPU minutes for the full typ sine) the 53.9 min are
+about 42 min, an estimate, within the 45 min of the plan. The 265 CPU
+minutes stay over the 200 minute goal, and a machine of 2 cores would need
+about 133 min, over CI's 120 min, as an estimate from the CPU time. The next
+limits are the ramps, about 28 min each beside the other runs, and the
+model side's two step records.

@@ -22,7 +22,7 @@ The array's 1 mA returns to vss through the drawn metal, which drops a few mV be
 
 ## Results
 
-Every figure below is judged on the extracted array: signoff simulates the merged netlist of the drawn array (layout/merge_extracted.py) in every bench, with the bias, drivers and loads as schematics. The figures come from the CI run of `bash .ci/run` on a clean clone of commit 7e0d7ea, which ran `signoff run` on signoff/soaquad.toml and signoff/soaquad_array.toml, both with SIGNOFF PASS. Corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs) and fast_hot (ff, 1.32 V, 85 C, bcs). Linearity figures are the worst of 20 mismatch seeds at each corner, taken over both switch pairs. Transient benches are mismatch-free, and so is the model, whose parameters the sine bench of the same run took from block simulations at each corner. What the run printed is kept in doc/runs/ci.txt. The commits after it change documents, records, comments and the ground bench's start-up file writer, whose bench gave the same figures when rerun at typ.
+Every figure below is judged on the extracted array: signoff simulates the merged netlist of the drawn array (layout/merge_extracted.py) in every bench, with the bias, drivers and loads as schematics. The figures come from the CI run of `bash .ci/run` on a clean clone of commit 7e0d7ea, which ran `signoff run` on signoff/soaquad.toml and signoff/soaquad_array.toml, both with SIGNOFF PASS. Corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs) and fast_hot (ff, 1.32 V, 85 C, bcs). Linearity figures are the worst of 20 mismatch seeds at each corner, taken over both switch pairs. Transient benches are mismatch-free, and so is the model, whose parameters the sine bench of the same run took from block simulations at each corner. What the run printed is kept in doc/runs/ci.txt. A second clean-clone run on commit bd3192d, which aims the planted driver fault at the row glitch_typ (the glitch limit at typ alone) and runs pytest beside the configurations, passed with SIGNOFF PASS in 53.9 min and 265 CPU min and printed the same figures (doc/runs/ci.txt, doc/runtime.rst). The commits after it change documents, records and the reason text of glitch_typ.
 
 | row | limit | typ | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
@@ -44,6 +44,7 @@ Rows of the project's own, from the same run:
 | row | limit | typ | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
 | largest gate distance from its rail, clock stopped high and then low for 20 us (fraction of vddd) | 0.1 | 0.026 | 0.023 | 0.026 | clock_stop |
+| glitch at typ alone, the row that the planted driver fault is judged on | 2 pV s | 0.188 | | | glitch |
 | full scale, metal-only less C-only extraction of the array | -1 to 1 % | 0.21 % | 0.26 % | | ground |
 | largest unit source above the vss pin at code 255, metal-only | 6 mV | 3.35 | 3.31 | | ground |
 | mid-scale step, metal-only less C-only | 0.05 LSB | -0.008 | -0.008 | | ground |

@@ -45,7 +45,7 @@ The clock may run at any rate up to 100 MHz, and it may stop high or low for as 
 
 ## Electrical characteristics
 
-The figures come from the CI run of `bash .ci/run` on a clean clone of commit 7e0d7ea, which ran `signoff run` on signoff/soaquad.toml and signoff/soaquad_array.toml. What that run printed is kept in doc/runs/ci.txt. Model figures come from the behavioural model, whose parameters the sine bench of that same run took from block simulations at each corner. "Extracted" means the whole circuit of the bench with the merged extraction of the drawn array, and the bias, drivers and loads as schematics. Linearity rows are the worst of 20 mismatch seeds at each corner, taken over both switch pairs. Transient rows are mismatch-free. The commits after 7e0d7ea change documents, records and comments, and the ground bench's way of writing its simulator start-up file (measure/ground.py), which was rerun at typ with the same figures.
+The figures come from the CI run of `bash .ci/run` on a clean clone of commit 7e0d7ea, which ran `signoff run` on signoff/soaquad.toml and signoff/soaquad_array.toml. What that run printed is kept in doc/runs/ci.txt. Model figures come from the behavioural model, whose parameters the sine bench of that same run took from block simulations at each corner. "Extracted" means the whole circuit of the bench with the merged extraction of the drawn array, and the bias, drivers and loads as schematics. Linearity rows are the worst of 20 mismatch seeds at each corner, taken over both switch pairs. Transient rows are mismatch-free. A second clean-clone run on commit bd3192d, which adds the row glitch_typ for the planted driver fault and runs pytest beside the configurations, printed the same figures with SIGNOFF PASS. The commits after it change documents, records and the reason text of glitch_typ.
 
 | row | figure | specification's limit | typ | slow_cold | fast_hot | view | bench, run |
 |---|---|---|---|---|---|---|---|
@@ -74,6 +74,7 @@ The project adds rows of its own, which the specification does not state, in the
 | row | figure | limit | typ | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|---|
 | clock_stop | largest distance of a gate from its rail, clock stopped high and then low for 20 us (fraction of vddd) | at most 0.1 | 0.026 | 0.023 | 0.026 | clock_stop |
+| glitch_typ | the glitch row at typ alone, on which the planted driver fault is judged (pV s) | at most 2 | 0.188 | not run | not run | glitch |
 | ground_full_scale | full scale on the metal-only extraction of the array less that on the C-only one (%) | -1 to 1 | 0.21 | 0.26 | not run | ground |
 | ground_source_rise | largest unit source above the vss pin at code 255, metal-only extraction (mV) | at most 6 | 3.35 | 3.31 | not run | ground |
 | ground_midscale_dnl | step from code 127 to 128, metal-only less C-only (LSB) | -0.05 to 0.05 | -0.008 | -0.008 | not run | ground |
