@@ -3,12 +3,11 @@
 import argparse
 import os
 import re
-import subprocess
 from pathlib import Path
 
 from measure import linearity
 from measure.cli import run
-from measure.model import flatten, write_spiceinit
+from measure.model import finish, flatten, start_ngspice, write_spiceinit
 from measure.waveform import MeasureError
 
 TOOL = "measure.ground"
@@ -125,17 +124,7 @@ def write_deck(folder, metal_path):
 
 
 def simulate(folder, deck):
-    log = folder / "ground.log"
-    with open(log, "w") as handle:
-        try:
-            code = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
-                                  timeout=RUN_MINUTES * 60).returncode
-        except subprocess.TimeoutExpired:
-            raise MeasureError(f"{deck.name} ran over {RUN_MINUTES} min") from None
-    text = log.read_text(errors="replace")
-    if code != 0 or re.search(r"^\s*error", text, re.IGNORECASE | re.MULTILINE):
-        raise MeasureError(f"{deck.name} failed (exit {code}, see {log})")
-    return text
+    return finish(*start_ngspice(folder, deck), deck, minutes=RUN_MINUTES)
 
 
 # reading the log
@@ -207,19 +196,10 @@ def sweep(folder, arrays):
         lines.append(flatten(ROOT / "benches/array_sweep.inc"))
         deck = place / "sweep.sp"
         deck.write_text("\n".join(lines) + "\n.end\n")
-        log = open(place / "sweep.log", "w")
-        runs[kind] = (subprocess.Popen(["ngspice", "-b", deck.name], cwd=place, stdout=log, stderr=subprocess.STDOUT), log)
+        runs[kind] = (start_ngspice(place, deck), deck)
     result = {}
-    for kind, (process, log) in runs.items():
-        try:
-            code = process.wait(timeout=RUN_MINUTES * 3 * 60)
-        except subprocess.TimeoutExpired:
-            process.kill()
-            raise MeasureError(f"the {kind} sweep ran over {RUN_MINUTES * 3} min") from None
-        finally:
-            log.close()
-        if code != 0:
-            raise MeasureError(f"the {kind} sweep failed (exit {code}, see {folder / kind / 'sweep.log'})")
+    for kind, ((process, log), deck) in runs.items():
+        finish(process, log, deck, "linearity.dat", minutes=RUN_MINUTES * 3)
         figures = linearity.measure([str(folder / kind / "linearity.dat"), "--run-log", str(folder / kind / "sweep.log"),
                                      "--sweep", "v-sweep", "--nominal-span", "1.02e-3"])
         result.update({f"{kind}_{name}": value for name, value in figures.items()

@@ -339,19 +339,21 @@ def start_ngspice(folder, deck):
     return subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT), log
 
 
-def finish(process, log, deck, data):
+def finish(process, log, deck, data=None, minutes=RUN_MINUTES):
+    """Wait for a run from start_ngspice and return its log; data, if given, must have been written."""
     try:
-        code = process.wait(timeout=RUN_MINUTES * 60)
+        code = process.wait(timeout=minutes * 60)
     except subprocess.TimeoutExpired:
         process.kill()
-        raise MeasureError(f"{deck.name} ran over {RUN_MINUTES} min") from None
+        raise MeasureError(f"{deck.name} ran over {minutes} min") from None
     finally:
         log.close()
     text = Path(log.name).read_text(errors="replace")
     if code != 0 or re.search(r"^\s*error", text, re.IGNORECASE | re.MULTILINE):
         raise MeasureError(f"{deck.name} failed (exit {code}, see {log.name})")
-    if not (deck.parent / data).is_file():
+    if data is not None and not (deck.parent / data).is_file():
         raise MeasureError(f"{deck.name} wrote no {data} (see {log.name})")
+    return text
 
 
 def build_model(folder):
