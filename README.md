@@ -22,7 +22,7 @@ The array's 1 mA returns to vss through the drawn metal, which drops a few mV be
 
 ## Results
 
-Every figure below is judged on the extracted array: signoff simulates the merged netlist of the drawn array (layout/merge_extracted.py) in every bench, with the bias, drivers and loads as schematics. The figures come from the CI run of `bash .ci/run` on a clean clone of commit 7e0d7ea, which ran `signoff run` on signoff/soaquad.toml and signoff/soaquad_array.toml, both with SIGNOFF PASS. Corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs) and fast_hot (ff, 1.32 V, 85 C, bcs). Linearity figures are the worst of 20 mismatch seeds at each corner, taken over both switch pairs. Transient benches are mismatch-free, and so is the model, whose parameters the sine bench of the same run took from block simulations at each corner. What the run printed is kept in doc/runs/ci.txt. A second clean-clone run on commit bd3192d, which aims the planted driver fault at the row glitch_typ (the glitch limit at typ alone) and runs pytest beside the configurations, passed with SIGNOFF PASS in 53.9 min and 265 CPU min and printed the same figures (doc/runs/ci.txt, doc/runtime.rst). The commits after it change documents, records and the reason text of glitch_typ.
+Every figure below is judged on the extracted array: signoff simulates the merged netlist of the drawn array (layout/merge_extracted.py) in every bench, with the bias, drivers and loads as schematics. The figures come from the CI run of `bash .ci/run` on a clean clone of commit 7e0d7ea, which ran `signoff run` on signoff/soaquad.toml and signoff/soaquad_array.toml, both with SIGNOFF PASS. Corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs) and fast_hot (ff, 1.32 V, 85 C, bcs). Linearity figures are the worst of 20 mismatch seeds at each corner, taken over both switch pairs. Transient benches are mismatch-free, and so is the model, whose parameters the sine bench of the same run took from block simulations at each corner. What the run printed is kept in doc/runs/ci.txt. A second clean-clone run on commit bd3192d, which aims the planted driver fault at the row glitch_typ (the glitch limit at typ alone) and runs pytest beside the configurations, passed with SIGNOFF PASS in 53.9 min and 265 CPU min and printed the same figures (doc/runs/ci.txt, doc/runtime.rst). The commits after it change documents, records, the reason text of glitch_typ, and how measure/ground.py starts and waits for ngspice (it now uses the sine bench's functions); the ground bench at typ and make ground then gave the same figures.
 
 | row | limit | typ | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|

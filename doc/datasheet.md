@@ -45,7 +45,7 @@ The clock may run at any rate up to 100 MHz, and it may stop high or low for as 
 
 ## Electrical characteristics
 
-The figures come from the CI run of `bash .ci/run` on a clean clone of commit 7e0d7ea, which ran `signoff run` on signoff/soaquad.toml and signoff/soaquad_array.toml. What that run printed is kept in doc/runs/ci.txt. Model figures come from the behavioural model, whose parameters the sine bench of that same run took from block simulations at each corner. "Extracted" means the whole circuit of the bench with the merged extraction of the drawn array, and the bias, drivers and loads as schematics. Linearity rows are the worst of 20 mismatch seeds at each corner, taken over both switch pairs. Transient rows are mismatch-free. A second clean-clone run on commit bd3192d, which adds the row glitch_typ for the planted driver fault and runs pytest beside the configurations, printed the same figures with SIGNOFF PASS. The commits after it change documents, records and the reason text of glitch_typ.
+The figures come from the CI run of `bash .ci/run` on a clean clone of commit 7e0d7ea, which ran `signoff run` on signoff/soaquad.toml and signoff/soaquad_array.toml. What that run printed is kept in doc/runs/ci.txt. Model figures come from the behavioural model, whose parameters the sine bench of that same run took from block simulations at each corner. "Extracted" means the whole circuit of the bench with the merged extraction of the drawn array, and the bias, drivers and loads as schematics. Linearity rows are the worst of 20 mismatch seeds at each corner, taken over both switch pairs. Transient rows are mismatch-free. A second clean-clone run on commit bd3192d, which adds the row glitch_typ for the planted driver fault and runs pytest beside the configurations, printed the same figures with SIGNOFF PASS. The commits after it change documents, records, the reason text of glitch_typ, and how measure/ground.py starts and waits for ngspice; the ground bench at typ and make ground then gave the same figures.
 
 | row | figure | specification's limit | typ | slow_cold | fast_hot | view | bench, run |
 |---|---|---|---|---|---|---|---|
