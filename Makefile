@@ -29,10 +29,17 @@ $(DECODER): rtl/soaquad_decoder.sv benches/soaquad_decoder_cosim.v
 EXTRACTED := build/extracted/soaquad_array_merged.spice
 METAL     := build/extracted/soaquad_array_metal.spice
 
-layout: $(EXTRACTED) $(METAL)
+layout: $(EXTRACTED) $(METAL) build/gds/soaquad_bias.gds build/gds/soaquad_load.gds
 
 build/gds/soaquad_array.gds: layout/soaquad_array.py
 	$(PYTHON_EXE) layout/soaquad_array.py $@ doc/soaquad_array.png
+
+# The bias and the loads, whose few devices are simulated from Magic's own netlist
+build/gds/soaquad_bias.gds: layout/soaquad_bias.py
+	$(PYTHON_EXE) layout/soaquad_bias.py $@ doc/soaquad_bias.png
+
+build/gds/soaquad_load.gds: layout/soaquad_load.py
+	$(PYTHON_EXE) layout/soaquad_load.py $@ doc/soaquad_load.png
 
 build/extracted/soaquad_array.spice: build/gds/soaquad_array.gds cells/soaquad_array.spice
 	$(SIGNOFF) extract signoff/soaquad_array.toml soaquad_array -D ext=
