@@ -398,3 +398,19 @@ gates at typ (144.5 to 146.2 ps at slow_cold), and the glitch bench reads
 circuit spur, which had moved to bin 64 (fs/2), is back at bin 21 with -73.7
 dBc at typ and -78.1 dBc at slow_cold (signoff sim of the sine bench on
 commit cda987f).
+
+Cascode replica in triode
+-------------------------
+
+The first row on the drawn bias alone put one unit 3.10 % above iref / 2.5 at
+fast_hot, over the 3 % that the full-scale budget allows, and 1.25 % above at
+typ. The schematic bias gives the same figures, so the drawing is not the
+cause. The cascode replica xrefc has its drain on vbn, which is only 0.24 V at
+ff and 85 C and 0.30 V at typ, so it runs at a Vds of 39 mV (61 mV at typ)
+against a Vdsat of 184 mV. Its source ref_d then sits 73 mV below the unit
+sources (0.200 V against 0.273 V at fast_hot), and the 4 um long units copy the
+reference at a larger Vds. At slow_cold vbn is 0.37 V, the replica is just
+saturated and the error is 0.24 %. No fix has gone in yet. It needs a bias
+whose replica keeps its Vds above Vdsat at ff and 85 C, for example a replica
+drain that is not the mirror's gate bus, and the row stands in signoff/pending
+until then.
