@@ -29,14 +29,21 @@ $(DECODER): rtl/soaquad_decoder.sv benches/soaquad_decoder_cosim.v
 EXTRACTED := build/extracted/soaquad_array_merged.spice
 METAL     := build/extracted/soaquad_array_metal.spice
 
-layout: $(EXTRACTED) $(METAL) build/gds/soaquad_bias.gds build/gds/soaquad_load.gds
+layout: $(EXTRACTED) $(METAL) build/extracted/soaquad_bias_merged.spice build/gds/soaquad_load.gds
 
 build/gds/soaquad_array.gds: layout/soaquad_array.py
 	$(PYTHON_EXE) layout/soaquad_array.py $@ doc/soaquad_array.png
 
-# The bias and the loads, whose few devices are simulated from Magic's own netlist
+# The bias, merged as the array is, and the loads, whose four resistors are simulated from
+# Magic's own netlist
 build/gds/soaquad_bias.gds: layout/soaquad_bias.py
 	$(PYTHON_EXE) layout/soaquad_bias.py $@ doc/soaquad_bias.png
+
+build/extracted/soaquad_bias.spice: build/gds/soaquad_bias.gds cells/soaquad_bias.spice
+	$(SIGNOFF) extract signoff/soaquad_bias.toml soaquad_bias -D ext=
+
+build/extracted/soaquad_bias_merged.spice: build/extracted/soaquad_bias.spice layout/merge_extracted.py
+	$(PYTHON) layout/merge_extracted.py $< $@
 
 build/gds/soaquad_load.gds: layout/soaquad_load.py
 	$(PYTHON_EXE) layout/soaquad_load.py $@ doc/soaquad_load.png
