@@ -102,14 +102,14 @@ A host may launch data on the same rising edge that samples it, as long as data 
 | folder | contents |
 |---|---|
 | cells/ | the analog blocks, one subcircuit a file: soaquad_bias, soaquad_array, soaquad_driver, soaquad_load, and the top soaquad |
-| layout/ | the array's klayout.db script, the merge of its extracted netlist, and the metal-only extraction with its configuration |
+| layout/ | the klayout.db scripts of the array, the bias and the loads, the merge of an extracted netlist, and the array's metal-only extraction with its configuration |
 | rtl/ | soaquad_decoder.sv, its self-checking testbench (Verilator), its reset test (Icarus) and the script that runs both |
 | model/ | soaquad_model.sv, the behavioural model, its testbench behind the decoder, and the configuration of make model-check |
 | flow/ | the decoder's stock OpenROAD flow: configuration, SDC, track and routing settings, the timing script and the reader of its figures |
-| benches/ | ngspice decks: linearity and array_linearity (one DC sweep, array_sweep.inc), ramp, the transistor sine (sine_run.inc), glitch, handover, driver, clock_stop (one driver's harness in driver_load.inc), cell_stop, driver_rate, noise; the model's block simulations (model_levels.inc, model_steps.inc); the decoder's d_cosim fragment and wrapper; stimulus/ holds the data sources that measure/stimulus.py writes |
+| benches/ | ngspice decks: linearity and array_linearity (one DC sweep, array_sweep.inc), ramp, the transistor sine (sine_run.inc), glitch, handover, driver, clock_stop (one driver's harness in driver_load.inc), cell_stop, driver_rate, noise, bias_replica and load_match (the bias and the loads alone); the model's block simulations (model_levels.inc, model_steps.inc); the decoder's d_cosim fragment and wrapper; stimulus/ holds the data sources that measure/stimulus.py writes |
 | measure/ | post steps in Python (numpy and scipy): endpoint INL and DNL, coherent-FFT SFDR, glitch area, stimulus; the sine bench with the model (model.py), the ground bench (ground.py) and the datasheet's pictures (plots.py, matplotlib) |
 | tests/ | pytest cases of the measurements; tests/cases holds the small bad input files; tests/faults holds the planted faults |
-| signoff/ | the locked limits, the two configurations (the whole DAC, kind models, and the drawn array, kind analog) and the list of open items |
+| signoff/ | the locked limits, the configurations (the whole DAC, kind models, and the drawn array, bias and loads, kind analog) and the list of open items |
 | crossed/ | the configuration of the crossed corners, which CI does not run |
 | doc/ | datasheet, design review, design failures and run time; doc/runs keeps what the recorded runs printed |
 
