@@ -1,0 +1,506 @@
+#!/usr/bin/env python3
+"""Draws the soaquad switch driver from the kit's PCells: usage soaquad_driver.py OUT.gds OUT.png"""
+
+import os
+import sys
+
+# Placement rule. Six device rows between four Metal1 rails (vss, vddd, vss, vddd from the
+# bottom), each row facing its rail with the devices' sources. The two top rows hold the four
+# output stages as four identical 6 um columns, stage k under its gate pin at x = 6k + 3, whose
+# Metal2 line drops from the top edge onto both rows' gate drains. The masters, the clock, the
+# reset and the pair sensing fill the four rows below. Every other net owns one horizontal
+# Metal3 track, reached from each terminal by a vertical Metal2 stub.
+
+WIDTH = 24.0
+RAIL = 1.0
+SOURCE_GAP = 0.75
+FACING_GAP = {"A": 6.0, "C": 9.5, "E": 4.5}
+GAP = 0.25
+TRACK_PITCH = 0.5
+CTL_PINS = {"ctl_ap": 2.0, "ctl_an": 4.0, "ctl_bp": 6.0, "ctl_bn": 8.0, "clk": 12.0, "rst_n": 16.0}
+STAGES = ("ap", "an", "bp", "bn")
+PARTNER = {"ap": "an", "an": "ap", "bp": "bn", "bn": "bp"}
+BUSY = {"ap": "busy_b", "an": "busy_b", "bp": "busy_a", "bn": "busy_a"}
+
+LAYERS = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "via1": (19, 0),
+          "m2": (10, 0), "via2": (29, 0), "m3": (30, 0), "nwell": (31, 0), "psd": (14, 0)}
+
+# rows from the bottom: kind, which side the rail is on, tallest finger
+ROWS = {"A": ("nmos", "below", 2.0), "B": ("pmos", "above", 2.0), "C": ("pmos", "below", 2.0),
+        "D": ("nmos", "above", 2.0), "E": ("nmos", "below", 3.0), "F": ("pmos", "above", 4.0)}
+
+
+def fail(message):
+    sys.exit(f"soaquad_driver.py: {message}")
+
+
+if len(sys.argv) != 3 or not sys.argv[1].endswith(".gds") or not sys.argv[2].endswith(".png"):
+    fail("usage: soaquad_driver.py OUT.gds OUT.png")
+if "PDK_ROOT" not in os.environ:
+    fail("PDK_ROOT is not set")
+gds_path, png_path = sys.argv[1], sys.argv[2]
+
+kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout")
+sys.path[:0] = [os.path.join(kit, "python"), os.path.join(kit, "python/pycell4klayout-api/source/python")]
+import klayout.db as db  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("soaquad_driver")
+layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
+pcells = {}
+
+
+def box(name, x1, y1, x2, y2):
+    top.shapes(layer[name]).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def label(name, metal, x, y):
+    top.shapes(layout.layer(LAYERS[metal][0], 25)).insert(db.DText(name, db.DTrans(db.DVector(x, y))))
+
+
+# row geometry: the source edge of each row's active, and the rails
+source_y, rails, y = {}, [("vss", 0.0)], RAIL + SOURCE_GAP
+for below, above in (("A", "B"), ("C", "D"), ("E", "F")):
+    source_y[below] = y
+    source_y[above] = y + ROWS[below][2] + ROWS[above][2] + FACING_GAP[below]
+    rail_y = source_y[above] + SOURCE_GAP
+    rails.append(("vddd" if ROWS[above][0] == "pmos" else "vss", rail_y))
+    y = rail_y + RAIL + SOURCE_GAP
+# the top tap keeps its well 0.24 um inside the edge, so the top rail is 0.24 um taller
+HEIGHT = rails[-1][1] + RAIL + 0.24
+
+
+def to_y(row, u):
+    """u runs from the row's source edge away from its rail"""
+    return source_y[row] + u if ROWS[row][1] == "below" else source_y[row] - u
+
+
+def row_box(row, name, x1, u1, x2, u2):
+    box(name, x1, to_y(row, u1), x2, to_y(row, u2))
+
+
+# devices: name, row, x, width, length, fingers, gate, net at the rail side, net at the far side
+# A device whose rail-side net is not the rail has an even finger count, so its via there sits
+# on a stripe of its own, clear of the gate and far-side vias.
+DEVICES = [
+    ("m_clk_n", "A", 0.55, 1, 0.13, 1, "clkd", "vss", "m_down"),
+    ("m_ap_ctl_n", "A", 1.85, 1, 0.13, 2, "ctl_ap", "m_down", "m_ap"),
+    ("m_an_ctl_n", "A", 3.85, 1, 0.13, 2, "ctl_an", "m_down", "m_an"),
+    ("m_bp_ctl_n", "A", 5.85, 1, 0.13, 2, "ctl_bp", "m_down", "m_bp"),
+    ("m_bn_ctl_n", "A", 7.85, 1, 0.13, 2, "ctl_bn", "m_down", "m_bn"),
+    ("clk_inv_n", "A", 9.42, 2, 0.13, 1, "clkb", "vss", "clkd"),
+    ("clk_nand_n2", "A", 10.48, 1, 0.13, 1, "rst_n", "vss", "clk_stack"),
+    ("clk_nand_n1", "A", 11.85, 1, 0.13, 2, "clk", "clkb", "clk_stack"),
+    ("rst_inv_n", "A", 15.85, 0.5, 0.13, 1, "rst_n", "vss", "rst"),
+    ("m_bn_rst", "A", 17.00, 1, 0.13, 1, "rst", "vss", "m_bn"),
+
+    ("m_ap_ctl_p", "B", 1.85, 2, 0.13, 2, "ctl_ap", "m_ap_up", "m_ap"),
+    ("m_an_ctl_p", "B", 3.85, 2, 0.13, 2, "ctl_an", "m_an_up", "m_an"),
+    ("m_bp_ctl_p", "B", 5.85, 2, 0.13, 2, "ctl_bp", "m_bp_up", "m_bp"),
+    ("m_bn_ctl_p", "B", 7.85, 3.3, 0.13, 2, "ctl_bn", "m_bn_mid", "m_bn"),
+    ("m_bn_cut", "B", 9.42, 3.3, 0.13, 2, "rst", "m_bn_mid", "m_bn_up"),
+    ("clk_nand_p1", "B", 11.85, 1, 0.13, 1, "clk", "vddd", "clkb"),
+    ("clk_nand_p2", "B", 12.91, 1, 0.13, 1, "rst_n", "vddd", "clkb"),
+    ("clk_inv_p", "B", 13.97, 4, 0.13, 2, "clkb", "vddd", "clkd"),
+    ("rst_inv_p", "B", 15.85, 1, 0.13, 1, "rst_n", "vddd", "rst"),
+    ("m_ap_rst", "B", 16.91, 2, 0.13, 1, "rst_n", "vddd", "m_ap"),
+    ("m_an_rst", "B", 17.97, 2, 0.13, 1, "rst_n", "vddd", "m_an"),
+    ("m_bp_rst", "B", 19.03, 2, 0.13, 1, "rst_n", "vddd", "m_bp"),
+
+    ("m_ap_hold_p", "C", 0.55, 0.3, 0.13, 1, "gate_ap", "vddd", "m_ap_up"),
+    ("m_ap_clk", "C", 1.61, 2, 0.13, 1, "clkd", "vddd", "m_ap_up"),
+    ("m_an_hold_p", "C", 2.67, 0.3, 0.13, 1, "gate_an", "vddd", "m_an_up"),
+    ("m_an_clk", "C", 3.73, 2, 0.13, 1, "clkd", "vddd", "m_an_up"),
+    ("m_bp_hold_p", "C", 4.79, 0.3, 0.13, 1, "gate_bp", "vddd", "m_bp_up"),
+    ("m_bp_clk", "C", 5.85, 2, 0.13, 1, "clkd", "vddd", "m_bp_up"),
+    ("m_bn_hold_p", "C", 6.91, 0.3, 0.13, 1, "gate_bn", "vddd", "m_bn_up"),
+    ("m_bn_clk", "C", 7.97, 3.3, 0.13, 2, "clkd", "vddd", "m_bn_up"),
+    ("idle_a_p2", "C", 9.54, 0.6, 0.13, 2, "gate_an", "idle_a_mid", "idle_a"),
+    ("idle_a_p1", "C", 11.11, 0.6, 0.13, 2, "gate_ap", "idle_a_mid", "idle_top"),
+    ("idle_rp", "C", 12.68, 1.2, 0.13, 1, "rst", "vddd", "idle_top"),
+    ("idle_b_p1", "C", 14.80, 0.6, 0.13, 2, "gate_bp", "idle_b_mid", "idle_top"),
+    ("idle_b_p2", "C", 16.37, 0.6, 0.13, 2, "gate_bn", "idle_b_mid", "idle_b"),
+    ("busy_a_p", "C", 17.94, 4, 0.13, 2, "idle_a", "vddd", "busy_a"),
+    ("busy_b_p", "C", 19.51, 4, 0.13, 2, "idle_b", "vddd", "busy_b"),
+
+    # the pair sensing's nmos under their pmos, so each column carries one net
+    ("m_ap_hold_n", "D", 0.55, 0.15, 1.0, 1, "gate_ap", "vss", "m_ap"),
+    ("m_an_hold_n", "D", 2.67, 0.15, 1.0, 1, "gate_an", "vss", "m_an"),
+    ("m_bp_hold_n", "D", 4.79, 0.15, 1.0, 1, "gate_bp", "vss", "m_bp"),
+    ("m_bn_hold_n", "D", 6.91, 0.15, 1.0, 1, "gate_bn", "vss", "m_bn"),
+    ("idle_a_n2", "D", 9.54, 0.3, 0.13, 1, "gate_an", "vss", "idle_a"),
+    ("idle_a_n1", "D", 11.11, 0.3, 0.13, 1, "gate_ap", "vss", "idle_a"),
+    ("idle_a_rn", "D", 12.68, 1, 0.13, 1, "rst", "vss", "idle_a"),
+    ("idle_b_rn", "D", 13.74, 1, 0.13, 1, "rst", "vss", "idle_b"),
+    ("idle_b_n1", "D", 14.80, 0.3, 0.13, 1, "gate_bp", "vss", "idle_b"),
+    ("idle_b_n2", "D", 16.37, 0.3, 0.13, 1, "gate_bn", "vss", "idle_b"),
+    ("busy_a_n", "D", 17.94, 2, 0.13, 1, "idle_a", "vss", "busy_a"),
+    ("busy_b_n", "D", 19.51, 2, 0.13, 1, "idle_b", "vss", "busy_b"),
+    ("join_a", "D", 20.67, 0.3, 0.13, 1, "clkd", "down_ap", "down_an"),
+    ("join_b", "D", 21.73, 0.3, 0.13, 1, "clkd", "down_bp", "down_bn"),
+]
+
+# output stages: the same devices at the same place in each 6 um column
+for k, stage in enumerate(STAGES):
+    x = 6.0 * k
+    DEVICES += [
+        (f"down_data_{stage}", "E", x + 0.55, 5, 0.13, 2, f"m_{stage}", "vss", f"down_{stage}"),
+        (f"down_partner_{stage}", "E", x + 2.12, 6, 0.13, 2, f"gate_{PARTNER[stage]}", f"down_{stage}", f"gate_{stage}"),
+        (f"down_busy_{stage}", "E", x + 3.69, 5, 0.13, 2, BUSY[stage], f"down_{stage}", f"gate_{stage}"),
+        (f"up_data_{stage}", "F", x + 0.55, 16, 0.13, 4, f"m_{stage}", "vddd", f"up_{stage}"),
+        (f"keep_{stage}", "F", x + 3.30, 4, 0.13, 1, BUSY[stage], f"up_{stage}", f"gate_{stage}"),
+        (f"up_clock_{stage}", "F", x + 4.36, 8, 0.13, 2, "clkd", f"up_{stage}", f"gate_{stage}"),
+    ]
+
+# bars joined in Metal1 with the device listed before, and vias moved or left out (x from the device's origin)
+JOIN_FAR = {"clk_nand_n1", "clk_nand_p2", "m_ap_clk", "m_an_clk", "m_bp_clk", "m_bn_clk",
+            "idle_rp", "idle_b_p1", "idle_a_n1", "idle_a_rn", "idle_b_n1", "idle_b_n2"}
+JOIN_NEAR = {"m_an_ctl_n", "m_bp_ctl_n", "m_bn_ctl_n", "m_bn_cut", "idle_a_p1", "idle_b_p2"}
+NO_VIA = {("m_an_ctl_n", "near"), ("m_bp_ctl_n", "near"), ("m_bn_ctl_n", "near"), ("m_bn_cut", "near"),
+          ("clk_nand_n1", "far"), ("m_ap_hold_p", "far"), ("m_an_hold_p", "far"), ("m_bp_hold_p", "far"),
+          ("m_bn_hold_p", "far"), ("idle_a_p2", "near"), ("idle_a_p1", "near"), ("idle_a_p1", "far"),
+          ("idle_rp", "far"), ("idle_b_p1", "near"), ("idle_b_p2", "near"), ("idle_a_n1", "far"),
+          ("idle_a_rn", "far"), ("idle_b_n1", "far"), ("idle_b_rn", "far"), ("clk_nand_p1", "far"),
+          ("m_bn_ctl_p", "near"), ("clk_nand_n2", "far"), ("idle_b_p1", "far")}
+VIA_AT = {(f"m_{stage}_hold_n", "far"): 0.68 for stage in STAGES}
+VIA_AT.update({("join_a", "near"): 0.15, ("join_b", "near"): 0.15})
+for k, stage in enumerate(STAGES):
+    JOIN_FAR |= {f"down_busy_{stage}", f"up_clock_{stage}"}
+    JOIN_NEAR |= {f"down_busy_{stage}", f"up_clock_{stage}"}
+    NO_VIA |= {(f"down_partner_{stage}", "near"), (f"down_partner_{stage}", "far"),
+               (f"keep_{stage}", "near"), (f"up_clock_{stage}", "far")}
+    VIA_AT[(f"down_busy_{stage}", "far")] = 3.0 - 3.69
+    VIA_AT[(f"keep_{stage}", "far")] = 3.0 - 3.30
+    VIA_AT[(f"up_data_{stage}", "far")] = 1.68
+
+
+def pcell(kind, width, length, fingers):
+    key = (kind, width, length, fingers)
+    if key not in pcells:
+        cell = layout.create_cell(kind, "SG13_dev", {"w": f"{width:g}u", "l": f"{length:g}u", "ng": fingers})
+        m1 = layout.layer(8, 0)
+        stripes = sorted({round(shape.dbbox().left, 3) for shape in cell.shapes(m1).each()})
+        activ = db.DBox()
+        for shape in cell.shapes(layout.layer(1, 0)).each():
+            activ += shape.dbbox()
+        poly = db.DBox()
+        for shape in cell.shapes(layout.layer(5, 0)).each():
+            poly += shape.dbbox()
+        if len(stripes) != fingers + 1:
+            fail(f"{kind} {width}u/{length}u ng={fingers}: {len(stripes)} Metal1 stripes")
+        pcells[key] = (cell, stripes, activ, poly)
+    return pcells[key]
+
+
+def fingers_of(cell):
+    return [shape.dbbox() for shape in cell.shapes(layout.layer(5, 0)).each()]
+
+
+pads = {}  # net -> list of (x, y) of its Metal1-Metal2 vias
+bars = {}  # (device, side) -> (x1, x2) of its Metal1 bar
+
+
+def add_pad(net, x, y):
+    box("via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    box("m1", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+    pads.setdefault(net, []).append((round(x, 3), round(y, 3)))
+
+
+previous = {}
+for name, row, x0, width, length, fingers, gate, near, far in DEVICES:
+    kind, side, tallest = ROWS[row]
+    cell, stripes, activ, poly = pcell(kind, width, length, fingers)
+    finger = activ.height()
+    if side == "below":
+        trans = db.DTrans(db.DVector(x0, source_y[row]))
+    else:
+        trans = db.DTrans(db.DTrans.M0, db.DVector(x0, source_y[row]))
+    top.insert(db.DCellInstArray(cell.cell_index(), trans))
+    if finger > tallest + 1e-6:
+        fail(f"{name}: {finger} um fingers in row {row} of {tallest} um")
+    on_rail = near in ("vss", "vddd")
+    if not on_rail and fingers % 2 and (name, "near") not in NO_VIA | set(VIA_AT):
+        fail(f"{name}: an odd finger count off the rail needs its via placed")
+    if row in previous and x0 < previous[row][3] + GAP - 1e-6:
+        fail(f"{name}: closer than {GAP} um to {previous[row][0]}")
+    xs = [x0 + s for s in stripes]
+    near_xs, far_xs = xs[0::2], xs[1::2]
+
+    # rail-side stripes to the rail or to a bar
+    for sx in near_xs:
+        row_box(row, "m1", sx, finger / 2, sx + 0.16, -SOURCE_GAP if on_rail else -0.5)
+    near_bar = (near_xs[0], near_xs[-1] + 0.16)
+    if not on_rail:
+        if name in JOIN_NEAR:
+            near_bar = (min(near_bar[0], previous[row][1][0]), near_bar[1])
+        row_box(row, "m1", near_bar[0], -0.5, near_bar[1], -0.2)
+        if (name, "near") not in NO_VIA:
+            offset = VIA_AT[(name, "near")] if (name, "near") in VIA_AT else stripes[2] + 0.08
+            add_pad(near, x0 + offset, to_y(row, -0.35))
+
+    # far stripes up to the row's bar line
+    for sx in far_xs:
+        row_box(row, "m1", sx, finger / 2, sx + 0.16, tallest + 1.1)
+    vx = x0 + VIA_AT.get((name, "far"), stripes[1] + 0.08)
+    far_bar = (min(far_xs[0], vx - 0.15), max(far_xs[-1] + 0.16, vx + 0.15))
+    if name in JOIN_FAR:
+        far_bar = (min(far_bar[0], previous[row][2][0]), far_bar[1])
+    row_box(row, "m1", far_bar[0], tallest + 0.8, far_bar[1], tallest + 1.1)
+    if (name, "far") not in NO_VIA:
+        add_pad(far, vx, to_y(row, tallest + 0.95))
+
+    # gate strap at the row's level, contact and via over the first stripe
+    # Every gate contact of a row sits at one height, so the rows' bodies stay free for tracks.
+    for finger_poly in fingers_of(cell):
+        row_box(row, "poly", x0 + finger_poly.left, finger, x0 + finger_poly.right, tallest + 0.3)
+    row_box(row, "poly", x0, tallest + 0.16, x0 + poly.right, tallest + 0.58)
+    row_box(row, "cont", x0 + 0.07, tallest + 0.30, x0 + 0.23, tallest + 0.46)
+    add_pad(gate, x0 + 0.15, to_y(row, tallest + 0.38))
+    previous[row] = (name, near_bar, far_bar, x0 + activ.right)
+
+# rails with their taps, and the side straps that join them
+# vddd rises on the left edge and vss on the right, so each inner rail stops short of the
+# other net's strap.
+for index, (net, rail_y) in enumerate(rails):
+    left = 0.6 if index == 2 else 0.0
+    right = WIDTH - 0.6 if index == 1 else WIDTH
+    box("m1", left, rail_y, right, rail_y + RAIL + (0.24 if index == len(rails) - 1 else 0))
+    if net == "vss":
+        place_x = left + 0.3
+        tap = layout.create_cell("ptap1", "SG13_dev", {"w": f"{WIDTH - 0.3 - place_x:.2f}u", "l": "0.78u"})
+        top.insert(db.DCellInstArray(tap.cell_index(), db.DTrans(db.DVector(place_x, rail_y + 0.11))))
+    else:
+        tap = layout.create_cell("ntap1", "SG13_dev", {"w": f"{right - 0.6:.2f}u", "l": "1u"})
+        top.insert(db.DCellInstArray(tap.cell_index(), db.DTrans(db.DVector(0.3, rail_y))))
+box("m1", 0.0, rails[1][1], 0.3, HEIGHT)
+box("m1", WIDTH - 0.3, 0.0, WIDTH, rails[2][1] + RAIL)
+# one pSD region over each pmos row, so no gap between neighbours is a pSD notch
+for row, (kind, side, tallest) in ROWS.items():
+    if kind == "pmos":
+        spans = [(x0, x0 + pcell(kind, w, l, ng)[2].right) for _, r, x0, w, l, ng, *_ in DEVICES if r == row]
+        row_box(row, "psd", min(a for a, _ in spans) - 0.18, -0.3, max(b for _, b in spans) + 0.18, tallest + 0.3)
+box("nwell", 0.0, source_y["B"] - ROWS["B"][2] - 0.31, WIDTH, source_y["C"] + ROWS["C"][2] + 0.31)
+box("nwell", 0.0, source_y["F"] - ROWS["F"][2] - 0.31, WIDTH, HEIGHT)
+
+# pins: Metal2 stubs on the bottom and top edges, each ending in a via to its Metal3 line
+PIN_WIDTH, PIN_LENGTH = 0.3, 0.6
+pins = {net: (x, 0.0) for net, x in CTL_PINS.items()}
+pins.update({f"gate_{stage}": (6.0 * k + 3.0, HEIGHT) for k, stage in enumerate(STAGES)})
+
+# routing: a Metal2 track for each net, reached from every pad by a vertical Metal3 line
+# Tracks run where no pad of another net lies, and the Metal3 lines only have to miss each
+# other, so a net's line may cross any row.
+grids = {"m2": {}, "m3": {}}
+
+
+def spacing_ok(a, b, space=0.21):
+    return max(b[0] - a[2], a[0] - b[2], b[1] - a[3], a[1] - b[3]) >= space - 1e-6
+
+
+def add(metal, shape):
+    for column in range(int(shape[0]), int(shape[2]) + 1):
+        grids[metal].setdefault(column, []).append(shape)
+
+
+def clear(metal, shapes):
+    """shapes of another net keep their spacing; a net's own shapes touch or keep it too, and
+    its own Metal3 lines are either one line or 0.45 um apart, so their vias never merge"""
+    for shape in shapes:
+        for column in range(int(shape[0]) - 1, int(shape[2]) + 2):
+            for other in grids[metal].get(column, ()):
+                gap = max(other[0] - shape[2], shape[0] - other[2], other[1] - shape[3], shape[1] - other[3])
+                if other[4] != shape[4]:
+                    if gap < 0.21 - 1e-6:
+                        return False
+                elif 1e-6 < gap < 0.21 - 1e-6:
+                    return False
+                elif metal == "m3" and 1e-6 < abs(other[0] + other[2] - shape[0] - shape[2]) / 2 < 0.45 and gap < 0.21:
+                    return False
+    return True
+
+
+def line(net, x, y1, y2):
+    y1, y2 = min(y1, y2) - 0.15, max(y1, y2) + 0.15
+    if y2 - y1 < 0.62:
+        y1, y2 = (y1 + y2) / 2 - 0.31, (y1 + y2) / 2 + 0.31
+    return (x - 0.12, max(y1, 0.0), x + 0.12, min(y2, HEIGHT), net)
+
+
+# channels: the bands between the source edges of neighbouring rows, so every pad lies in one
+channels = [0.0] + [source_y[row] for row in "ABCDEF"] + [HEIGHT]
+
+
+def channel(y):
+    return max(i for i in range(len(channels) - 1) if channels[i] <= y)
+
+
+def free_track(net, c, found, through, reach=None):
+    """the cheapest clear track in channel c for the pads found, meeting the crossings through it"""
+    xs = [x for x, _ in found] + [x for x, _ in through]
+    x1, x2 = min(xs) - 0.15, max(xs) + 0.15
+    lower, upper = (0.0, HEIGHT) if c is None else (channels[c], channels[c + 1])
+    best = None
+    for step in range(int(lower * 10) + 3, int(upper * 10) - 2):
+        ty = step * 0.1
+        metal2, metal3, cuts = [(x1, ty - 0.1, x2, ty + 0.1, net)], [], []
+        for x, y in found + through:
+            if y is None:
+                cuts.append((x, ty))
+            elif abs(y - ty) < 0.45:
+                # close to the track: the pad stretches onto it in Metal2
+                metal2.append((x - 0.13, min(y, ty) - 0.28, x + 0.13, max(y, ty) + 0.28, net))
+            else:
+                metal3.append(line(net, x, y, ty))
+                cuts += [(x, y), (x, ty)]
+        if reach is not None:
+            metal3.append(line(net, reach, ty, channels[c + 1] + 0.3))
+        if not clear("m2", metal2) or not clear("m3", metal3):
+            continue
+        # a line that runs beside another net's pad leaves that pad only one way out
+        cost = sum(abs(y - ty) + 3 * hemmed(net, x, y, ty) for x, y in found)
+        if best is None or cost < best[0]:
+            best = (cost, ty, metal2, metal3, cuts)
+    return best
+
+
+def hemmed(net, x, y1, y2):
+    low, high = min(y1, y2), max(y1, y2)
+    return sum(1 for other, found in points.items() if other != net for px, py in found
+               if abs(px - x) < 0.45 and low < py < high)
+
+
+def crowding(net, x, c):
+    span = (channels[c], channels[min(c + 2, len(channels) - 1)])
+    return sum(1 for other, found in points.items() if other != net for px, py in found
+               if abs(px - x) < 0.45 and span[0] <= py <= span[1])
+
+
+def commit(ty, metal2, metal3, cuts):
+    for shape in metal2:
+        add("m2", shape)
+    for shape in metal3:
+        add("m3", shape)
+    vias.extend(cuts)
+
+
+def chain(net, groups, c, entry, budget=3):
+    """tracks from channel c up to the net's highest, each row crossed at a free column"""
+    group, highest = groups.get(c, []), max(groups)
+    through = [entry] if entry else []
+    if c == highest:
+        best = free_track(net, c, group, through)
+        return None if best is None else [best]
+    above = [x for d, g in groups.items() if d > c for x, _ in g]
+    goal = sum(above) / len(above)
+    columns = sorted((round(0.45 + 0.1 * i, 2) for i in range(int((WIDTH - 0.9) / 0.1) + 1)),
+                     key=lambda x: (crowding(net, x, c), abs(x - goal)))
+    tried = 0
+    for exit_x in columns:
+        best = free_track(net, c, group, through + [(exit_x, None)], reach=exit_x)
+        if best is None:
+            continue
+        rest = chain(net, groups, c + 1, (exit_x, best[1]), budget)
+        if rest is not None:
+            return [best] + rest
+        tried += 1
+        if tried >= budget:
+            return None
+    return None
+
+
+def route(order):
+    """routes the nets in this order, and returns the ones that found no way"""
+    for grid in grids.values():
+        grid.clear()
+    vias.clear()
+    for net, found in pads.items():
+        for x, y in found:
+            add("m2", (x - 0.13, y - 0.28, x + 0.13, y + 0.28, net))
+            add("m3", line(net, x, y, y))
+    for net, (x, y) in pins.items():
+        end = PIN_LENGTH if y == 0 else HEIGHT - PIN_LENGTH
+        add("m2", (x - PIN_WIDTH / 2, min(y, end), x + PIN_WIDTH / 2, max(y, end), net))
+        pin_point = (x, round(end - 0.15 if y == 0 else end + 0.15, 3))
+        vias.append(pin_point)
+        add("m3", line(net, *pin_point, pin_point[1]))
+        straight = [(px, py) for px, py in pads.get(net, []) if abs(px - x) < 1e-6]
+        if straight:
+            target = min(straight, key=lambda point: abs(point[1] - y))
+            add("m3", line(net, x, pin_point[1], target[1]))
+            vias.append(target)
+        else:
+            points[net].append(pin_point)
+
+    failed = []
+    for net in order:
+        found = points[net]
+        if len(found) < 2:
+            fail(f"{net}: one terminal")
+        xs = sorted({x for x, _ in found})
+        if len(xs) == 1:
+            ys = [y for _, y in found]
+            shape = line(net, xs[0], min(ys), max(ys))
+            if not clear("m3", [shape]):
+                failed.append(net)
+                continue
+            add("m3", shape)
+            vias.extend(found)
+            continue
+        groups = {}
+        for point in found:
+            groups.setdefault(channel(point[1]), []).append(point)
+        best = free_track(net, channel(found[0][1]) if len(groups) == 1 else None, found, [])
+        if best is not None and (len(groups) == 1 or best[0] < 6.0):
+            commit(*best[1:])
+            continue
+        result = None if len(groups) == 1 else chain(net, groups, min(groups), None)
+        if result is None:
+            failed.append(net)
+            continue
+        for best in result:
+            commit(*best[1:])
+    return failed
+
+
+# Nets that found no way go first in the next attempt.
+points = {net: list(found) for net, found in pads.items()}
+vias = []
+order = sorted(set(pads) - {"vss", "vddd"}, key=lambda n: (len({channel(y) for _, y in pads[n]}) > 1,
+                                                           -len({channel(y) for _, y in pads[n]}), -len(pads[n]), n))
+for attempt in range(8):
+    points = {net: list(found) for net, found in pads.items()}
+    failed = route(order)
+    if not failed:
+        break
+    print(f"soaquad_driver.py: attempt {attempt + 1} left {', '.join(failed)}")
+    order = failed + [net for net in order if net not in failed]
+else:
+    fail(f"{len(failed)} nets not routed")
+for metal, grid in grids.items():
+    for shape in {shape for column in grid.values() for shape in column}:
+        box(metal, *shape[:4])
+for x, y in {(round(x, 3), round(y, 3)) for x, y in vias}:
+    box("via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+# labels
+for net, (x, y) in pins.items():
+    label(net, "m2", x, 0.3 if y == 0 else HEIGHT - 0.3)
+label("vss", "m1", WIDTH / 2, RAIL / 2)
+label("vddd", "m1", WIDTH / 2, HEIGHT - RAIL / 2)
+
+os.makedirs(os.path.dirname(os.path.abspath(gds_path)), exist_ok=True)
+layout.write(gds_path)
+print(f"soaquad_driver: {WIDTH:.1f} x {HEIGHT:.2f} um, {len(DEVICES)} devices")
+
+# picture
+import klayout.lay as lay  # noqa: E402
+
+view = lay.LayoutView()
+view.load_layout(gds_path)
+view.load_layer_props(os.path.join(kit, "tech/sg13g2.lyp"))
+view.max_hier()
+view.zoom_fit()
+os.makedirs(os.path.dirname(os.path.abspath(png_path)), exist_ok=True)
+view.save_image(png_path, 600, int(600 * HEIGHT / WIDTH) + 20)
