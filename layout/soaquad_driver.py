@@ -165,6 +165,7 @@ NO_VIA = {("m_an_ctl_n", "near"), ("m_bp_ctl_n", "near"), ("m_bn_ctl_n", "near")
           ("idle_a_rn", "far"), ("idle_b_n1", "far"), ("idle_b_rn", "far"), ("clk_nand_p1", "far"),
           ("m_bn_ctl_p", "near"), ("clk_nand_n2", "far"), ("idle_b_p1", "far")}
 VIA_AT = {(f"m_{stage}_hold_n", "far"): 0.68 for stage in STAGES}
+GATE_AT = {}
 VIA_AT.update({("join_a", "near"): 0.15, ("join_b", "near"): 0.15})
 for k, stage in enumerate(STAGES):
     JOIN_FAR |= {f"down_busy_{stage}", f"up_clock_{stage}"}
@@ -173,7 +174,9 @@ for k, stage in enumerate(STAGES):
                (f"keep_{stage}", "near"), (f"up_clock_{stage}", "far")}
     VIA_AT[(f"down_busy_{stage}", "far")] = 3.0 - 3.69
     VIA_AT[(f"keep_{stage}", "far")] = 3.0 - 3.30
-    VIA_AT[(f"up_data_{stage}", "far")] = 1.68
+    VIA_AT[(f"up_data_{stage}", "far")] = 1.2
+    # down_busy's gate via moves under keep's, which carries the same net
+    GATE_AT[f"down_busy_{stage}"] = 3.45 - 3.69
 
 
 def pcell(kind, width, length, fingers):
@@ -198,14 +201,19 @@ def fingers_of(cell):
     return [shape.dbbox() for shape in cell.shapes(layout.layer(5, 0)).each()]
 
 
+pad_shapes = []
 pads = {}  # net -> list of (x, y) of its Metal1-Metal2 vias
 bars = {}  # (device, side) -> (x1, x2) of its Metal1 bar
 
 
-def add_pad(net, x, y):
+def add_pad(net, row, x, u, outward):
+    """a Metal1-Metal2 via; its Metal2 reaches 0.41 um towards outward u to make the minimum area"""
+    y = to_y(row, u)
     box("via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
     box("m1", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
     pads.setdefault(net, []).append((round(x, 3), round(y, 3)))
+    ends = to_y(row, u - 0.15 * outward), to_y(row, u + 0.41 * outward)
+    pad_shapes.append((x - 0.13, min(ends), x + 0.13, max(ends), net))
 
 
 previous = {}
@@ -238,7 +246,7 @@ for name, row, x0, width, length, fingers, gate, near, far in DEVICES:
         row_box(row, "m1", near_bar[0], -0.5, near_bar[1], -0.2)
         if (name, "near") not in NO_VIA:
             offset = VIA_AT[(name, "near")] if (name, "near") in VIA_AT else stripes[2] + 0.08
-            add_pad(near, x0 + offset, to_y(row, -0.35))
+            add_pad(near, row, x0 + offset, -0.35, -1)
 
     # far stripes up to the row's bar line
     for sx in far_xs:
@@ -249,7 +257,7 @@ for name, row, x0, width, length, fingers, gate, near, far in DEVICES:
         far_bar = (min(far_bar[0], previous[row][2][0]), far_bar[1])
     row_box(row, "m1", far_bar[0], tallest + 0.8, far_bar[1], tallest + 1.1)
     if (name, "far") not in NO_VIA:
-        add_pad(far, vx, to_y(row, tallest + 0.95))
+        add_pad(far, row, vx, tallest + 0.95, 1)
 
     # gate strap at the row's level, contact and via over the first stripe
     # Every gate contact of a row sits at one height, so the rows' bodies stay free for tracks.
@@ -257,7 +265,9 @@ for name, row, x0, width, length, fingers, gate, near, far in DEVICES:
         row_box(row, "poly", x0 + finger_poly.left, finger, x0 + finger_poly.right, tallest + 0.3)
     row_box(row, "poly", x0, tallest + 0.16, x0 + poly.right, tallest + 0.58)
     row_box(row, "cont", x0 + 0.07, tallest + 0.30, x0 + 0.23, tallest + 0.46)
-    add_pad(gate, x0 + 0.15, to_y(row, tallest + 0.38))
+    gx = x0 + GATE_AT.get(name, 0.15)
+    row_box(row, "m1", min(gx, x0 + 0.15) - 0.15, tallest + 0.23, max(gx, x0 + 0.15) + 0.15, tallest + 0.53)
+    add_pad(gate, row, gx, tallest + 0.38, -1)
     previous[row] = (name, near_bar, far_bar, x0 + activ.right)
 
 # rails with their taps, and the side straps that join them
@@ -304,20 +314,24 @@ def add(metal, shape):
         grids[metal].setdefault(column, []).append(shape)
 
 
-def clear(metal, shapes):
+def conflict(metal, shape, other):
     """shapes of another net keep their spacing; a net's own shapes touch or keep it too, and
     its own Metal3 lines are either one line or 0.45 um apart, so their vias never merge"""
-    for shape in shapes:
+    gap = max(other[0] - shape[2], shape[0] - other[2], other[1] - shape[3], shape[1] - other[3])
+    if other[4] != shape[4]:
+        return gap < 0.21 - 1e-6
+    if 1e-6 < gap < 0.21 - 1e-6:
+        return True
+    return metal == "m3" and 1e-6 < abs(other[0] + other[2] - shape[0] - shape[2]) / 2 < 0.45 and gap < 0.21
+
+
+def clear(metal, shapes):
+    for index, shape in enumerate(shapes):
+        if any(conflict(metal, shape, other) for other in shapes[index + 1:]):
+            return False
         for column in range(int(shape[0]) - 1, int(shape[2]) + 2):
-            for other in grids[metal].get(column, ()):
-                gap = max(other[0] - shape[2], shape[0] - other[2], other[1] - shape[3], shape[1] - other[3])
-                if other[4] != shape[4]:
-                    if gap < 0.21 - 1e-6:
-                        return False
-                elif 1e-6 < gap < 0.21 - 1e-6:
-                    return False
-                elif metal == "m3" and 1e-6 < abs(other[0] + other[2] - shape[0] - shape[2]) / 2 < 0.45 and gap < 0.21:
-                    return False
+            if any(conflict(metal, shape, other) for other in grids[metal].get(column, ())):
+                return False
     return True
 
 
@@ -340,6 +354,8 @@ def free_track(net, c, found, through, reach=None):
     """the cheapest clear track in channel c for the pads found, meeting the crossings through it"""
     xs = [x for x, _ in found] + [x for x, _ in through]
     x1, x2 = min(xs) - 0.15, max(xs) + 0.15
+    if x2 - x1 < 0.75:
+        x1, x2 = (x1 + x2) / 2 - 0.375, (x1 + x2) / 2 + 0.375
     lower, upper = (0.0, HEIGHT) if c is None else (channels[c], channels[c + 1])
     best = None
     for step in range(int(lower * 10) + 3, int(upper * 10) - 2):
@@ -394,8 +410,9 @@ def chain(net, groups, c, entry, budget=3):
         return None if best is None else [best]
     above = [x for d, g in groups.items() if d > c for x, _ in g]
     goal = sum(above) / len(above)
-    columns = sorted((round(0.45 + 0.1 * i, 2) for i in range(int((WIDTH - 0.9) / 0.1) + 1)),
-                     key=lambda x: (crowding(net, x, c), abs(x - goal)))
+    # the net's own pad columns come first, then a 0.1 um grid
+    grid = [round(0.45 + 0.1 * i, 2) for i in range(int((WIDTH - 0.9) / 0.1) + 1)]
+    columns = sorted(set(above) | set(grid), key=lambda x: (x not in above, crowding(net, x, c), abs(x - goal)))
     tried = 0
     for exit_x in columns:
         best = free_track(net, c, group, through + [(exit_x, None)], reach=exit_x)
@@ -415,9 +432,10 @@ def route(order):
     for grid in grids.values():
         grid.clear()
     vias.clear()
+    for shape in pad_shapes:
+        add("m2", shape)
     for net, found in pads.items():
         for x, y in found:
-            add("m2", (x - 0.13, y - 0.28, x + 0.13, y + 0.28, net))
             add("m3", line(net, x, y, y))
     for net, (x, y) in pins.items():
         end = PIN_LENGTH if y == 0 else HEIGHT - PIN_LENGTH
