@@ -29,7 +29,9 @@ $(DECODER): rtl/soaquad_decoder.sv benches/soaquad_decoder_cosim.v
 EXTRACTED := build/extracted/soaquad_array_merged.spice
 METAL     := build/extracted/soaquad_array_metal.spice
 
-layout: $(EXTRACTED) $(METAL)
+DRIVER    := build/extracted/soaquad_driver_merged.spice
+
+layout: $(EXTRACTED) $(METAL) $(DRIVER)
 
 build/gds/soaquad_array.gds: layout/soaquad_array.py
 	$(PYTHON_EXE) layout/soaquad_array.py $@ doc/soaquad_array.png
@@ -38,6 +40,16 @@ build/extracted/soaquad_array.spice: build/gds/soaquad_array.gds cells/soaquad_a
 	$(SIGNOFF) extract signoff/soaquad_array.toml soaquad_array -D ext=
 
 $(EXTRACTED): build/extracted/soaquad_array.spice layout/merge_extracted.py
+	$(PYTHON) layout/merge_extracted.py $< $@
+
+# The driver, drawn once and placed 12 times by the core, in the same three steps.
+build/gds/soaquad_driver.gds: layout/soaquad_driver.py
+	$(PYTHON_EXE) layout/soaquad_driver.py $@ doc/soaquad_driver.png
+
+build/extracted/soaquad_driver.spice: build/gds/soaquad_driver.gds cells/soaquad_driver.spice
+	$(SIGNOFF) extract signoff/soaquad_driver.toml soaquad_driver -D ext=
+
+$(DRIVER): build/extracted/soaquad_driver.spice layout/merge_extracted.py
 	$(PYTHON) layout/merge_extracted.py $< $@
 
 # The metal-only extraction for the ground bench: signoff's resistance extraction, then Magic

@@ -139,7 +139,7 @@ DEVICES = [
     ("busy_a_n", "D", 17.94, 2, 0.13, 1, "idle_a", "vss", "busy_a"),
     ("busy_b_n", "D", 19.51, 2, 0.13, 1, "idle_b", "vss", "busy_b"),
     ("join_a", "D", 20.67, 0.3, 0.13, 1, "clkd", "down_ap", "down_an"),
-    ("join_b", "D", 21.73, 0.3, 0.13, 1, "clkd", "down_bp", "down_bn"),
+    ("join_b", "D", 22.20, 0.3, 0.13, 1, "clkd", "down_bp", "down_bn"),
 ]
 
 # output stages: the same devices at the same place in each 6 um column
@@ -299,6 +299,57 @@ PIN_WIDTH, PIN_LENGTH = 0.3, 0.6
 pins = {net: (x, 0.0) for net, x in CTL_PINS.items()}
 pins.update({f"gate_{stage}": (6.0 * k + 3.0, HEIGHT) for k, stage in enumerate(STAGES)})
 
+def line(net, x, y1, y2):
+    y1, y2 = min(y1, y2) - 0.15, max(y1, y2) + 0.15
+    if y2 - y1 < 0.62:
+        y1, y2 = (y1 + y2) / 2 - 0.31, (y1 + y2) / 2 + 0.31
+    return (x - 0.12, max(y1, 0.0), x + 0.12, min(y2, HEIGHT), net)
+
+
+# output stage wiring, drawn alike in every column
+# Inside a stage the wiring is fixed: the gate line from the top edge over both rows' drains,
+# the master and busy lines from row E's gate vias to row F's, down and up. The router meets
+# each stage at its row E vias only, and clkd at the four clocked gates on one track.
+E_GATE, E_FAR, E_NEAR = to_y("E", ROWS["E"][2] + 0.38), to_y("E", ROWS["E"][2] + 0.95), to_y("E", -0.35)
+F_GATE, F_FAR, F_NEAR = to_y("F", ROWS["F"][2] + 0.38), to_y("F", ROWS["F"][2] + 0.95), to_y("F", -0.35)
+DOWN_TRACK, UP_TRACK = E_FAR + 0.75, HEIGHT - 1.04
+fixed, fixed_vias, stage_pads = [], [], set()
+
+
+def fixed_line(net, x, y1, y2):
+    fixed.append(("m3", line(net, x, y1, y2)))
+    fixed_vias.extend([(x, y1), (x, y2)])
+
+
+def stage_pad(net, x, y):
+    point = (round(x, 3), round(y, 3))
+    if point not in pads.get(net, []):
+        fail(f"output stage: no pad of {net} at {point}")
+    stage_pads.add((net, point))
+
+
+for k, stage in enumerate(STAGES):
+    x = 6.0 * k
+    master, gate, busy = f"m_{stage}", f"gate_{stage}", BUSY[stage]
+    down, up = f"down_{stage}", f"up_{stage}"
+    for net, px, py in ((master, x + 0.7, F_GATE), (gate, x + 3.0, F_FAR), (busy, x + 3.45, F_GATE),
+                        (down, x + 1.21, E_FAR), (up, x + 1.75, F_FAR), (up, x + 5.53, F_NEAR)):
+        stage_pad(net, px, py)
+    fixed_line(master, x + 0.7, E_GATE, F_GATE)
+    fixed_line(gate, x + 3.0, E_FAR, HEIGHT - PIN_LENGTH + 0.15)
+    fixed_vias.append((x + 3.0, F_FAR))
+    fixed_line(busy, x + 3.45, E_GATE, F_GATE)
+
+    # down: the data device's drain stretches onto a track that meets the line from the rail-side via
+    fixed.append(("m2", (x + 1.06, DOWN_TRACK - 0.1, x + 5.01, DOWN_TRACK + 0.1, down)))
+    fixed.append(("m2", (x + 1.08, E_FAR - 0.15, x + 1.34, DOWN_TRACK + 0.1, down)))
+    fixed_line(down, x + 4.86, E_NEAR, DOWN_TRACK)
+
+    # up: from the data device's drain over the row to the clocked device's source by the top rail
+    fixed_line(up, x + 1.75, F_FAR, UP_TRACK)
+    fixed.append(("m2", (x + 1.6, UP_TRACK - 0.1, x + 5.68, UP_TRACK + 0.1, up)))
+    fixed.append(("m2", (x + 5.4, F_NEAR - 0.15, x + 5.66, UP_TRACK + 0.1, up)))
+
 # routing: a Metal2 track for each net, reached from every pad by a vertical Metal3 line
 # Tracks run where no pad of another net lies, and the Metal3 lines only have to miss each
 # other, so a net's line may cross any row.
@@ -335,13 +386,6 @@ def clear(metal, shapes):
     return True
 
 
-def line(net, x, y1, y2):
-    y1, y2 = min(y1, y2) - 0.15, max(y1, y2) + 0.15
-    if y2 - y1 < 0.62:
-        y1, y2 = (y1 + y2) / 2 - 0.31, (y1 + y2) / 2 + 0.31
-    return (x - 0.12, max(y1, 0.0), x + 0.12, min(y2, HEIGHT), net)
-
-
 # channels: the bands between the source edges of neighbouring rows, so every pad lies in one
 channels = [0.0] + [source_y[row] for row in "ABCDEF"] + [HEIGHT]
 
@@ -373,6 +417,10 @@ def free_track(net, c, found, through, reach=None):
         if reach is not None:
             metal3.append(line(net, reach, ty, channels[c + 1] + 0.3))
         if not clear("m2", metal2) or not clear("m3", metal3):
+            continue
+        # two vias of the net closer than a via pitch would merge
+        near = [(x, y) for x, y in found if y is not None]
+        if any(0 < max(abs(cx - px), abs(cy - py)) < 0.41 for cx, cy in cuts for px, py in near):
             continue
         # a line that runs beside another net's pad leaves that pad only one way out
         cost = sum(abs(y - ty) + 3 * hemmed(net, x, y, ty) for x, y in found)
@@ -431,19 +479,24 @@ def route(order):
     """routes the nets in this order, and returns the ones that found no way"""
     for grid in grids.values():
         grid.clear()
-    vias.clear()
+    vias[:] = list(fixed_vias)
     for shape in pad_shapes:
         add("m2", shape)
-    for net, found in pads.items():
+    for metal, shape in fixed:
+        add(metal, shape)
+    for net, found in points.items():
         for x, y in found:
             add("m3", line(net, x, y, y))
     for net, (x, y) in pins.items():
+        if net.startswith("gate_"):
+            add("m2", (x - PIN_WIDTH / 2, y - PIN_LENGTH, x + PIN_WIDTH / 2, y, net))
+            continue
         end = PIN_LENGTH if y == 0 else HEIGHT - PIN_LENGTH
         add("m2", (x - PIN_WIDTH / 2, min(y, end), x + PIN_WIDTH / 2, max(y, end), net))
         pin_point = (x, round(end - 0.15 if y == 0 else end + 0.15, 3))
         vias.append(pin_point)
         add("m3", line(net, *pin_point, pin_point[1]))
-        straight = [(px, py) for px, py in pads.get(net, []) if abs(px - x) < 1e-6]
+        straight = [(px, py) for px, py in points.get(net, []) if abs(px - x) < 1e-6]
         if straight:
             target = min(straight, key=lambda point: abs(point[1] - y))
             add("m3", line(net, x, pin_point[1], target[1]))
@@ -483,12 +536,19 @@ def route(order):
 
 
 # Nets that found no way go first in the next attempt.
-points = {net: list(found) for net, found in pads.items()}
 vias = []
-order = sorted(set(pads) - {"vss", "vddd"}, key=lambda n: (len({channel(y) for _, y in pads[n]}) > 1,
-                                                           -len({channel(y) for _, y in pads[n]}), -len(pads[n]), n))
+
+
+def routed_points():
+    found = {net: [point for point in found if (net, point) not in stage_pads] for net, found in pads.items()}
+    return {net: points for net, points in found.items() if points and net not in ("vss", "vddd")}
+
+
+points = routed_points()
+order = sorted(points, key=lambda n: (len({channel(y) for _, y in points[n]}) > 1,
+                                     -len({channel(y) for _, y in points[n]}), -len(points[n]), n))
 for attempt in range(8):
-    points = {net: list(found) for net, found in pads.items()}
+    points = routed_points()
     failed = route(order)
     if not failed:
         break
@@ -521,4 +581,4 @@ view.load_layer_props(os.path.join(kit, "tech/sg13g2.lyp"))
 view.max_hier()
 view.zoom_fit()
 os.makedirs(os.path.dirname(os.path.abspath(png_path)), exist_ok=True)
-view.save_image(png_path, 600, int(600 * HEIGHT / WIDTH) + 20)
+view.save_image(png_path, 400, int(400 * HEIGHT / WIDTH) + 20)
