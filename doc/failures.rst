@@ -398,3 +398,17 @@ gates at typ (144.5 to 146.2 ps at slow_cold), and the glitch bench reads
 circuit spur, which had moved to bin 64 (fs/2), is back at bin 21 with -73.7
 dBc at typ and -78.1 dBc at slow_cold (signoff sim of the sine bench on
 commit cda987f).
+
+First driver layout against the kit's DRC
+-----------------------------------------
+
+The first GDS of layout/soaquad_driver.py was LVS clean but failed the kit's DRC in
+four ways. Neighbouring pmos 0.4 to 0.6 um apart left pSD gaps under the 0.31 um
+pSD.b space, so each pmos row now has one pSD region over it. The via pads were
+0.3 um squares of Metal2 (0.09 um², M2.d asks 0.144 um²), so every pad is now 0.26
+by 0.56 um and reaches away from the row's other via line, which keeps the 0.05 um
+endcap over both vias (M2.c1, V2.c1). The top ntap sat 0.24 um below the rail to keep
+its well inside the outline, and its Metal1 came within 0.04 um of the clocked
+pull-ups' source bar, so the top rail is now 1.24 um tall with the tap inside it.
+Metal3 lines of one net 0.05 um apart merged their Via2s (V2.a), so a net's own
+lines are now either one line or 0.45 um apart.

@@ -5,18 +5,19 @@ import os
 import sys
 
 # Placement rule. Six device rows between four Metal1 rails (vss, vddd, vss, vddd from the
-# bottom), each row facing its rail with the devices' sources. The two top rows hold the four
-# output stages as four identical 6 um columns, stage k under its gate pin at x = 6k + 3, whose
-# Metal2 line drops from the top edge onto both rows' gate drains. The masters, the clock, the
-# reset and the pair sensing fill the four rows below. Every other net owns one horizontal
-# Metal3 track, reached from each terminal by a vertical Metal2 stub.
+# bottom), each row facing its rail with the devices' sources and every gate via of a row at
+# one height. The two top rows hold the four output stages as four identical 6 um columns, stage
+# k under its gate pin at x = 6k + 3, wired alike by hand. The masters and the clock and reset
+# gates fill rows A and B under the ctl, clk and rst_n pins, the holds and the pair sensing rows
+# C and D. Every other net gets one horizontal Metal2 track in each band between rows that it
+# touches, reached from its vias by vertical Metal3 lines, and a Metal3 line through each row
+# between its bands.
 
 WIDTH = 24.0
 RAIL = 1.0
 SOURCE_GAP = 0.75
 FACING_GAP = {"A": 6.0, "C": 9.5, "E": 4.5}
 GAP = 0.25
-TRACK_PITCH = 0.5
 CTL_PINS = {"ctl_ap": 2.0, "ctl_an": 4.0, "ctl_bp": 6.0, "ctl_bn": 8.0, "clk": 12.0, "rst_n": 16.0}
 STAGES = ("ap", "an", "bp", "bn")
 PARTNER = {"ap": "an", "an": "ap", "bp": "bn", "bn": "bp"}
@@ -82,8 +83,10 @@ def row_box(row, name, x1, u1, x2, u2):
 
 
 # devices: name, row, x, width, length, fingers, gate, net at the rail side, net at the far side
-# A device whose rail-side net is not the rail has an even finger count, so its via there sits
-# on a stripe of its own, clear of the gate and far-side vias.
+# Widths and lengths are the schematic's. The finger counts follow the rows instead of the
+# schematic's ng (LVS compares total W): a device whose rail-side net is not the rail has an even
+# count, so its via there sits on a stripe of its own, clear of the gate and far-side vias, unless
+# that net is joined in Metal1 or its via is placed by hand (the joins).
 DEVICES = [
     ("m_clk_n", "A", 0.55, 1, 0.13, 1, "clkd", "vss", "m_down"),
     ("m_ap_ctl_n", "A", 1.85, 1, 0.13, 2, "ctl_ap", "m_down", "m_ap"),
@@ -203,7 +206,6 @@ def fingers_of(cell):
 
 pad_shapes = []
 pads = {}  # net -> list of (x, y) of its Metal1-Metal2 vias
-bars = {}  # (device, side) -> (x1, x2) of its Metal1 bar
 
 
 def add_pad(net, row, x, u, outward):
@@ -299,7 +301,9 @@ PIN_WIDTH, PIN_LENGTH = 0.3, 0.6
 pins = {net: (x, 0.0) for net, x in CTL_PINS.items()}
 pins.update({f"gate_{stage}": (6.0 * k + 3.0, HEIGHT) for k, stage in enumerate(STAGES)})
 
+
 def line(net, x, y1, y2):
+    """a vertical Metal3 line between two via centres, at least the minimum area"""
     y1, y2 = min(y1, y2) - 0.15, max(y1, y2) + 0.15
     if y2 - y1 < 0.62:
         y1, y2 = (y1 + y2) / 2 - 0.31, (y1 + y2) / 2 + 0.31
@@ -350,14 +354,10 @@ for k, stage in enumerate(STAGES):
     fixed.append(("m2", (x + 1.6, UP_TRACK - 0.1, x + 5.68, UP_TRACK + 0.1, up)))
     fixed.append(("m2", (x + 5.4, F_NEAR - 0.15, x + 5.66, UP_TRACK + 0.1, up)))
 
-# routing: a Metal2 track for each net, reached from every pad by a vertical Metal3 line
-# Tracks run where no pad of another net lies, and the Metal3 lines only have to miss each
-# other, so a net's line may cross any row.
+# routing of the other nets
+# Tracks run where no via of another net lies, and the Metal3 lines only have to miss each
+# other, so a line may cross a row wherever that row has no via within 0.45 um.
 grids = {"m2": {}, "m3": {}}
-
-
-def spacing_ok(a, b, space=0.21):
-    return max(b[0] - a[2], a[0] - b[2], b[1] - a[3], a[1] - b[3]) >= space - 1e-6
 
 
 def add(metal, shape):
@@ -535,7 +535,6 @@ def route(order):
     return failed
 
 
-# Nets that found no way go first in the next attempt.
 vias = []
 
 
@@ -544,6 +543,7 @@ def routed_points():
     return {net: points for net, points in found.items() if points and net not in ("vss", "vddd")}
 
 
+# Nets over most channels go first, and nets that found no way go first in the next attempt.
 points = routed_points()
 order = sorted(points, key=lambda n: (len({channel(y) for _, y in points[n]}) > 1,
                                      -len({channel(y) for _, y in points[n]}), -len(points[n]), n))

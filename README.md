@@ -18,6 +18,8 @@ iref (10 µA from the bench) ─► bias (cascode NMOS mirror) ── vbn, vbc �
 
 The array is drawn by layout/soaquad_array.py (`make layout`, which also writes the picture above). The 255 units and a spare fill a 16 by 16 matrix inside a ring of dummy units. Every thermometer segment has 8 units in each quadrant, placed with point symmetry about the centre, and the binary cells sit around the centre. Each segment's bus runs to its cascode, which stands beside its quad switch, so the long bus is on the cascode's source and every common node stays short. The array is 315 by 166 um.
 
+The driver is drawn by layout/soaquad_driver.py as one cell of 24.0 by 43.74 um, which the core places 12 times under the switch row (picture in doc/soaquad_driver.png). Its four output stages stand as four identical 6 um columns at the top, each under its gate pin, with the same fixed wiring, and clkd reaches the four clocked pull-ups on one Metal2 track. The masters, the clock and reset gates, the holds and the pair sensing fill four rows below. signoff/soaquad_driver.toml signs the drawn driver off (DRC, LVS, extraction) and holds the clock-stop row on its merged extraction alone.
+
 The array's 1 mA returns to vss through the drawn metal, which drops a few mV between the unit sources and the vss pin. The bias's reference device, its copy and the cascode resistor therefore take their ground from vss_sense, a current-free line from the centroid of the array's vss grid, so the units copy iref against their own ground. The grid has a Metal2 column in 13 of its 15 track gaps and a Metal2 collector under the matrix, which keeps the remaining spread of the sources small. signoff's extractions tie every substrate tap to one ideal node and cannot show this drop, so the ground bench simulates a metal-only extraction of the array (layout/metal_extract.py: the tap contacts removed, Magic's resistance extraction) beside the C-only one at typ and slow_cold.
 
 ## Results
@@ -102,7 +104,7 @@ A host may launch data on the same rising edge that samples it, as long as data 
 | folder | contents |
 |---|---|
 | cells/ | the analog blocks, one subcircuit a file: soaquad_bias, soaquad_array, soaquad_driver, soaquad_load, and the top soaquad |
-| layout/ | the array's klayout.db script, the merge of its extracted netlist, and the metal-only extraction with its configuration |
+| layout/ | the klayout.db scripts of the array and the driver, the merge of an extracted netlist, and the array's metal-only extraction with its configuration |
 | rtl/ | soaquad_decoder.sv, its self-checking testbench (Verilator), its reset test (Icarus) and the script that runs both |
 | model/ | soaquad_model.sv, the behavioural model, its testbench behind the decoder, and the configuration of make model-check |
 | flow/ | the decoder's stock OpenROAD flow: configuration, SDC, track and routing settings, the timing script and the reader of its figures |
@@ -124,7 +126,7 @@ make build
 
 | target | what it runs |
 |---|---|
-| make layout | the array's GDS (build/gds) and picture, its extraction, the merged netlist that both configurations simulate, and the metal-only extraction of the ground bench |
+| make layout | the GDS (build/gds) and picture of the array and of the driver, their extractions and merged netlists, and the array's metal-only extraction for the ground bench |
 | make typ | ramp and sine at typical, then the DC sweep at typical: INL, DNL, full-scale current and SFDR |
 | make post | ramp, sine and glitch on the extracted array at typical |
 | make corners | ramp and sine at the three corners, and the DC sweep with 20 mismatch seeds at each |
