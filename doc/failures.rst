@@ -412,3 +412,19 @@ its well inside the outline, and its Metal1 came within 0.04 um of the clocked
 pull-ups' source bar, so the top rail is now 1.24 um tall with the tap inside it.
 Metal3 lines of one net 0.05 um apart merged their Via2s (V2.a), so a net's own
 lines are now either one line or 0.45 um apart.
+
+Drawn driver slower than its schematic
+--------------------------------------
+
+On the merged extraction of the first drawn driver the driver bench at typ gives
+clock to gate delays of 273 to 277 ps rising and 640 to 666 ps falling, against
+215 and 487 to 494 ps on the schematic, 0.51 pJ a clock against 0.39, and a fall
+spread of 26 ps over the four gates (doc/runs/driver_layout.txt). The layout puts
+the masters and the clock in the bottom rows and the output stages at the top, so
+their nets run the cell's height: the wiring adds 38.6 fF to clkd, about 100 fF
+before, 20 to 24 fF to each gate and 15 to 19 fF to each master. The stages are
+wired alike inside their columns, but the lines back to the masters, holds and pair
+sensing differ from gate to gate, and so do their loads. Not fixed yet. The next
+layout should stand each master and its holds under its own stage, so that every
+gate and master net is short and drawn alike, and then size clk_inv for what is
+left on clkd.
