@@ -547,15 +547,16 @@ def routed_points():
 points = routed_points()
 order = sorted(points, key=lambda n: (len({channel(y) for _, y in points[n]}) > 1,
                                      -len({channel(y) for _, y in points[n]}), -len(points[n]), n))
+history = []
 for attempt in range(8):
     points = routed_points()
     failed = route(order)
     if not failed:
         break
-    print(f"soaquad_driver.py: attempt {attempt + 1} left {', '.join(failed)}")
+    history.append(f"attempt {attempt + 1} left {', '.join(failed)}")
     order = failed + [net for net in order if net not in failed]
 else:
-    fail(f"{len(failed)} nets not routed")
+    fail("nets not routed: " + "; ".join(history))
 for metal, grid in grids.items():
     for shape in {shape for column in grid.values() for shape in column}:
         box(metal, *shape[:4])
