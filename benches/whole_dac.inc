@@ -34,7 +34,10 @@ xdut clk rst_n
 + ctl12 ctl13 ctl14 ctl15 ctl16 ctl17 ctl18 ctl19 ctl20 ctl21 ctl22 ctl23
 + ctl24 ctl25 ctl26 ctl27 ctl28 ctl29 ctl30 ctl31 ctl32 ctl33 ctl34 ctl35
 + ctl36 ctl37 ctl38 ctl39 ctl40 ctl41 ctl42 ctl43 ctl44 ctl45 ctl46 ctl47
-+ iref out_p out_n vdda vddd 0 soaquad
++ iref out_p out_n vdda vddd 0 soaquad_core
+
+* wire loads of the drawn core, which its LVS schematic leaves out
+.include core_wires.inc
 
 * next stage on each output
 cnextp out_p 0 0.5p

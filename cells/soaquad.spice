@@ -1,5 +1,5 @@
-* soaquad top: bias, drivers, array and loads
-.subckt soaquad clk rst_n
+* soaquad core: bias, drivers, array and loads, as drawn by layout/soaquad_core.py
+.subckt soaquad_core clk rst_n
 + ctl0 ctl1 ctl2 ctl3 ctl4 ctl5 ctl6 ctl7 ctl8 ctl9 ctl10 ctl11
 + ctl12 ctl13 ctl14 ctl15 ctl16 ctl17 ctl18 ctl19 ctl20 ctl21 ctl22 ctl23
 + ctl24 ctl25 ctl26 ctl27 ctl28 ctl29 ctl30 ctl31 ctl32 ctl33 ctl34 ctl35
@@ -31,57 +31,4 @@ xarray out_p out_n iref vbc
 + vss vss_sense soaquad_array
 xload out_p out_n vdda vss soaquad_load
 
-* estimated wire loads
-* The clock runs as a balanced tree to the 12 drivers, so one lumped load stands for it.
-cwclk clk vss 60f
-cwrst rst_n vss 40f
-cwctl0 ctl0 vss 10f
-cwctl1 ctl1 vss 10f
-cwctl2 ctl2 vss 10f
-cwctl3 ctl3 vss 10f
-cwctl4 ctl4 vss 10f
-cwctl5 ctl5 vss 10f
-cwctl6 ctl6 vss 10f
-cwctl7 ctl7 vss 10f
-cwctl8 ctl8 vss 10f
-cwctl9 ctl9 vss 10f
-cwctl10 ctl10 vss 10f
-cwctl11 ctl11 vss 10f
-cwctl12 ctl12 vss 10f
-cwctl13 ctl13 vss 10f
-cwctl14 ctl14 vss 10f
-cwctl15 ctl15 vss 10f
-cwctl16 ctl16 vss 10f
-cwctl17 ctl17 vss 10f
-cwctl18 ctl18 vss 10f
-cwctl19 ctl19 vss 10f
-cwctl20 ctl20 vss 10f
-cwctl21 ctl21 vss 10f
-cwctl22 ctl22 vss 10f
-cwctl23 ctl23 vss 10f
-cwctl24 ctl24 vss 10f
-cwctl25 ctl25 vss 10f
-cwctl26 ctl26 vss 10f
-cwctl27 ctl27 vss 10f
-cwctl28 ctl28 vss 10f
-cwctl29 ctl29 vss 10f
-cwctl30 ctl30 vss 10f
-cwctl31 ctl31 vss 10f
-cwctl32 ctl32 vss 10f
-cwctl33 ctl33 vss 10f
-cwctl34 ctl34 vss 10f
-cwctl35 ctl35 vss 10f
-cwctl36 ctl36 vss 10f
-cwctl37 ctl37 vss 10f
-cwctl38 ctl38 vss 10f
-cwctl39 ctl39 vss 10f
-cwctl40 ctl40 vss 10f
-cwctl41 ctl41 vss 10f
-cwctl42 ctl42 vss 10f
-cwctl43 ctl43 vss 10f
-cwctl44 ctl44 vss 10f
-cwctl45 ctl45 vss 10f
-cwctl46 ctl46 vss 10f
-cwctl47 ctl47 vss 10f
-
-.ends soaquad
+.ends soaquad_core
