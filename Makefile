@@ -13,7 +13,7 @@ STIMULI  := benches/stimulus/ramp.inc benches/stimulus/sine.inc benches/stimulus
             benches/stimulus/model_steps.inc
 DECODER  := build/soaquad_decoder.vvp
 
-.PHONY: all build layout post typ corners glitch handover driver cosim linearity model model-check decoder flow datasheet noise crossed clock-stop ground test stimulus clean
+.PHONY: all build layout core-wires post typ corners glitch handover driver cosim linearity model model-check decoder flow datasheet noise crossed clock-stop ground test stimulus clean
 
 all: build
 
@@ -28,8 +28,10 @@ $(DECODER): rtl/soaquad_decoder.sv benches/soaquad_decoder_cosim.v
 # PYTHON_EXE must have the klayout module.
 EXTRACTED := build/extracted/soaquad_array_merged.spice
 METAL     := build/extracted/soaquad_array_metal.spice
+CORE      := build/gds/soaquad_core.gds
+CORE_LEAVES := build/gds/soaquad_array.gds build/gds/soaquad_driver.gds build/gds/soaquad_bias.gds build/gds/soaquad_load.gds
 
-layout: $(EXTRACTED) $(METAL)
+layout: $(EXTRACTED) $(METAL) $(CORE)
 
 build/gds/soaquad_array.gds: layout/soaquad_array.py
 	$(PYTHON_EXE) layout/soaquad_array.py $@ doc/soaquad_array.png
@@ -44,6 +46,20 @@ $(EXTRACTED): build/extracted/soaquad_array.spice layout/merge_extracted.py
 # again on its flat GDS without the tap contacts (about 3 min of one core).
 $(METAL): build/gds/soaquad_array.gds cells/soaquad_array.spice layout/metal_extract.py layout/soaquad_array_rc.toml
 	$(PYTHON_EXE) layout/metal_extract.py build/gds/soaquad_array.gds cells/soaquad_array.spice $@
+
+# The core: the four leaves' GDS placed and wired, with its LEF and picture. The wire loads of
+# the benches are read from its extraction (make core-wires; the file is committed).
+$(CORE): layout/soaquad_core.py $(CORE_LEAVES)
+	$(PYTHON_EXE) layout/soaquad_core.py $(CORE_LEAVES) $@ build/lef/soaquad_core.lef doc/soaquad_core.png
+
+build/extracted/soaquad_core.spice: $(CORE) cells/soaquad.spice
+	$(SIGNOFF) extract signoff/soaquad_core.toml soaquad_core
+
+core-wires: benches/core_wires.inc
+
+benches/core_wires.inc: layout/core_wires.py build/extracted/soaquad_core.spice
+	$(PYTHON) layout/core_wires.py build/extracted/soaquad_core.spice build/extracted/soaquad_array.spice \
+	  build/extracted/soaquad_driver.spice build/extracted/soaquad_bias.spice build/extracted/soaquad_load.spice $@
 
 # The stimulus files are committed, and remade here whenever their generator changes.
 stimulus: $(STIMULI)
