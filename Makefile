@@ -29,9 +29,10 @@ $(DECODER): rtl/soaquad_decoder.sv benches/soaquad_decoder_cosim.v
 EXTRACTED := build/extracted/soaquad_array_merged.spice
 METAL     := build/extracted/soaquad_array_metal.spice
 CORE      := build/gds/soaquad_core.gds
+CORE_EXTRACTED := build/extracted/soaquad_core_merged.spice
 CORE_LEAVES := build/gds/soaquad_array.gds build/gds/soaquad_driver.gds build/gds/soaquad_bias.gds build/gds/soaquad_load.gds
 
-layout: $(EXTRACTED) $(METAL) $(CORE)
+layout: $(EXTRACTED) $(METAL) $(CORE_EXTRACTED)
 
 build/gds/soaquad_array.gds: layout/soaquad_array.py
 	$(PYTHON_EXE) layout/soaquad_array.py $@ doc/soaquad_array.png
@@ -47,13 +48,17 @@ $(EXTRACTED): build/extracted/soaquad_array.spice layout/merge_extracted.py
 $(METAL): build/gds/soaquad_array.gds cells/soaquad_array.spice layout/metal_extract.py layout/soaquad_array_rc.toml
 	$(PYTHON_EXE) layout/metal_extract.py build/gds/soaquad_array.gds cells/soaquad_array.spice $@
 
-# The core: the four leaves' GDS placed and wired, with its LEF and picture. The wire loads of
-# the benches are read from its extraction (make core-wires; the file is committed).
+# The core: the four leaves' GDS placed and wired, with its LEF and picture, and its extraction
+# merged as the array's is. The wire loads of the benches are read from Magic's netlist of the
+# core (make core-wires; the file is committed).
 $(CORE): layout/soaquad_core.py $(CORE_LEAVES)
 	$(PYTHON_EXE) layout/soaquad_core.py $(CORE_LEAVES) $@ build/lef/soaquad_core.lef doc/soaquad_core.png
 
 build/extracted/soaquad_core.spice: $(CORE) cells/soaquad.spice
-	$(SIGNOFF) extract signoff/soaquad_core.toml soaquad_core
+	$(SIGNOFF) extract signoff/soaquad_core.toml soaquad_core -D ext=
+
+$(CORE_EXTRACTED): build/extracted/soaquad_core.spice layout/merge_extracted.py
+	$(PYTHON) layout/merge_extracted.py $< $@
 
 core-wires: benches/core_wires.inc
 

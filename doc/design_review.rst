@@ -349,7 +349,9 @@ are covered by nothing so far and stand here as the plan's input.
      - moderate
      - The core's LVS schematic holds only the leaf instances; the wire
        loads move into an include that only the benches read.
-     - not built yet (the drawn core)
+     - cells/soaquad.spice holds soaquad_core without capacitors, and
+       benches/core_wires.inc holds the wire loads; lvs of soaquad_core
+       in signoff/soaquad_core.toml
    * - R27
      - The transistor sine took point samples at the centre of each 1/32
        of a period while the model gave the mean over it, which alone

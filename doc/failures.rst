@@ -398,3 +398,24 @@ gates at typ (144.5 to 146.2 ps at slow_cold), and the glitch bench reads
 circuit spur, which had moved to bin 64 (fs/2), is back at bin 21 with -73.7
 dBc at typ and -78.1 dBc at slow_cold (signoff sim of the sine bench on
 commit cda987f).
+
+Core output rails short of the array's
+--------------------------------------
+
+The first core drawing extended out_p and out_n to the loads from 1 um inside
+the array's outline (x = 310.68 um), but the array's Metal4 rails end at
+308.08 um. The loads then sat on rails of their own, and LVS of the core
+(signoff's lvs on the core with a driver of ports only, before the drawn
+driver existed) found out_p and out_n each without the 24 switch drains. The
+extension now starts 1 um inside each rail's own end, read from the Metal4
+shape under the array's label.
+
+Core vbc via beside the line
+----------------------------
+
+The vbc route took the centre of the bounding box of the array's Metal2 vbc
+shape, and that shape includes the cascode gate straps that hang down from
+the line, so the Via2 landed at y = 9.6 um instead of on the line at 15.9 um.
+The same LVS run found the 12 cascode gates on a net of their own and the
+bias's vbc without them. The via now takes the y of the label, which sits on
+the line.
