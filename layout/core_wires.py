@@ -99,7 +99,7 @@ def main():
             fail(f"{extracted} has no capacitance on the net {net}")
         wiring = core_totals[net] - held[net]
         if wiring < -SLACK:
-            fail(f"the net {net} holds {wiring * 1e15:.2f} fF less in the core than in its leaves")
+            fail(f"the net {net} holds {-wiring * 1e15:.2f} fF less in the core than in its leaves")
         node = net if net in core_ports else f"{INSTANCE}.{net}"
         lines.append(f"cw{net} {node} 0 {max(wiring, 0.0) * 1e15:.2f}f")
     with open(target, "w") as handle:
