@@ -101,15 +101,15 @@ A host may launch data on the same rising edge that samples it, as long as data 
 
 | folder | contents |
 |---|---|
-| cells/ | the analog blocks, one subcircuit a file: soaquad_bias, soaquad_array, soaquad_driver, soaquad_load, and the top soaquad |
-| layout/ | the array's klayout.db script, the merge of its extracted netlist, and the metal-only extraction with its configuration |
+| cells/ | the analog blocks, one subcircuit a file: soaquad_bias, soaquad_array, soaquad_driver, soaquad_load, and the core soaquad_core, which only wires the four together and is its LVS schematic |
+| layout/ | the array's and the core's klayout.db scripts, the merge of an extracted netlist, the metal-only extraction with its configuration, and the generator of the core's wire loads (core_wires.py) |
 | rtl/ | soaquad_decoder.sv, its self-checking testbench (Verilator), its reset test (Icarus) and the script that runs both |
 | model/ | soaquad_model.sv, the behavioural model, its testbench behind the decoder, and the configuration of make model-check |
 | flow/ | the decoder's stock OpenROAD flow: configuration, SDC, track and routing settings, the timing script and the reader of its figures |
-| benches/ | ngspice decks: linearity and array_linearity (one DC sweep, array_sweep.inc), ramp, the transistor sine (sine_run.inc), glitch, handover, driver, clock_stop (one driver's harness in driver_load.inc), cell_stop, driver_rate, noise; the model's block simulations (model_levels.inc, model_steps.inc); the decoder's d_cosim fragment and wrapper; stimulus/ holds the data sources that measure/stimulus.py writes |
+| benches/ | ngspice decks: linearity and array_linearity (one DC sweep, array_sweep.inc), ramp, the transistor sine (sine_run.inc), glitch, handover, driver, clock_stop (one driver's harness in driver_load.inc), cell_stop, driver_rate, noise, core_skew; the wire loads of the drawn core (core_wires.inc, which whole_dac.inc includes); the model's block simulations (model_levels.inc, model_steps.inc); the decoder's d_cosim fragment and wrapper; stimulus/ holds the data sources that measure/stimulus.py writes |
 | measure/ | post steps in Python (numpy and scipy): endpoint INL and DNL, coherent-FFT SFDR, glitch area, stimulus; the sine bench with the model (model.py), the ground bench (ground.py) and the datasheet's pictures (plots.py, matplotlib) |
 | tests/ | pytest cases of the measurements; tests/cases holds the small bad input files; tests/faults holds the planted faults |
-| signoff/ | the locked limits, the two configurations (the whole DAC, kind models, and the drawn array, kind analog) and the list of open items |
+| signoff/ | the locked limits, the configurations (the whole DAC, kind models; the drawn array and the drawn core, kind analog) and the list of open items |
 | crossed/ | the configuration of the crossed corners, which CI does not run |
 | doc/ | datasheet, design review, design failures and run time; doc/runs keeps what the recorded runs printed |
 
@@ -124,7 +124,8 @@ make build
 
 | target | what it runs |
 |---|---|
-| make layout | the array's GDS (build/gds) and picture, its extraction, the merged netlist that both configurations simulate, and the metal-only extraction of the ground bench |
+| make layout | the array's GDS (build/gds) and picture, its extraction, the merged netlist that both configurations simulate, and the metal-only extraction of the ground bench; the core's GDS, LEF (build/lef) and picture from the four leaves' GDS, and its merged extraction |
+| make core-wires | benches/core_wires.inc from the core's extraction less the leaves' own |
 | make typ | ramp and sine at typical, then the DC sweep at typical: INL, DNL, full-scale current and SFDR |
 | make post | ramp, sine and glitch on the extracted array at typical |
 | make corners | ramp and sine at the three corners, and the DC sweep with 20 mismatch seeds at each |
