@@ -29,7 +29,8 @@ TRUNK_WIDTH = 3.0
 EDGE = 2.0
 
 LAYERS = {"m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0), "via3": (49, 0),
-          "m4": (50, 0), "via4": (66, 0), "m5": (67, 0), "nwell": (31, 0)}
+          "m4": (50, 0), "via4": (66, 0), "m5": (67, 0), "nwell": (31, 0),
+          "buried": (32, 0)}
 METALS = ["m1", "m2", "m3", "m4", "m5"]
 LEF_NAMES = {"m1": "Metal1", "m2": "Metal2", "m3": "Metal3", "m4": "Metal4", "m5": "Metal5"}
 CUTS = {"via1": ("m1", "m2"), "via2": ("m2", "m3"), "via3": ("m3", "m4"), "via4": ("m4", "m5")}
@@ -259,16 +260,17 @@ for x in feeds:
     stack(x, driver_top - 0.5, "m1", "m4")
 
 # the drivers' wells bridged across the gaps
-# Every well that spans the driver's width is carried across the gaps, which leaves no PWell
-# strip under 1.8 um between drivers (NW.b1 where the deck cannot tell that both wells are vddd).
-wells = db.Region(driver.begin_shapes_rec(layer["nwell"])).merged()
-for well in wells.each():
-    span = well.bbox().to_dtype(layout.dbu)
-    if span.left > 1e-3 or span.right < DRIVER_WIDTH - 1e-3:
-        continue
-    for k in range(11):
-        box("nwell", driver_x[k] + DRIVER_WIDTH - 0.1, driver_bottom + span.bottom,
-            driver_x[k + 1] + 0.1, driver_bottom + span.top)
+# Every well and nBuLay shape that comes within 1.8 um of both sides of the driver is carried
+# across the gaps, since the 0.92 um gaps of the thermometer cells are under the 1.5 um nBuLay
+# space (NBL.b) and the 1.8 um PWell between wells that the deck cannot trace to one net (NW.b1).
+for name in ("nwell", "buried"):
+    for well in db.Region(driver.begin_shapes_rec(layer[name])).merged().each():
+        span = well.bbox().to_dtype(layout.dbu)
+        if span.left > 1.8 or span.right < DRIVER_WIDTH - 1.8:
+            continue
+        for k in range(11):
+            box(name, driver_x[k] + span.right - 0.1, driver_bottom + span.bottom,
+                driver_x[k + 1] + span.left + 0.1, driver_bottom + span.top)
 
 # array vss down both sides to the drivers' vss rail
 for strip, drop in ((array_box.left + 0.5, core_left + 2.3), (array_right - 0.5, array_right + 1.5)):
