@@ -101,7 +101,8 @@ save xdut.gate24 xdut.gate25 xdut.gate26 xdut.gate27 xdut.gate28 xdut.gate29 xdu
 save xdut.gate36 xdut.gate37 xdut.gate38 xdut.gate39 xdut.gate40 xdut.gate41 xdut.gate42 xdut.gate43 xdut.gate44 xdut.gate45 xdut.gate46 xdut.gate47
 let v50 = 0.5*vdd
 let failed = 0
-tran 2p 42n
+* The step limit is given, since ngspice otherwise caps the step at the print step.
+tran 5p 42n 0 100p
 
 * the same gate of every cell switches at the same edge, so the spread over cells is the skew
 let rise_spread = 0

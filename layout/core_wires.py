@@ -12,7 +12,8 @@ from collections import defaultdict
 
 CORE = "soaquad_core"
 INSTANCE = "xdut"
-SUPPLIES = {"vdda", "vddd", "vss", "0"}
+# The array joins vss_sense to vss through a tap, so the extraction holds the two as one net.
+SUPPLIES = {"vdda", "vddd", "vss", "vss_sense", "0"}
 SLACK = 0.5e-15
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "a": 1e-18, "u": 1e-6, "m": 1e-3}
 

@@ -20,6 +20,19 @@ The array is drawn by layout/soaquad_array.py (`make layout`, which also writes 
 
 The array's 1 mA returns to vss through the drawn metal, which drops a few mV between the unit sources and the vss pin. The bias's reference device, its copy and the cascode resistor therefore take their ground from vss_sense, a current-free line from the centroid of the array's vss grid, so the units copy iref against their own ground. The grid has a Metal2 column in 13 of its 15 track gaps and a Metal2 collector under the matrix, which keeps the remaining spread of the sources small. signoff's extractions tie every substrate tap to one ideal node and cannot show this drop, so the ground bench simulates a metal-only extraction of the array (layout/metal_extract.py: the tap contacts removed, Magic's resistance extraction) beside the C-only one at typ and slow_cold.
 
+![The drawn core: the array in the middle, the bias over it, the 12 drivers in a row under the switch row with the clk and rst_n trees below them, and the loads on the output rails at the right](doc/soaquad_core.png)
+
+The core (soaquad_core, 356.8 by 324.9 um) is drawn by layout/soaquad_core.py from the four leaves' GDS (`make layout`). It keeps the array as drawn and takes every other position from it. The 12 drivers stand in one row under the switch row, each centred under its cell, and their gate pins meet the array's gate lines through a short jog on Metal3. The cells' gate pitches differ (6.46 um in cells 0 to 3, 6.97 um in cell 4, 6.08 um in cells 5 to 11), so every jog's Metal3 runs on as a stub until it matches the longest one, which gives all 48 gate lines 4.955 um of metal. Below the drivers, the ctl lines run straight down to the bottom edge, and clk and rst_n each rise from that edge through a tree of a root bar, two half spines, four quarter spines and a branch to each driver. A quarter spine runs down past its branches, and a branch with a longer horizontal run taps it higher and climbs less, so every path from the pin to a driver is 186.73 um long, equal to within 5 nm. The bias stands over the array with one Metal3 track a net between them (vbn, vbc, vss_sense, vss and vdda), and the loads stand right of the array on its output rails, which run on under them to the right edge. The drivers' vss and vddd rails are joined between the drivers and strapped on Metal4, and the array's vss joins the drivers' vss rail on both sides, so the core has one ground. LVS of the whole core is against cells/soaquad.spice, which holds only the leaf instances; the benches add the wire loads of benches/core_wires.inc.
+
+| port | edge | metal |
+|---|---|---|
+| ctl0 to ctl47 | bottom, under their drivers in cell order (4k+3 to 4k from the left in cell k) | Metal2 |
+| clk, rst_n | bottom, at the roots of their trees | Metal4 |
+| vddd, vss | left, at the ends of the straps over the drivers' rails | Metal4 |
+| out_p, out_n | right, at the ends of the output rails | Metal4 |
+| iref | top, the vbn line beside the bias | Metal4 |
+| vdda | top, at the end of the supply trunk right of the bias | Metal5 |
+
 ## Results
 
 Every figure below is judged on the extracted array: signoff simulates the merged netlist of the drawn array (layout/merge_extracted.py) in every bench, with the bias, drivers and loads as schematics. The figures come from the CI run of `bash .ci/run` on a clean clone of commit 7e0d7ea, which ran `signoff run` on signoff/soaquad.toml and signoff/soaquad_array.toml, both with SIGNOFF PASS. Corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs) and fast_hot (ff, 1.32 V, 85 C, bcs). Linearity figures are the worst of 20 mismatch seeds at each corner, taken over both switch pairs. Transient benches are mismatch-free, and so is the model, whose parameters the sine bench of the same run took from block simulations at each corner. What the run printed is kept in doc/runs/ci.txt. A second clean-clone run on commit bd3192d, which aims the planted driver fault at the row glitch_typ (the glitch limit at typ alone) and runs pytest beside the configurations, passed with SIGNOFF PASS in 53.9 min and 265 CPU min and printed the same figures (doc/runs/ci.txt, doc/runtime.rst). The commits after it change documents, records, the reason text of glitch_typ, and how measure/ground.py starts and waits for ngspice (it now uses the sine bench's functions); the ground bench at typ and make ground then gave the same figures.
