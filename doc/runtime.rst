@@ -160,6 +160,15 @@ New rows and their cost
   extraction is made once by `make layout`, which takes 130 to 166 CPU s more
   for it.
 
+* core_skew, clock to the 48 gates of the drawn core's merged extraction
+  over four falling edges (signoff/soaquad_core.toml): 109 to 133 CPU s a
+  corner, 360 CPU s for the three (doc/runs/core_skew.txt). Its first
+  version let ngspice cap the step at the 2 ps print step and took 981 CPU s
+  at typ for skews within 0.11 ps of the present deck. The whole
+  configuration, with DRC, LVS, PEX, LEF, the three skew runs and the
+  planted fault's LVS, took 419 CPU s and 4.4 min on 2 cores
+  (doc/runs/core.txt).
+
 Cuts in this round
 ------------------
 
