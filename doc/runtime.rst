@@ -166,7 +166,7 @@ New rows and their cost
   version let ngspice cap the step at the 2 ps print step and took 981 CPU s
   at typ for skews within 0.11 ps of the present deck. The whole
   configuration, with DRC, LVS, PEX, LEF, the three skew runs and the
-  planted fault's LVS, took 419 CPU s and 4.4 min on 2 cores
+  planted fault's LVS, took 433 CPU s, 7.2 min on one core
   (doc/runs/core.txt).
 
 Cuts in this round

@@ -22,7 +22,7 @@ The array's 1 mA returns to vss through the drawn metal, which drops a few mV be
 
 ![The drawn core: the array in the middle, the bias over it, the 12 drivers in a row under the switch row with the clk and rst_n trees below them, and the loads on the output rails at the right](doc/soaquad_core.png)
 
-The core (soaquad_core, 356.8 by 324.9 um) is drawn by layout/soaquad_core.py from the four leaves' GDS (`make layout`). It keeps the array as drawn and takes every other position from it. The 12 drivers stand in one row under the switch row, each centred under its cell, and their gate pins meet the array's gate lines through a short jog on Metal3. The cells' gate pitches differ (6.46 um in cells 0 to 3, 6.97 um in cell 4, 6.08 um in cells 5 to 11), so every jog's Metal3 runs on as a stub until it matches the longest one, which gives all 48 gate lines 4.955 um of metal. Below the drivers, the ctl lines run straight down to the bottom edge, and clk and rst_n each rise from that edge through a tree of a root bar, two half spines, four quarter spines and a branch to each driver. A quarter spine runs down past its branches, and a branch with a longer horizontal run taps it higher and climbs less, so every path from the pin to a driver is 186.73 um long, equal to within 5 nm. The bias stands over the array with one Metal3 track a net between them (vbn, vbc, vss_sense, vss and vdda), and the loads stand right of the array on its output rails, which run on under them to the right edge. The drivers' vss and vddd rails are joined between the drivers and strapped on Metal4, and the array's vss joins the drivers' vss rail on both sides, so the core has one ground. LVS of the whole core is against cells/soaquad.spice, which holds only the leaf instances; the benches add the wire loads of benches/core_wires.inc. The clock-to-gate skew over the 12 cells on the core's merged extraction is 7.27, 5.79 and 7.53 ps at typ, slow_cold and fast_hot, against the 5 ps budget (doc/runs/core_skew.txt). The seven thermometer cells, which differ only in their place on the trees and their gate lines, spread by 0.12 to 0.36 ps, and the rest comes from the binary cells' own switch loads, so the row stands in signoff/pending with gate_skew.
+The core (soaquad_core, 356.8 by 324.9 um) is drawn by layout/soaquad_core.py from the four leaves' GDS (`make layout`). It keeps the array as drawn and takes every other position from it. The 12 drivers stand in one row under the switch row, each centred under its cell, and their gate pins meet the array's gate lines through a short jog on Metal3. The cells' gate pitches differ (6.46 um in cells 0 to 3, 6.97 um in cell 4, 6.08 um in cells 5 to 11), so every jog's Metal3 runs on as a stub until it matches the longest one, which gives all 48 gate lines 4.955 um of metal. Below the drivers, the ctl lines run straight down to the bottom edge, and clk and rst_n each rise from that edge through a tree of a root bar, two half spines, four quarter spines and a branch to each driver. A quarter spine runs down past its branches, and a branch with a longer horizontal run taps it higher and climbs less, so every path from the pin to a driver is 186.73 um long, equal to within 5 nm. The bias stands over the array with one Metal3 track a net between them (vbn, vbc, vss_sense, vss and vdda), and the loads stand right of the array on its output rails, which run on under them to the right edge. The drivers' vss and vddd rails are joined between the drivers and strapped on Metal4, and the array's vss joins the drivers' vss rail on both sides, so the core has one ground. LVS of the whole core is against cells/soaquad.spice, which holds only the leaf instances; the benches add the wire loads of benches/core_wires.inc. The clock-to-gate skew over the 12 cells on the core's merged extraction is 7.21, 5.94 and 7.53 ps at typ, slow_cold and fast_hot, against the 5 ps budget (doc/runs/core_skew.txt). The seven thermometer cells, which differ only in their place on the trees and their gate lines, spread by 0.08 to 0.42 ps, and the rest comes from the binary cells' own switch loads, so the row stands in signoff/pending with gate_skew.
 
 | port | edge | metal |
 |---|---|---|
