@@ -184,14 +184,14 @@ for gate, (xd, xa) in jogs.items():
 # branch to each driver. The quarter spine runs down past its branches and each branch climbs
 # back to its driver on Metal2, so a branch with a long horizontal run taps the spine higher
 # and loses as much vertical run: every path from the root pin to a driver has one length.
-def tree_plan(xs, base):
+def tree_plan(xs):
     quarters = [list(range(3 * q, 3 * q + 3)) for q in range(4)]
     quarter_x = [grid((xs[q[0]] + xs[q[-1]]) / 2) for q in quarters]
     half_x = [grid((quarter_x[2 * h] + quarter_x[2 * h + 1]) / 2) for h in range(2)]
     root_x = grid((half_x[0] + half_x[1]) / 2)
     runs = [abs(half_x[k // 6] - root_x) + abs(quarter_x[k // 3] - half_x[k // 6]) + abs(xs[k] - quarter_x[k // 3])
             for k in range(12)]
-    taps = [grid(base + (run - min(runs)) / 2) for run in runs]
+    taps = [grid((run - min(runs)) / 2) for run in runs]
     # branches of one quarter within a track of each other share one bar at their mean
     for q in quarters:
         for a in q:
@@ -229,8 +229,8 @@ def draw_tree(plan, bottom, port):
     return lengths
 
 
-reset_plan = tree_plan([x + DRIVER_PINS["rst_n"][0] for x in driver_x], 0.0)
-clock_plan = tree_plan([x + DRIVER_PINS["clk"][0] for x in driver_x], 0.0)
+reset_plan = tree_plan([x + DRIVER_PINS["rst_n"][0] for x in driver_x])
+clock_plan = tree_plan([x + DRIVER_PINS["clk"][0] for x in driver_x])
 reset_height = reset_plan["root_bar"]
 clock_height = clock_plan["root_bar"]
 core_bottom = grid(driver_bottom - 1.5 - clock_height - 1.5 - reset_height - 1.5)
