@@ -419,3 +419,13 @@ the line, so the Via2 landed at y = 9.6 um instead of on the line at 15.9 um.
 The same LVS run found the 12 cascode gates on a net of their own and the
 bias's vbc without them. The via now takes the y of the label, which sits on
 the line.
+
+Driver gaps under the nBuLay space
+----------------------------------
+
+With the drawn driver in place, DRC of the core found six NBL.b errors (nBuLay
+space 1.5 um) in the 0.92 um gaps between the thermometer cells' drivers. The
+driver's nBuLay shapes over its ntap rails end 0.06 um inside its sides, so
+two neighbours' shapes stood about 1 um apart. The core script now carries
+every well and nBuLay shape that comes within 1.8 um of both sides of the
+driver across each gap, and the core's DRC passes.
