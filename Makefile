@@ -13,7 +13,7 @@ STIMULI  := benches/stimulus/ramp.inc benches/stimulus/sine.inc benches/stimulus
             benches/stimulus/model_steps.inc
 DECODER  := build/soaquad_decoder.vvp
 
-.PHONY: all build layout post typ corners glitch handover driver cosim linearity model model-check decoder flow datasheet noise crossed clock-stop ground test stimulus clean
+.PHONY: all build layout core-wires post typ corners glitch handover driver cosim linearity model model-check decoder flow datasheet noise crossed clock-stop ground test stimulus clean
 
 all: build
 
@@ -28,10 +28,13 @@ $(DECODER): rtl/soaquad_decoder.sv benches/soaquad_decoder_cosim.v
 # PYTHON_EXE must have the klayout module.
 EXTRACTED := build/extracted/soaquad_array_merged.spice
 METAL     := build/extracted/soaquad_array_metal.spice
+CORE      := build/gds/soaquad_core.gds
+CORE_EXTRACTED := build/extracted/soaquad_core_merged.spice
+CORE_LEAVES := build/gds/soaquad_array.gds build/gds/soaquad_driver.gds build/gds/soaquad_bias.gds build/gds/soaquad_load.gds
 
 DRIVER    := build/extracted/soaquad_driver_merged.spice
 
-layout: $(EXTRACTED) $(METAL) $(DRIVER) build/extracted/soaquad_bias_merged.spice build/gds/soaquad_load.gds
+layout: $(EXTRACTED) $(METAL) $(DRIVER) build/extracted/soaquad_bias_merged.spice $(CORE_EXTRACTED)
 
 build/gds/soaquad_array.gds: layout/soaquad_array.py
 	$(PYTHON_EXE) layout/soaquad_array.py $@ doc/soaquad_array.png
@@ -49,6 +52,9 @@ build/extracted/soaquad_bias_merged.spice: build/extracted/soaquad_bias.spice la
 
 build/gds/soaquad_load.gds: layout/soaquad_load.py
 	$(PYTHON_EXE) layout/soaquad_load.py $@ doc/soaquad_load.png
+
+build/extracted/soaquad_load.spice: build/gds/soaquad_load.gds cells/soaquad_load.spice
+	$(SIGNOFF) extract signoff/soaquad_load.toml soaquad_load
 
 build/extracted/soaquad_array.spice: build/gds/soaquad_array.gds cells/soaquad_array.spice
 	$(SIGNOFF) extract signoff/soaquad_array.toml soaquad_array -D ext=
@@ -70,6 +76,24 @@ $(DRIVER): build/extracted/soaquad_driver.spice layout/merge_extracted.py
 # again on its flat GDS without the tap contacts (about 3 min of one core).
 $(METAL): build/gds/soaquad_array.gds cells/soaquad_array.spice layout/metal_extract.py layout/soaquad_array_rc.toml
 	$(PYTHON_EXE) layout/metal_extract.py build/gds/soaquad_array.gds cells/soaquad_array.spice $@
+
+# The core: the four leaves' GDS placed and wired, with its LEF and picture, and its extraction
+# merged as the array's is. The wire loads of the benches are read from Magic's netlist of the
+# core (make core-wires; the file is committed).
+$(CORE): layout/soaquad_core.py $(CORE_LEAVES)
+	$(PYTHON_EXE) layout/soaquad_core.py $(CORE_LEAVES) $@ build/lef/soaquad_core.lef doc/soaquad_core.png
+
+build/extracted/soaquad_core.spice: $(CORE) cells/soaquad.spice
+	$(SIGNOFF) extract signoff/soaquad_core.toml soaquad_core -D ext=
+
+$(CORE_EXTRACTED): build/extracted/soaquad_core.spice layout/merge_extracted.py
+	$(PYTHON) layout/merge_extracted.py $< $@
+
+core-wires: benches/core_wires.inc
+
+benches/core_wires.inc: layout/core_wires.py cells/soaquad.spice build/extracted/soaquad_core.spice
+	$(PYTHON) layout/core_wires.py cells/soaquad.spice build/extracted/soaquad_core.spice build/extracted/soaquad_array.spice \
+	  build/extracted/soaquad_driver.spice build/extracted/soaquad_bias.spice build/extracted/soaquad_load.spice $@
 
 # The stimulus files are committed, and remade here whenever their generator changes.
 stimulus: $(STIMULI)

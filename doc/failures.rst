@@ -444,3 +444,34 @@ sensing differ from gate to gate, and so do their loads. Not fixed yet. The next
 layout should stand each master and its holds under its own stage, so that every
 gate and master net is short and drawn alike, and then size clk_inv for what is
 left on clkd.
+
+Core output rails short of the array's
+--------------------------------------
+
+The first core drawing extended out_p and out_n to the loads from 1 um inside
+the array's outline (x = 310.68 um), but the array's Metal4 rails end at
+308.08 um. The loads then sat on rails of their own, and LVS of the core
+(signoff's lvs on the core with a driver of ports only, before the drawn
+driver existed) found out_p and out_n each without the 24 switch drains. The
+extension now starts 1 um inside each rail's own end, read from the Metal4
+shape under the array's label.
+
+Core vbc via beside the line
+----------------------------
+
+The vbc route took the centre of the bounding box of the array's Metal2 vbc
+shape, and that shape includes the cascode gate straps that hang down from
+the line, so the Via2 landed at y = 9.6 um instead of on the line at 15.9 um.
+The same LVS run found the 12 cascode gates on a net of their own and the
+bias's vbc without them. The via now takes the y of the label, which sits on
+the line.
+
+Driver gaps under the nBuLay space
+----------------------------------
+
+With the drawn driver in place, DRC of the core found six NBL.b errors (nBuLay
+space 1.5 um) in the 0.92 um gaps between the thermometer cells' drivers. The
+driver's nBuLay shapes over its ntap rails end 0.06 um inside its sides, so
+two neighbours' shapes stood about 1 um apart. The core script now carries
+every well and nBuLay shape that comes within 1.8 um of both sides of the
+driver across each gap, and the core's DRC passes.

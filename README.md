@@ -22,6 +22,19 @@ The driver is drawn by layout/soaquad_driver.py as one cell of 24.0 by 43.74 um,
 
 The array's 1 mA returns to vss through the drawn metal, which drops a few mV between the unit sources and the vss pin. The bias's reference device, its copy and the cascode resistor therefore take their ground from vss_sense, a current-free line from the centroid of the array's vss grid, so the units copy iref against their own ground. The grid has a Metal2 column in 13 of its 15 track gaps and a Metal2 collector under the matrix, which keeps the remaining spread of the sources small. signoff's extractions tie every substrate tap to one ideal node and cannot show this drop, so the ground bench simulates a metal-only extraction of the array (layout/metal_extract.py: the tap contacts removed, Magic's resistance extraction) beside the C-only one at typ and slow_cold.
 
+![The drawn core: the array in the middle, the bias over it, the 12 drivers in a row under the switch row with the clk and rst_n trees below them, and the loads on the output rails at the right](doc/soaquad_core.png)
+
+The core (soaquad_core, 356.8 by 324.9 um) is drawn by layout/soaquad_core.py from the four leaves' GDS (`make layout`). It keeps the array as drawn and takes every other position from it. The 12 drivers stand in one row under the switch row, each centred under its cell, and their gate pins meet the array's gate lines through a short jog on Metal3. The cells' gate pitches differ (6.46 um in cells 0 to 3, 6.97 um in cell 4, 6.08 um in cells 5 to 11), so every jog's Metal3 runs on as a stub until it matches the longest one, which gives all 48 gate lines 4.955 um of metal. Below the drivers, the ctl lines run straight down to the bottom edge, and clk and rst_n each rise from that edge through a tree of a root bar, two half spines, four quarter spines and a branch to each driver. A quarter spine runs down past its branches, and a branch with a longer horizontal run taps it higher and climbs less, so every path from the pin to a driver is 186.73 um long, equal to within 5 nm. The bias stands over the array with one Metal3 track a net between them (vbn, vbc, vss_sense, vss and vdda), and the loads stand right of the array on its output rails, which run on under them to the right edge. The drivers' vss and vddd rails are joined between the drivers and strapped on Metal4, and the array's vss joins the drivers' vss rail on both sides, so the core has one ground. LVS of the whole core is against cells/soaquad.spice, which holds only the leaf instances; the benches add the wire loads of benches/core_wires.inc. The clock-to-gate skew over the 12 cells on the core's merged extraction is 7.21, 5.94 and 7.53 ps at typ, slow_cold and fast_hot, against the 5 ps budget (doc/runs/core_skew.txt). The seven thermometer cells, which differ only in their place on the trees and their gate lines, spread by 0.08 to 0.42 ps, and the rest comes from the binary cells' own switch loads, so the row stands in signoff/pending with gate_skew.
+
+| port | edge | metal |
+|---|---|---|
+| ctl0 to ctl47 | bottom, under their drivers in cell order (4k+3 to 4k from the left in cell k) | Metal2 |
+| clk, rst_n | bottom, at the roots of their trees | Metal4 |
+| vddd, vss | left, at the ends of the straps over the drivers' rails | Metal4 |
+| out_p, out_n | right, at the ends of the output rails | Metal4 |
+| iref | top, the vbn line beside the bias | Metal4 |
+| vdda | top, at the end of the supply trunk right of the bias | Metal5 |
+
 ## Results
 
 Every figure below is judged on the extracted array: signoff simulates the merged netlist of the drawn array (layout/merge_extracted.py) in every bench, with the bias, drivers and loads as schematics. The figures come from the CI run of `bash .ci/run` on a clean clone of commit 7e0d7ea, which ran `signoff run` on signoff/soaquad.toml and signoff/soaquad_array.toml, both with SIGNOFF PASS. Corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs) and fast_hot (ff, 1.32 V, 85 C, bcs). Linearity figures are the worst of 20 mismatch seeds at each corner, taken over both switch pairs. Transient benches are mismatch-free, and so is the model, whose parameters the sine bench of the same run took from block simulations at each corner. What the run printed is kept in doc/runs/ci.txt. A second clean-clone run on commit bd3192d, which aims the planted driver fault at the row glitch_typ (the glitch limit at typ alone) and runs pytest beside the configurations, passed with SIGNOFF PASS in 53.9 min and 265 CPU min and printed the same figures (doc/runs/ci.txt, doc/runtime.rst). The commits after it change documents, records, the reason text of glitch_typ, and how measure/ground.py starts and waits for ngspice (it now uses the sine bench's functions); the ground bench at typ and make ground then gave the same figures.
@@ -103,15 +116,15 @@ A host may launch data on the same rising edge that samples it, as long as data 
 
 | folder | contents |
 |---|---|
-| cells/ | the analog blocks, one subcircuit a file: soaquad_bias, soaquad_array, soaquad_driver, soaquad_load, and the top soaquad |
-| layout/ | the klayout.db scripts of the array, the driver, the bias and the loads, the merge of an extracted netlist, and the array's metal-only extraction with its configuration |
+| cells/ | the analog blocks, one subcircuit a file: soaquad_bias, soaquad_array, soaquad_driver, soaquad_load, and the core soaquad_core, which only wires the four together and is its LVS schematic |
+| layout/ | the klayout.db scripts of the array, the driver, the bias, the loads and the core, the merge of an extracted netlist, the array's metal-only extraction with its configuration, and the generator of the core's wire loads (core_wires.py) |
 | rtl/ | soaquad_decoder.sv, its self-checking testbench (Verilator), its reset test (Icarus) and the script that runs both |
 | model/ | soaquad_model.sv, the behavioural model, its testbench behind the decoder, and the configuration of make model-check |
 | flow/ | the decoder's stock OpenROAD flow: configuration, SDC, track and routing settings, the timing script and the reader of its figures |
-| benches/ | ngspice decks: linearity and array_linearity (one DC sweep, array_sweep.inc), ramp, the transistor sine (sine_run.inc), glitch, handover, driver, clock_stop (one driver's harness in driver_load.inc), cell_stop, driver_rate, noise, bias_replica and load_match (the bias and the loads alone); the model's block simulations (model_levels.inc, model_steps.inc); the decoder's d_cosim fragment and wrapper; stimulus/ holds the data sources that measure/stimulus.py writes |
+| benches/ | ngspice decks: linearity and array_linearity (one DC sweep, array_sweep.inc), ramp, the transistor sine (sine_run.inc), glitch, handover, driver, clock_stop (one driver's harness in driver_load.inc), cell_stop, driver_rate, noise, bias_replica and load_match (the bias and the loads alone), core_skew; the wire loads of the drawn core (core_wires.inc, which whole_dac.inc includes); the model's block simulations (model_levels.inc, model_steps.inc); the decoder's d_cosim fragment and wrapper; stimulus/ holds the data sources that measure/stimulus.py writes |
 | measure/ | post steps in Python (numpy and scipy): endpoint INL and DNL, coherent-FFT SFDR, glitch area, stimulus; the sine bench with the model (model.py), the ground bench (ground.py) and the datasheet's pictures (plots.py, matplotlib) |
 | tests/ | pytest cases of the measurements; tests/cases holds the small bad input files; tests/faults holds the planted faults |
-| signoff/ | the locked limits, the configurations (the whole DAC, kind models, and the drawn array, bias and loads, kind analog) and the list of open items |
+| signoff/ | the locked limits, the configurations (the whole DAC, kind models; the drawn array, driver, bias, loads and core, kind analog) and the list of open items |
 | crossed/ | the configuration of the crossed corners, which CI does not run |
 | doc/ | datasheet, design review, design failures and run time; doc/runs keeps what the recorded runs printed |
 
@@ -126,7 +139,8 @@ make build
 
 | target | what it runs |
 |---|---|
-| make layout | the GDS (build/gds) and picture of the array and of the driver, their extractions and merged netlists, and the array's metal-only extraction for the ground bench |
+| make layout | the GDS (build/gds) and pictures of the array, the driver, the bias and the loads, their extractions (the array's, the driver's and the bias's merged), the array's metal-only extraction for the ground bench, and the core's GDS, LEF (build/lef), picture and merged extraction from the four leaves' GDS |
+| make core-wires | benches/core_wires.inc from the core's extraction less the leaves' own |
 | make typ | ramp and sine at typical, then the DC sweep at typical: INL, DNL, full-scale current and SFDR |
 | make post | ramp, sine and glitch on the extracted array at typical |
 | make corners | ramp and sine at the three corners, and the DC sweep with 20 mismatch seeds at each |
