@@ -424,7 +424,27 @@ the masters and the clock in the bottom rows and the output stages at the top, s
 their nets run the cell's height: the wiring adds 38.6 fF to clkd, about 100 fF
 before, 20 to 24 fF to each gate and 15 to 19 fF to each master. The stages are
 wired alike inside their columns, but the lines back to the masters, holds and pair
-sensing differ from gate to gate, and so do their loads. Not fixed yet. The next
-layout should stand each master and its holds under its own stage, so that every
-gate and master net is short and drawn alike, and then size clk_inv for what is
-left on clkd.
+sensing differ from gate to gate, and so do their loads. Not fixed. A second
+floorplan (commit 2119041) stood each master under its own stage in four identical
+columns, with the shared gates in a band at the bottom and their nets on tracks
+over the middle vddd rail. It cut each master's wiring to about 8.5 fF and each
+gate's to 18.3 to 18.9 fF, but the pair sensing and the busy lines now run from the
+band up to the stages, so busy_a and busy_b carry 25 to 27 fF (14 before), m_down
+24.7 fF (3.6) and rst 21.9 fF (11.6). The driver bench at typ gave 287 to 291 ps
+rising and 705 to 723 ps falling, 0.52 pJ a clock, a fall spread of 18 ps, a hold of
+200 ps and a 51 ps overlap of a pair's gates in reset, all worse than the first
+layout except the spread, so the branch went back to the first layout. clkd keeps
+about 37 fF of wiring in both. A layout that matches the gates should keep the pair
+sensing and the busy inverters next to the stages, not in the band.
+
+Column driver layout against the kit's DRC
+------------------------------------------
+
+The first GDS of the column layout passed its own spacing check of Metal2 and
+Metal3 but failed the kit's DRC in two ways. Twenty Via2s had no Metal2 under them
+(V2.c1): three gate vias were placed from the wrong origin, the m_down drops met no
+track at row D, and the idle tracks were drawn before the lines from row B's near
+pads, so they missed those vias. Three far bars and gate straps in rows A and B sat
+0.03 to 0.17 um apart (M1.b). The gate vias now take their offsets from the same
+origin, the drops end on their own jogs and the tracks are drawn last. idle_rp
+moved to the left end of row B, and the idle NOR pull-ups' far vias 0.05 um left.

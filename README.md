@@ -18,7 +18,7 @@ iref (10 µA from the bench) ─► bias (cascode NMOS mirror) ── vbn, vbc �
 
 The array is drawn by layout/soaquad_array.py (`make layout`, which also writes the picture above). The 255 units and a spare fill a 16 by 16 matrix inside a ring of dummy units. Every thermometer segment has 8 units in each quadrant, placed with point symmetry about the centre, and the binary cells sit around the centre. Each segment's bus runs to its cascode, which stands beside its quad switch, so the long bus is on the cascode's source and every common node stays short. The array is 315 by 166 um.
 
-The driver is drawn by layout/soaquad_driver.py as one cell of 24.0 by 43.04 um, which the core places 12 times under the switch row (picture in doc/soaquad_driver.png). It stands as four identical 6 um columns, one a gate, each under its gate pin with its output stage at the top and its own master right below it, so every master and gate net is short and drawn the same way in every column. The shared gates (local clock, reset inverter, m_down, the joins, the idle NORs and the busy inverters) fill a band of two rows at the bottom, and the nets between band and columns run as Metal2 tracks over the tall vddd rail between them, which every column reaches at the same places. signoff/soaquad_driver.toml signs the drawn driver off (DRC, LVS, extraction) and holds the clock-stop row on its merged extraction alone.
+The driver is drawn by layout/soaquad_driver.py as one cell of 24.0 by 43.74 um, which the core places 12 times under the switch row (picture in doc/soaquad_driver.png). Its four output stages stand as four identical 6 um columns at the top, each under its gate pin, with the same fixed wiring, and clkd reaches the four clocked pull-ups on one Metal2 track. The masters, the clock and reset gates, the holds and the pair sensing fill four rows below. signoff/soaquad_driver.toml signs the drawn driver off (DRC, LVS, extraction) and holds the clock-stop row on its merged extraction alone.
 
 The array's 1 mA returns to vss through the drawn metal, which drops a few mV between the unit sources and the vss pin. The bias's reference device, its copy and the cascode resistor therefore take their ground from vss_sense, a current-free line from the centroid of the array's vss grid, so the units copy iref against their own ground. The grid has a Metal2 column in 13 of its 15 track gaps and a Metal2 collector under the matrix, which keeps the remaining spread of the sources small. signoff's extractions tie every substrate tap to one ideal node and cannot show this drop, so the ground bench simulates a metal-only extraction of the array (layout/metal_extract.py: the tap contacts removed, Magic's resistance extraction) beside the C-only one at typ and slow_cold.
 
