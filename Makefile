@@ -91,7 +91,7 @@ $(CORE_EXTRACTED): build/extracted/soaquad_core.spice layout/merge_extracted.py
 
 core-wires: benches/core_wires.inc
 
-benches/core_wires.inc: layout/core_wires.py cells/soaquad.spice build/extracted/soaquad_core.spice
+benches/core_wires.inc: layout/core_wires.py cells/soaquad.spice build/extracted/soaquad_core.spice build/extracted/soaquad_load.spice
 	$(PYTHON) layout/core_wires.py cells/soaquad.spice build/extracted/soaquad_core.spice build/extracted/soaquad_array.spice \
 	  build/extracted/soaquad_driver.spice build/extracted/soaquad_bias.spice build/extracted/soaquad_load.spice $@
 

@@ -4,31 +4,32 @@
 import os
 import sys
 
-# Placement rule. Six device rows between four Metal1 rails (vss, vddd, vss, vddd from the
-# bottom), each row facing its rail with the devices' sources and every gate via of a row at
-# one height. The two top rows hold the four output stages as four identical 6 um columns, stage
-# k under its gate pin at x = 6k + 3, wired alike by hand. The masters and the clock and reset
-# gates fill rows A and B under the ctl, clk and rst_n pins, the holds and the pair sensing rows
-# C and D. Every other net gets one horizontal Metal2 track in each band between rows that it
-# touches, reached from its vias by vertical Metal3 lines, and a Metal3 line through each row
-# between its bands.
+# Placement rule. Four identical 6 um columns, ap, an, bp and bn from the left, each under its
+# gate pin: the output stage in the two top rows (E, F) and its master right below it (C, D),
+# drawn once by column() and placed four times. Only bn's master differs, with its wider stack,
+# its reset pull-down beside the hold and its reset cut in the band. The shared gates fill the
+# band of rows A and B at the bottom, and the nets between band and columns run as Metal2
+# tracks over the tall vddd rail between rows B and C, which every column reaches at the same
+# places. Devices face their rails; the wires are listed by hand, Metal2 across, Metal3 along.
 
 WIDTH = 24.0
-RAIL = 1.0
+COLUMN = 6.0
 SOURCE_GAP = 0.75
-FACING_GAP = {"A": 6.0, "C": 9.5, "E": 4.5}
 GAP = 0.25
-CTL_PINS = {"ctl_ap": 2.0, "ctl_an": 4.0, "ctl_bp": 6.0, "ctl_bn": 8.0, "clk": 12.0, "rst_n": 16.0}
 STAGES = ("ap", "an", "bp", "bn")
 PARTNER = {"ap": "an", "an": "ap", "bp": "bn", "bn": "bp"}
 BUSY = {"ap": "busy_b", "an": "busy_b", "bp": "busy_a", "bn": "busy_a"}
+CTL_PINS = {"ctl_ap": 2.0, "ctl_an": 4.0, "ctl_bp": 6.0, "ctl_bn": 8.0, "clk": 12.0, "rst_n": 16.0}
 
 LAYERS = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "via1": (19, 0),
           "m2": (10, 0), "via2": (29, 0), "m3": (30, 0), "nwell": (31, 0), "psd": (14, 0)}
 
-# rows from the bottom: kind, which side the rail is on, tallest finger
+# rows from the bottom: kind, side of its rail, tallest finger
 ROWS = {"A": ("nmos", "below", 2.0), "B": ("pmos", "above", 2.0), "C": ("pmos", "below", 2.0),
-        "D": ("nmos", "above", 2.0), "E": ("nmos", "below", 3.0), "F": ("pmos", "above", 4.0)}
+        "D": ("nmos", "above", 1.0), "E": ("nmos", "below", 3.0), "F": ("pmos", "above", 4.0)}
+# facing rows, the gap between them, and the rail above them with its height
+PAIRS = (("A", "B", 8.86, "vddd", 4.02), ("C", "D", 3.0, "vss", 1.0), ("E", "F", 5.0, "vddd", 1.24))
+TRACK_PITCH = 0.42
 
 
 def fail(message):
@@ -51,6 +52,7 @@ layout.dbu = 0.001
 top = layout.create_cell("soaquad_driver")
 layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
 pcells = {}
+wires = []  # (metal, x1, y1, x2, y2, net), checked for spacing before writing
 
 
 def box(name, x1, y1, x2, y2):
@@ -61,16 +63,14 @@ def label(name, metal, x, y):
     top.shapes(layout.layer(LAYERS[metal][0], 25)).insert(db.DText(name, db.DTrans(db.DVector(x, y))))
 
 
-# row geometry: the source edge of each row's active, and the rails
-source_y, rails, y = {}, [("vss", 0.0)], RAIL + SOURCE_GAP
-for below, above in (("A", "B"), ("C", "D"), ("E", "F")):
+# row geometry
+source_y, rails, y = {}, [("vss", 0.0, 1.0)], 1.0 + SOURCE_GAP
+for below, above, facing, rail_net, rail_height in PAIRS:
     source_y[below] = y
-    source_y[above] = y + ROWS[below][2] + ROWS[above][2] + FACING_GAP[below]
-    rail_y = source_y[above] + SOURCE_GAP
-    rails.append(("vddd" if ROWS[above][0] == "pmos" else "vss", rail_y))
-    y = rail_y + RAIL + SOURCE_GAP
-# the top tap keeps its well 0.24 um inside the edge, so the top rail is 0.24 um taller
-HEIGHT = rails[-1][1] + RAIL + 0.24
+    source_y[above] = y + ROWS[below][2] + ROWS[above][2] + facing
+    rails.append((rail_net, source_y[above] + SOURCE_GAP, rail_height))
+    y = rails[-1][1] + rail_height + SOURCE_GAP
+HEIGHT = rails[-1][1] + rails[-1][2]
 
 
 def to_y(row, u):
@@ -78,121 +78,113 @@ def to_y(row, u):
     return source_y[row] + u if ROWS[row][1] == "below" else source_y[row] - u
 
 
-def row_box(row, name, x1, u1, x2, u2):
-    box(name, x1, to_y(row, u1), x2, to_y(row, u2))
+def level(row, kind):
+    tallest = ROWS[row][2]
+    return round(to_y(row, {"near": -0.35, "gate": tallest + 0.38, "far": tallest + 0.95}[kind]), 3)
 
 
-# devices: name, row, x, width, length, fingers, gate, net at the rail side, net at the far side
-# Widths and lengths are the schematic's. The finger counts follow the rows instead of the
-# schematic's ng (LVS compares total W): a device whose rail-side net is not the rail has an even
-# count, so its via there sits on a stripe of its own, clear of the gate and far-side vias, unless
-# that net is joined in Metal1 or its via is placed by hand (the joins).
-DEVICES = [
-    ("m_clk_n", "A", 0.55, 1, 0.13, 1, "clkd", "vss", "m_down"),
-    ("m_ap_ctl_n", "A", 1.85, 1, 0.13, 2, "ctl_ap", "m_down", "m_ap"),
-    ("m_an_ctl_n", "A", 3.85, 1, 0.13, 2, "ctl_an", "m_down", "m_an"),
-    ("m_bp_ctl_n", "A", 5.85, 1, 0.13, 2, "ctl_bp", "m_down", "m_bp"),
-    ("m_bn_ctl_n", "A", 7.85, 1, 0.13, 2, "ctl_bn", "m_down", "m_bn"),
-    ("clk_inv_n", "A", 9.42, 2, 0.13, 1, "clkb", "vss", "clkd"),
-    ("clk_nand_n2", "A", 10.48, 1, 0.13, 1, "rst_n", "vss", "clk_stack"),
-    ("clk_nand_n1", "A", 11.85, 1, 0.13, 2, "clk", "clkb", "clk_stack"),
-    ("rst_inv_n", "A", 15.85, 0.5, 0.13, 1, "rst_n", "vss", "rst"),
-    ("m_bn_rst", "A", 17.00, 1, 0.13, 1, "rst", "vss", "m_bn"),
+# tracks over the middle rail, from row B up, and in the band between rows A and B
+RAIL_TRACKS = ["ctl_bp", "busy_a", "busy_b", "down", "ctl_an", "reset", "m_down", "clkd", "ctl_ap_bn"]
+# band tracks, the lower group for row A's pads and the upper group for row B's
+LOWER = ["clkd", "clk", "rst_n", "rst", "idle_a", "idle_b", "clkb"]
+UPPER = ["clk", "clkb", "rst_n", "rst", "idle_top", "idle_a_mid"]
+RAIL_Y = {name: round(rails[1][1] + 0.33 + TRACK_PITCH * i, 3) for i, name in enumerate(RAIL_TRACKS)}
+LOWER_Y = {name: round(level("A", "far") + 0.72 + TRACK_PITCH * i, 3) for i, name in enumerate(LOWER)}
+UPPER_Y = {name: round(max(LOWER_Y.values()) + 2 * TRACK_PITCH + TRACK_PITCH * i, 3) for i, name in enumerate(UPPER)}
+UPPER_Y["idle_b_mid"] = UPPER_Y["idle_a_mid"]
+if max(UPPER_Y.values()) > level("B", "far") - 0.72:
+    fail("band tracks do not fit between rows A and B")
+if max(RAIL_Y.values()) > level("C", "near") - 0.72:
+    fail("rail tracks do not fit between rows B and C")
 
-    ("m_ap_ctl_p", "B", 1.85, 2, 0.13, 2, "ctl_ap", "m_ap_up", "m_ap"),
-    ("m_an_ctl_p", "B", 3.85, 2, 0.13, 2, "ctl_an", "m_an_up", "m_an"),
-    ("m_bp_ctl_p", "B", 5.85, 2, 0.13, 2, "ctl_bp", "m_bp_up", "m_bp"),
-    ("m_bn_ctl_p", "B", 7.85, 3.3, 0.13, 2, "ctl_bn", "m_bn_mid", "m_bn"),
-    ("m_bn_cut", "B", 9.42, 3.3, 0.13, 2, "rst", "m_bn_mid", "m_bn_up"),
-    ("clk_nand_p1", "B", 11.85, 1, 0.13, 1, "clk", "vddd", "clkb"),
-    ("clk_nand_p2", "B", 12.91, 1, 0.13, 1, "rst_n", "vddd", "clkb"),
-    ("clk_inv_p", "B", 13.97, 4, 0.13, 2, "clkb", "vddd", "clkd"),
-    ("rst_inv_p", "B", 15.85, 1, 0.13, 1, "rst_n", "vddd", "rst"),
-    ("m_ap_rst", "B", 16.91, 2, 0.13, 1, "rst_n", "vddd", "m_ap"),
-    ("m_an_rst", "B", 17.97, 2, 0.13, 1, "rst_n", "vddd", "m_an"),
-    ("m_bp_rst", "B", 19.03, 2, 0.13, 1, "rst_n", "vddd", "m_bp"),
 
-    ("m_ap_hold_p", "C", 0.55, 0.3, 0.13, 1, "gate_ap", "vddd", "m_ap_up"),
-    ("m_ap_clk", "C", 1.61, 2, 0.13, 1, "clkd", "vddd", "m_ap_up"),
-    ("m_an_hold_p", "C", 2.67, 0.3, 0.13, 1, "gate_an", "vddd", "m_an_up"),
-    ("m_an_clk", "C", 3.73, 2, 0.13, 1, "clkd", "vddd", "m_an_up"),
-    ("m_bp_hold_p", "C", 4.79, 0.3, 0.13, 1, "gate_bp", "vddd", "m_bp_up"),
-    ("m_bp_clk", "C", 5.85, 2, 0.13, 1, "clkd", "vddd", "m_bp_up"),
-    ("m_bn_hold_p", "C", 6.91, 0.3, 0.13, 1, "gate_bn", "vddd", "m_bn_up"),
-    ("m_bn_clk", "C", 7.97, 3.3, 0.13, 2, "clkd", "vddd", "m_bn_up"),
-    ("idle_a_p2", "C", 9.54, 0.6, 0.13, 2, "gate_an", "idle_a_mid", "idle_a"),
-    ("idle_a_p1", "C", 11.11, 0.6, 0.13, 2, "gate_ap", "idle_a_mid", "idle_top"),
-    ("idle_rp", "C", 12.68, 1.2, 0.13, 1, "rst", "vddd", "idle_top"),
-    ("idle_b_p1", "C", 14.80, 0.6, 0.13, 2, "gate_bp", "idle_b_mid", "idle_top"),
-    ("idle_b_p2", "C", 16.37, 0.6, 0.13, 2, "gate_bn", "idle_b_mid", "idle_b"),
-    ("busy_a_p", "C", 17.94, 4, 0.13, 2, "idle_a", "vddd", "busy_a"),
-    ("busy_b_p", "C", 19.51, 4, 0.13, 2, "idle_b", "vddd", "busy_b"),
-
-    # the pair sensing's nmos under their pmos, so each column carries one net
-    ("m_ap_hold_n", "D", 0.55, 0.15, 1.0, 1, "gate_ap", "vss", "m_ap"),
-    ("m_an_hold_n", "D", 2.67, 0.15, 1.0, 1, "gate_an", "vss", "m_an"),
-    ("m_bp_hold_n", "D", 4.79, 0.15, 1.0, 1, "gate_bp", "vss", "m_bp"),
-    ("m_bn_hold_n", "D", 6.91, 0.15, 1.0, 1, "gate_bn", "vss", "m_bn"),
-    ("idle_a_n2", "D", 9.54, 0.3, 0.13, 1, "gate_an", "vss", "idle_a"),
-    ("idle_a_n1", "D", 11.11, 0.3, 0.13, 1, "gate_ap", "vss", "idle_a"),
-    ("idle_a_rn", "D", 12.68, 1, 0.13, 1, "rst", "vss", "idle_a"),
-    ("idle_b_rn", "D", 13.74, 1, 0.13, 1, "rst", "vss", "idle_b"),
-    ("idle_b_n1", "D", 14.80, 0.3, 0.13, 1, "gate_bp", "vss", "idle_b"),
-    ("idle_b_n2", "D", 16.37, 0.3, 0.13, 1, "gate_bn", "vss", "idle_b"),
-    ("busy_a_n", "D", 17.94, 2, 0.13, 1, "idle_a", "vss", "busy_a"),
-    ("busy_b_n", "D", 19.51, 2, 0.13, 1, "idle_b", "vss", "busy_b"),
-    ("join_a", "D", 20.67, 0.3, 0.13, 1, "clkd", "down_ap", "down_an"),
-    ("join_b", "D", 22.20, 0.3, 0.13, 1, "clkd", "down_bp", "down_bn"),
-]
-
-# output stages: the same devices at the same place in each 6 um column
-for k, stage in enumerate(STAGES):
-    x = 6.0 * k
-    DEVICES += [
-        (f"down_data_{stage}", "E", x + 0.55, 5, 0.13, 2, f"m_{stage}", "vss", f"down_{stage}"),
-        (f"down_partner_{stage}", "E", x + 2.12, 6, 0.13, 2, f"gate_{PARTNER[stage]}", f"down_{stage}", f"gate_{stage}"),
-        (f"down_busy_{stage}", "E", x + 3.69, 5, 0.13, 2, BUSY[stage], f"down_{stage}", f"gate_{stage}"),
-        (f"up_data_{stage}", "F", x + 0.55, 16, 0.13, 4, f"m_{stage}", "vddd", f"up_{stage}"),
-        (f"keep_{stage}", "F", x + 3.30, 4, 0.13, 1, BUSY[stage], f"up_{stage}", f"gate_{stage}"),
-        (f"up_clock_{stage}", "F", x + 4.36, 8, 0.13, 2, "clkd", f"up_{stage}", f"gate_{stage}"),
+# devices: name, row, x, width, length, fingers, gate, net at the rail side, net at the far side, options
+# Widths and lengths are the schematic's, finger counts follow the rows (LVS compares total W).
+# Options: join (bars joined in Metal1 with the device before), bare (no via), gate_at, near_at
+# and far_at (via places from the device's origin).
+def column(k, stage):
+    x = COLUMN * k
+    master, gate, partner, busy = f"m_{stage}", f"gate_{stage}", f"gate_{PARTNER[stage]}", BUSY[stage]
+    down, up, ctl = f"down_{stage}", f"up_{stage}", f"ctl_{stage}"
+    stack = 3.3 if stage == "bn" else 2.0
+    devices = [
+        # output stage
+        (f"down_data_{stage}", "E", x + 0.55, 5, 0.13, 2, master, "vss", down, {}),
+        (f"down_partner_{stage}", "E", x + 2.12, 6, 0.13, 2, partner, down, gate, {"bare": {"near", "far"}}),
+        (f"down_busy_{stage}", "E", x + 3.69, 5, 0.13, 2, busy, down, gate,
+         {"join": {"near", "far"}, "far_at": -0.69, "gate_at": -0.39}),
+        (f"up_data_{stage}", "F", x + 0.55, 16, 0.13, 4, master, "vddd", up, {"far_at": 1.2}),
+        (f"keep_{stage}", "F", x + 3.30, 4, 0.13, 1, busy, up, gate, {"bare": {"near"}, "far_at": -0.3}),
+        (f"up_clock_{stage}", "F", x + 4.36, 8, 0.13, 2, "clkd", up, gate, {"join": {"near", "far"}, "bare": {"far"}}),
+        # master pull-downs
+        (f"m_{stage}_ctl_n", "D", x + 1.0, 1, 0.13, 2, ctl, "m_down", master, {"far_at": -0.3}),
+        (f"m_{stage}_hold_n", "D", x + 2.57, 0.15, 1.0, 1, gate, "vss", master,
+         {"join": {"far"}, "bare": {"far"}, "gate_at": 0.28}),
     ]
+    if stage == "bn":
+        devices += [
+            (f"m_{stage}_rst", "D", x + 4.56, 1, 0.13, 1, "rst", "vss", master, {"join": {"far"}, "bare": {"far"}, "gate_at": 0.05}),
+            (f"m_{stage}_ctl_p", "C", x + 1.0, stack, 0.13, 2, ctl, master, "m_bn_mid", {"near_at": -0.3, "far_at": 1.05}),
+            (f"m_{stage}_hold_p", "C", x + 2.85, 0.3, 0.13, 1, gate, "vddd", f"m_{stage}_up", {"bare": {"far"}}),
+            (f"m_{stage}_clk", "C", x + 3.91, stack, 0.13, 2, "clkd", "vddd", f"m_{stage}_up",
+             {"join": {"far"}, "far_at": 1.35}),
+        ]
+    else:
+        devices += [
+            (f"m_{stage}_ctl_p", "C", x + 1.0, stack, 0.13, 2, ctl, master, f"m_{stage}_up",
+             {"near_at": -0.3, "bare": {"far"}}),
+            (f"m_{stage}_hold_p", "C", x + 2.85, 0.3, 0.13, 1, gate, "vddd", f"m_{stage}_up",
+             {"join": {"far"}, "bare": {"far"}}),
+            (f"m_{stage}_clk", "C", x + 3.91, stack, 0.13, 1, "clkd", "vddd", f"m_{stage}_up",
+             {"join": {"far"}, "bare": {"far"}}),
+            (f"m_{stage}_rst", "C", x + 4.97, 2, 0.13, 1, "rst_n", "vddd", master, {}),
+        ]
+    return devices
 
-# bars joined in Metal1 with the device listed before, and vias moved or left out (x from the device's origin)
-JOIN_FAR = {"clk_nand_n1", "clk_nand_p2", "m_ap_clk", "m_an_clk", "m_bp_clk", "m_bn_clk",
-            "idle_rp", "idle_b_p1", "idle_a_n1", "idle_a_rn", "idle_b_n1", "idle_b_n2"}
-JOIN_NEAR = {"m_an_ctl_n", "m_bp_ctl_n", "m_bn_ctl_n", "m_bn_cut", "idle_a_p1", "idle_b_p2"}
-NO_VIA = {("m_an_ctl_n", "near"), ("m_bp_ctl_n", "near"), ("m_bn_ctl_n", "near"), ("m_bn_cut", "near"),
-          ("clk_nand_n1", "far"), ("m_ap_hold_p", "far"), ("m_an_hold_p", "far"), ("m_bp_hold_p", "far"),
-          ("m_bn_hold_p", "far"), ("idle_a_p2", "near"), ("idle_a_p1", "near"), ("idle_a_p1", "far"),
-          ("idle_rp", "far"), ("idle_b_p1", "near"), ("idle_b_p2", "near"), ("idle_a_n1", "far"),
-          ("idle_a_rn", "far"), ("idle_b_n1", "far"), ("idle_b_rn", "far"), ("clk_nand_p1", "far"),
-          ("m_bn_ctl_p", "near"), ("clk_nand_n2", "far"), ("idle_b_p1", "far")}
-VIA_AT = {(f"m_{stage}_hold_n", "far"): 0.68 for stage in STAGES}
-GATE_AT = {}
-VIA_AT.update({("join_a", "near"): 0.15, ("join_b", "near"): 0.15})
+
+DEVICES = [device for k, stage in enumerate(STAGES) for device in column(k, stage)]
+
+# the band: the idle NORs' inputs sit under their gate lines, the rest between the lines
 for k, stage in enumerate(STAGES):
-    JOIN_FAR |= {f"down_busy_{stage}", f"up_clock_{stage}"}
-    JOIN_NEAR |= {f"down_busy_{stage}", f"up_clock_{stage}"}
-    NO_VIA |= {(f"down_partner_{stage}", "near"), (f"down_partner_{stage}", "far"),
-               (f"keep_{stage}", "near"), (f"up_clock_{stage}", "far")}
-    VIA_AT[(f"down_busy_{stage}", "far")] = 3.0 - 3.69
-    VIA_AT[(f"keep_{stage}", "far")] = 3.0 - 3.30
-    VIA_AT[(f"up_data_{stage}", "far")] = 1.2
-    # down_busy's gate via moves under keep's, which carries the same net
-    GATE_AT[f"down_busy_{stage}"] = 3.45 - 3.69
+    x = COLUMN * k + 2.85
+    nor, index = ("a" if k < 2 else "b"), ("1" if k % 2 == 0 else "2")
+    near = "idle_top" if index == "1" else f"idle_{nor}"
+    DEVICES.append((f"idle_{nor}_p{index}", "B", x, 0.6, 0.13, 1, f"gate_{stage}", near, f"idle_{nor}_mid",
+                    {"near_at": 0.15, "far_at": -0.30}))
+    DEVICES.append((f"idle_{nor}_n{index}", "A", x, 0.3, 0.13, 1, f"gate_{stage}", "vss", f"idle_{nor}", {}))
+DEVICES += [
+    ("m_clk_n", "A", 0.3, 1, 0.13, 1, "clkd", "vss", "m_down", {"far_at": 0.66}),
+    ("busy_a_n", "A", 4.45, 2, 0.13, 1, "idle_a", "vss", "busy_a", {}),
+    ("idle_a_rn", "A", 6.5, 1, 0.13, 1, "rst", "vss", "idle_a", {}),
+    ("join_a", "A", 9.91, 0.3, 0.13, 1, "clkd", "down_ap", "down_an", {"near_at": 0.6, "far_at": 1.14}),
+    ("rst_inv_n", "A", 12.3, 0.5, 0.13, 1, "rst_n", "vss", "rst", {}),
+    ("clk_inv_n", "A", 13.4, 2, 0.13, 1, "clkb", "vss", "clkd", {}),
+    ("busy_b_n", "A", 16.45, 2, 0.13, 1, "idle_b", "vss", "busy_b", {}),
+    ("clk_nand_n2", "A", 17.51, 1, 0.13, 1, "rst_n", "vss", "clk_stack", {"bare": {"far"}}),
+    ("clk_nand_n1", "A", 18.57, 1, 0.13, 1, "clk", "clkb", "clk_stack", {"join": {"far"}, "bare": {"far"}, "near_at": -0.32}),
+    ("idle_b_rn", "A", 19.63, 1, 0.13, 1, "rst", "vss", "idle_b", {}),
+    ("join_b", "A", 21.91, 0.3, 0.13, 1, "clkd", "down_bp", "down_bn", {"near_at": 0.6, "far_at": 1.14}),
+
+    ("idle_rp", "B", 0.3, 1.2, 0.13, 1, "rst", "vddd", "idle_top", {"far_at": 1.15}),
+    ("busy_a_p", "B", 4.45, 4, 0.13, 2, "idle_a", "vddd", "busy_a", {}),
+    ("rst_inv_p", "B", 6.5, 1, 0.13, 1, "rst_n", "vddd", "rst", {}),
+    ("clk_nand_p1", "B", 9.91, 1, 0.13, 1, "clk", "vddd", "clkb", {"bare": {"far"}}),
+    ("clk_nand_p2", "B", 11.36, 1, 0.13, 1, "rst_n", "vddd", "clkb", {"join": {"far"}, "far_at": 1.09}),
+    ("clk_inv_p", "B", 13.2, 4, 0.13, 2, "clkb", "vddd", "clkd", {"far_at": 0.86}),
+    ("busy_b_p", "B", 16.45, 4, 0.13, 2, "idle_b", "vddd", "busy_b", {}),
+    ("m_bn_cut", "B", 18.02, 3.3, 0.13, 2, "rst", "m_bn_up", "m_bn_mid", {"near_at": 1.13}),
+]
 
 
 def pcell(kind, width, length, fingers):
     key = (kind, width, length, fingers)
     if key not in pcells:
         cell = layout.create_cell(kind, "SG13_dev", {"w": f"{width:g}u", "l": f"{length:g}u", "ng": fingers})
-        m1 = layout.layer(8, 0)
-        stripes = sorted({round(shape.dbbox().left, 3) for shape in cell.shapes(m1).each()})
-        activ = db.DBox()
-        for shape in cell.shapes(layout.layer(1, 0)).each():
+        stripes = sorted({round(shape.dbbox().left, 3) for shape in cell.shapes(layer["m1"]).each()})
+        activ, poly = db.DBox(), db.DBox()
+        for shape in cell.shapes(layer["activ"]).each():
             activ += shape.dbbox()
-        poly = db.DBox()
-        for shape in cell.shapes(layout.layer(5, 0)).each():
+        for shape in cell.shapes(layer["poly"]).each():
             poly += shape.dbbox()
         if len(stripes) != fingers + 1:
             fail(f"{kind} {width}u/{length}u ng={fingers}: {len(stripes)} Metal1 stripes")
@@ -200,26 +192,21 @@ def pcell(kind, width, length, fingers):
     return pcells[key]
 
 
-def fingers_of(cell):
-    return [shape.dbbox() for shape in cell.shapes(layout.layer(5, 0)).each()]
+pads = {}  # (device, terminal) -> (net, x, y)
 
 
-pad_shapes = []
-pads = {}  # net -> list of (x, y) of its Metal1-Metal2 vias
-
-
-def add_pad(net, row, x, u, outward):
+def add_pad(net, row, x, u, outward, key):
     """a Metal1-Metal2 via; its Metal2 reaches 0.41 um towards outward u to make the minimum area"""
     y = to_y(row, u)
     box("via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
     box("m1", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
-    pads.setdefault(net, []).append((round(x, 3), round(y, 3)))
     ends = to_y(row, u - 0.15 * outward), to_y(row, u + 0.41 * outward)
-    pad_shapes.append((x - 0.13, min(ends), x + 0.13, max(ends), net))
+    wires.append(("m2", x - 0.13, min(ends), x + 0.13, max(ends), net))
+    pads[key] = (net, round(x, 3), round(y, 3))
 
 
 previous = {}
-for name, row, x0, width, length, fingers, gate, near, far in DEVICES:
+for name, row, x0, width, length, fingers, gate, near, far, options in sorted(DEVICES, key=lambda d: (d[1], d[2])):
     kind, side, tallest = ROWS[row]
     cell, stripes, activ, poly = pcell(kind, width, length, fingers)
     finger = activ.height()
@@ -230,55 +217,57 @@ for name, row, x0, width, length, fingers, gate, near, far in DEVICES:
     top.insert(db.DCellInstArray(cell.cell_index(), trans))
     if finger > tallest + 1e-6:
         fail(f"{name}: {finger} um fingers in row {row} of {tallest} um")
-    on_rail = near in ("vss", "vddd")
-    if not on_rail and fingers % 2 and (name, "near") not in NO_VIA | set(VIA_AT):
-        fail(f"{name}: an odd finger count off the rail needs its via placed")
     if row in previous and x0 < previous[row][3] + GAP - 1e-6:
         fail(f"{name}: closer than {GAP} um to {previous[row][0]}")
+    joined, bare = options.get("join", set()), options.get("bare", set())
+    on_rail = near in ("vss", "vddd")
+    if not on_rail and fingers % 2 and "near" not in bare and "near_at" not in options:
+        fail(f"{name}: an odd finger count off the rail needs its via placed")
     xs = [x0 + s for s in stripes]
     near_xs, far_xs = xs[0::2], xs[1::2]
 
     # rail-side stripes to the rail or to a bar
     for sx in near_xs:
-        row_box(row, "m1", sx, finger / 2, sx + 0.16, -SOURCE_GAP if on_rail else -0.5)
+        box("m1", sx, to_y(row, finger / 2), sx + 0.16, to_y(row, -SOURCE_GAP if on_rail else -0.5))
     near_bar = (near_xs[0], near_xs[-1] + 0.16)
     if not on_rail:
-        if name in JOIN_NEAR:
+        nx = x0 + options.get("near_at", stripes[2] + 0.08 if fingers > 1 else 0.0)
+        near_bar = (min(near_bar[0], nx - 0.15), max(near_bar[1], nx + 0.15))
+        if "near" in joined:
             near_bar = (min(near_bar[0], previous[row][1][0]), near_bar[1])
-        row_box(row, "m1", near_bar[0], -0.5, near_bar[1], -0.2)
-        if (name, "near") not in NO_VIA:
-            offset = VIA_AT[(name, "near")] if (name, "near") in VIA_AT else stripes[2] + 0.08
-            add_pad(near, row, x0 + offset, -0.35, -1)
+        box("m1", near_bar[0], to_y(row, -0.5), near_bar[1], to_y(row, -0.2))
+        if "near" not in bare:
+            add_pad(near, row, nx, -0.35, -1, (name, "near"))
 
     # far stripes up to the row's bar line
     for sx in far_xs:
-        row_box(row, "m1", sx, finger / 2, sx + 0.16, tallest + 1.1)
-    vx = x0 + VIA_AT.get((name, "far"), stripes[1] + 0.08)
+        box("m1", sx, to_y(row, finger / 2), sx + 0.16, to_y(row, tallest + 1.1))
+    vx = x0 + options.get("far_at", stripes[1] + 0.08)
     far_bar = (min(far_xs[0], vx - 0.15), max(far_xs[-1] + 0.16, vx + 0.15))
-    if name in JOIN_FAR:
+    if "far" in joined:
         far_bar = (min(far_bar[0], previous[row][2][0]), far_bar[1])
-    row_box(row, "m1", far_bar[0], tallest + 0.8, far_bar[1], tallest + 1.1)
-    if (name, "far") not in NO_VIA:
-        add_pad(far, row, vx, tallest + 0.95, 1)
+    box("m1", far_bar[0], to_y(row, tallest + 0.8), far_bar[1], to_y(row, tallest + 1.1))
+    if "far" not in bare:
+        add_pad(far, row, vx, tallest + 0.95, 1, (name, "far"))
 
     # gate strap at the row's level, contact and via over the first stripe
-    # Every gate contact of a row sits at one height, so the rows' bodies stay free for tracks.
-    for finger_poly in fingers_of(cell):
-        row_box(row, "poly", x0 + finger_poly.left, finger, x0 + finger_poly.right, tallest + 0.3)
-    row_box(row, "poly", x0, tallest + 0.16, x0 + poly.right, tallest + 0.58)
-    row_box(row, "cont", x0 + 0.07, tallest + 0.30, x0 + 0.23, tallest + 0.46)
-    gx = x0 + GATE_AT.get(name, 0.15)
-    row_box(row, "m1", min(gx, x0 + 0.15) - 0.15, tallest + 0.23, max(gx, x0 + 0.15) + 0.15, tallest + 0.53)
-    add_pad(gate, row, gx, tallest + 0.38, -1)
+    for shape in cell.shapes(layer["poly"]).each():
+        finger_poly = shape.dbbox()
+        box("poly", x0 + finger_poly.left, to_y(row, finger), x0 + finger_poly.right, to_y(row, tallest + 0.3))
+    box("poly", x0, to_y(row, tallest + 0.16), x0 + poly.right, to_y(row, tallest + 0.58))
+    box("cont", x0 + 0.07, to_y(row, tallest + 0.30), x0 + 0.23, to_y(row, tallest + 0.46))
+    gx = x0 + 0.15 + options.get("gate_at", 0.0)
+    box("m1", min(gx, x0 + 0.15) - 0.15, to_y(row, tallest + 0.23), max(gx, x0 + 0.15) + 0.15, to_y(row, tallest + 0.53))
+    add_pad(gate, row, gx, tallest + 0.38, -1, (name, "gate"))
     previous[row] = (name, near_bar, far_bar, x0 + activ.right)
 
 # rails with their taps, and the side straps that join them
 # vddd rises on the left edge and vss on the right, so each inner rail stops short of the
 # other net's strap.
-for index, (net, rail_y) in enumerate(rails):
+for index, (net, rail_y, height) in enumerate(rails):
     left = 0.6 if index == 2 else 0.0
     right = WIDTH - 0.6 if index == 1 else WIDTH
-    box("m1", left, rail_y, right, rail_y + RAIL + (0.24 if index == len(rails) - 1 else 0))
+    box("m1", left, rail_y, right, rail_y + height)
     if net == "vss":
         place_x = left + 0.3
         tap = layout.create_cell("ptap1", "SG13_dev", {"w": f"{WIDTH - 0.3 - place_x:.2f}u", "l": "0.78u"})
@@ -287,287 +276,221 @@ for index, (net, rail_y) in enumerate(rails):
         tap = layout.create_cell("ntap1", "SG13_dev", {"w": f"{right - 0.6:.2f}u", "l": "1u"})
         top.insert(db.DCellInstArray(tap.cell_index(), db.DTrans(db.DVector(0.3, rail_y))))
 box("m1", 0.0, rails[1][1], 0.3, HEIGHT)
-box("m1", WIDTH - 0.3, 0.0, WIDTH, rails[2][1] + RAIL)
+box("m1", WIDTH - 0.3, 0.0, WIDTH, rails[2][1] + rails[2][2])
 # one pSD region over each pmos row, so no gap between neighbours is a pSD notch
 for row, (kind, side, tallest) in ROWS.items():
     if kind == "pmos":
-        spans = [(x0, x0 + pcell(kind, w, l, ng)[2].right) for _, r, x0, w, l, ng, *_ in DEVICES if r == row]
-        row_box(row, "psd", min(a for a, _ in spans) - 0.18, -0.3, max(b for _, b in spans) + 0.18, tallest + 0.3)
+        spans = [(d[2], d[2] + pcell(kind, *d[3:6])[2].right) for d in DEVICES if d[1] == row]
+        box("psd", min(a for a, _ in spans) - 0.18, to_y(row, -0.3), max(b for _, b in spans) + 0.18, to_y(row, tallest + 0.3))
 box("nwell", 0.0, source_y["B"] - ROWS["B"][2] - 0.31, WIDTH, source_y["C"] + ROWS["C"][2] + 0.31)
 box("nwell", 0.0, source_y["F"] - ROWS["F"][2] - 0.31, WIDTH, HEIGHT)
 
-# pins: Metal2 stubs on the bottom and top edges, each ending in a via to its Metal3 line
-PIN_WIDTH, PIN_LENGTH = 0.3, 0.6
-pins = {net: (x, 0.0) for net, x in CTL_PINS.items()}
-pins.update({f"gate_{stage}": (6.0 * k + 3.0, HEIGHT) for k, stage in enumerate(STAGES)})
+# wiring helpers
+via2s = []
 
 
-def line(net, x, y1, y2):
-    """a vertical Metal3 line between two via centres, at least the minimum area"""
-    y1, y2 = min(y1, y2) - 0.15, max(y1, y2) + 0.15
-    if y2 - y1 < 0.62:
-        y1, y2 = (y1 + y2) / 2 - 0.31, (y1 + y2) / 2 + 0.31
-    return (x - 0.12, max(y1, 0.0), x + 0.12, min(y2, HEIGHT), net)
+def line(net, x, y1, y2, vias=()):
+    """a vertical Metal3 line, with Via2s at the listed heights"""
+    low, high = min(y1, y2) - 0.15, max(y1, y2) + 0.15
+    if high - low < 0.62:
+        low, high = (low + high) / 2 - 0.31, (low + high) / 2 + 0.31
+    wires.append(("m3", x - 0.12, max(low, 0.0), x + 0.12, min(high, HEIGHT), net))
+    via2s.extend((round(x, 3), round(v, 3), net) for v in vias)
 
 
-# output stage wiring, drawn alike in every column
-# Inside a stage the wiring is fixed: the gate line from the top edge over both rows' drains,
-# the master and busy lines from row E's gate vias to row F's, down and up. The router meets
-# each stage at its row E vias only, and clkd at the four clocked gates on one track.
-E_GATE, E_FAR, E_NEAR = to_y("E", ROWS["E"][2] + 0.38), to_y("E", ROWS["E"][2] + 0.95), to_y("E", -0.35)
-F_GATE, F_FAR, F_NEAR = to_y("F", ROWS["F"][2] + 0.38), to_y("F", ROWS["F"][2] + 0.95), to_y("F", -0.35)
-DOWN_TRACK, UP_TRACK = E_FAR + 0.75, HEIGHT - 1.04
-fixed, fixed_vias, stage_pads = [], [], set()
+def track(net, y, x1, x2):
+    """a horizontal Metal2 track, at least the minimum area"""
+    low, high = min(x1, x2) - 0.15, max(x1, x2) + 0.15
+    if high - low < 0.75:
+        low, high = (low + high) / 2 - 0.375, (low + high) / 2 + 0.375
+    wires.append(("m2", low, y - 0.1, high, y + 0.1, net))
 
 
-def fixed_line(net, x, y1, y2):
-    fixed.append(("m3", line(net, x, y1, y2)))
-    fixed_vias.extend([(x, y1), (x, y2)])
+def jog(net, y, x1, x2):
+    """Metal2 along a pad row, 0.26 um tall"""
+    wires.append(("m2", min(x1, x2) - 0.15, y - 0.13, max(x1, x2) + 0.15, y + 0.13, net))
 
 
-def stage_pad(net, x, y):
-    point = (round(x, 3), round(y, 3))
-    if point not in pads.get(net, []):
-        fail(f"output stage: no pad of {net} at {point}")
-    stage_pads.add((net, point))
+def pad(device, terminal="gate"):
+    return pads[(device, terminal)]
 
 
+def drop(device, terminal, y, net=None):
+    """a Metal3 line from a pad to a track at height y"""
+    found, px, py = pad(device, terminal)
+    if net is not None and found != net:
+        fail(f"{device} {terminal}: {found}, not {net}")
+    line(found, px, py, y, (py, y))
+    return px
+
+
+# pins: Metal2 stubs on the bottom and top edges, each ending in a Via2
+PIN_LENGTH = 0.6
+for net, x in CTL_PINS.items():
+    wires.append(("m2", x - 0.15, 0.0, x + 0.15, PIN_LENGTH, net))
 for k, stage in enumerate(STAGES):
-    x = 6.0 * k
+    x = COLUMN * k + 3.0
+    wires.append(("m2", x - 0.15, HEIGHT - PIN_LENGTH, x + 0.15, HEIGHT, f"gate_{stage}"))
+PIN_LOW, PIN_HIGH = PIN_LENGTH - 0.15, HEIGHT - PIN_LENGTH + 0.15
+
+# column wiring, the same in every column
+E_GATE, E_FAR, E_NEAR = level("E", "gate"), level("E", "far"), level("E", "near")
+F_GATE, F_FAR, F_NEAR = level("F", "gate"), level("F", "far"), level("F", "near")
+C_GATE, C_FAR, C_NEAR = level("C", "gate"), level("C", "far"), level("C", "near")
+D_GATE, D_FAR, D_NEAR = level("D", "gate"), level("D", "far"), level("D", "near")
+DOWN_TRACK, UP_TRACK = E_FAR + 0.75, HEIGHT - 1.04
+PARTNER_TRACK = {"ap": DOWN_TRACK + 0.45, "bp": DOWN_TRACK + 0.45, "an": DOWN_TRACK + 0.9, "bn": DOWN_TRACK + 0.9}
+for k, stage in enumerate(STAGES):
+    x = COLUMN * k
     master, gate, busy = f"m_{stage}", f"gate_{stage}", BUSY[stage]
     down, up = f"down_{stage}", f"up_{stage}"
-    for net, px, py in ((master, x + 0.7, F_GATE), (gate, x + 3.0, F_FAR), (busy, x + 3.45, F_GATE),
-                        (down, x + 1.21, E_FAR), (up, x + 1.75, F_FAR), (up, x + 5.53, F_NEAR)):
-        stage_pad(net, px, py)
-    fixed_line(master, x + 0.7, E_GATE, F_GATE)
-    fixed_line(gate, x + 3.0, E_FAR, HEIGHT - PIN_LENGTH + 0.15)
-    fixed_vias.append((x + 3.0, F_FAR))
-    fixed_line(busy, x + 3.45, E_GATE, F_GATE)
+    partner_stage = PARTNER[stage]
 
-    # down: the data device's drain stretches onto a track that meets the line from the rail-side via
-    fixed.append(("m2", (x + 1.06, DOWN_TRACK - 0.1, x + 5.01, DOWN_TRACK + 0.1, down)))
-    fixed.append(("m2", (x + 1.08, E_FAR - 0.15, x + 1.34, DOWN_TRACK + 0.1, down)))
-    fixed_line(down, x + 4.86, E_NEAR, DOWN_TRACK)
+    # master line from the clocked stack to both data devices, gate line from the NOR inputs to the pin
+    line(master, x + 0.7, C_NEAR, F_GATE, [C_NEAR, D_FAR, E_GATE, F_GATE] + ([] if stage == "bn" else [C_FAR]))
+    line(gate, x + 3.0, level("A", "gate"), PIN_HIGH,
+         (level("A", "gate"), level("B", "gate"), C_GATE, D_GATE, E_FAR, F_FAR, PARTNER_TRACK[stage], PIN_HIGH))
+    if stage != "bn":
+        jog(master, C_FAR, x + 0.7, pad(f"m_{stage}_rst", "far")[1])
 
-    # up: from the data device's drain over the row to the clocked device's source by the top rail
-    fixed_line(up, x + 1.75, F_FAR, UP_TRACK)
-    fixed.append(("m2", (x + 1.6, UP_TRACK - 0.1, x + 5.68, UP_TRACK + 0.1, up)))
-    fixed.append(("m2", (x + 5.4, F_NEAR - 0.15, x + 5.66, UP_TRACK + 0.1, up)))
+    # the partner's gate reaches this stage's down_partner on its own track; every crossing is 6.73 um
+    line(f"gate_{partner_stage}", x + 2.27, E_GATE, max(PARTNER_TRACK.values()), (E_GATE, PARTNER_TRACK[partner_stage]))
+    span = (x + 3.0, x + 9.73) if stage in ("ap", "bp") else (x - 3.73, x + 3.0)
+    track(gate, PARTNER_TRACK[stage], *span)
 
-# routing of the other nets
-# Tracks run where no via of another net lies, and the Metal3 lines only have to miss each
-# other, so a line may cross a row wherever that row has no via within 0.45 um.
-grids = {"m2": {}, "m3": {}}
+    # drops onto the rail tracks
+    line("m_down", x + 0.25, RAIL_Y["m_down"], D_NEAR, (RAIL_Y["m_down"], D_NEAR))
+    jog("m_down", D_NEAR, x + 0.25, pad(f"m_{stage}_ctl_n", "near")[1])
+    line(busy, x + 3.45, RAIL_Y[busy], F_GATE, (RAIL_Y[busy], E_GATE, F_GATE))
+    line("clkd", x + 4.06, RAIL_Y["clkd"], F_GATE, (RAIL_Y["clkd"], C_GATE, F_GATE))
+    jog("clkd", F_GATE, x + 4.06, x + 4.51)
+    if stage == "bn":
+        line("rst", x + 4.76, RAIL_Y["reset"], D_GATE, (RAIL_Y["reset"], D_GATE))
+    else:
+        line("rst_n", x + 5.12, RAIL_Y["reset"], C_GATE, (RAIL_Y["reset"], C_GATE))
+    line(down, x + 5.75, RAIL_Y["down"], E_NEAR, (RAIL_Y["down"], E_NEAR))
+    jog(down, E_NEAR, x + 4.86, x + 5.75)
 
+    # inside the stage, as drawn before: master and busy between the rows, down and up on their tracks
+    wires.append(("m2", x + 1.06, DOWN_TRACK - 0.1, x + 5.01, DOWN_TRACK + 0.1, down))
+    wires.append(("m2", x + 1.08, E_FAR - 0.15, x + 1.34, DOWN_TRACK + 0.1, down))
+    line(down, x + 4.86, E_NEAR, DOWN_TRACK, (E_NEAR, DOWN_TRACK))
+    line(up, x + 1.75, F_FAR, UP_TRACK, (F_FAR, UP_TRACK))
+    wires.append(("m2", x + 1.6, UP_TRACK - 0.1, x + 5.68, UP_TRACK + 0.1, up))
+    wires.append(("m2", x + 5.4, F_NEAR - 0.15, x + 5.66, UP_TRACK + 0.1, up))
 
-def add(metal, shape):
-    for column in range(int(shape[0]), int(shape[2]) + 1):
-        grids[metal].setdefault(column, []).append(shape)
+# ctl: pin lines up to the rail tracks, and a line from there to each master
+line("ctl_ap", 2.0, PIN_LOW, RAIL_Y["ctl_ap_bn"], (PIN_LOW, RAIL_Y["ctl_ap_bn"]))
+line("ctl_an", 4.0, PIN_LOW, RAIL_Y["ctl_an"], (PIN_LOW, RAIL_Y["ctl_an"]))
+line("ctl_bp", 6.0, PIN_LOW, RAIL_Y["ctl_bp"], (PIN_LOW, RAIL_Y["ctl_bp"]))
+line("ctl_bn", 8.0, PIN_LOW, RAIL_Y["ctl_ap_bn"], (PIN_LOW, RAIL_Y["ctl_ap_bn"]))
+for k, stage, pin, name in ((0, "ap", 2.0, "ctl_ap_bn"), (1, "an", 4.0, "ctl_an"), (2, "bp", 6.0, "ctl_bp"), (3, "bn", 8.0, "ctl_ap_bn")):
+    x = COLUMN * k + 1.15
+    line(f"ctl_{stage}", x, RAIL_Y[name], D_GATE, (RAIL_Y[name], C_GATE, D_GATE))
+    track(f"ctl_{stage}", RAIL_Y[name], pin, x)
 
+# rail tracks
+track("m_down", RAIL_Y["m_down"], 0.25, 18.25)
+track("clkd", RAIL_Y["clkd"], 4.06, 22.06)
+track("busy_b", RAIL_Y["busy_b"], 3.45, 17.11)
+track("busy_a", RAIL_Y["busy_a"], 5.11, 21.45)
+track("rst_n", RAIL_Y["reset"], 5.12, 17.12)
 
-def conflict(metal, shape, other):
-    """shapes of another net keep their spacing; a net's own shapes touch or keep it too, and
-    its own Metal3 lines are either one line or 0.45 um apart, so their vias never merge"""
-    gap = max(other[0] - shape[2], shape[0] - other[2], other[1] - shape[3], shape[1] - other[3])
-    if other[4] != shape[4]:
-        return gap < 0.21 - 1e-6
-    if 1e-6 < gap < 0.21 - 1e-6:
-        return True
-    return metal == "m3" and 1e-6 < abs(other[0] + other[2] - shape[0] - shape[2]) / 2 < 0.45 and gap < 0.21
+# band nets: row A's pads reach the lower group of tracks, row B's the upper group, and the
+# lines that cross the whole band join the two
+A_GATE, A_FAR, A_NEAR = level("A", "gate"), level("A", "far"), level("A", "near")
+B_GATE, B_FAR, B_NEAR = level("B", "gate"), level("B", "far"), level("B", "near")
+A_PADS = [("m_clk_n", "gate"), ("idle_a_n1", "far"), ("idle_a_n2", "far"), ("idle_b_n1", "far"), ("idle_b_n2", "far"),
+          ("idle_a_rn", "gate"), ("idle_a_rn", "far"), ("join_a", "gate"), ("rst_inv_n", "gate"),
+          ("clk_nand_n2", "gate"), ("clk_nand_n1", "near"), ("clk_nand_n1", "gate"), ("idle_b_rn", "gate"),
+          ("idle_b_rn", "far"), ("join_b", "gate")]
+B_PADS = [("idle_a_p1", "far"), ("idle_a_p2", "far"), ("idle_b_p1", "far"), ("idle_b_p2", "far"), ("rst_inv_p", "gate"),
+          ("rst_inv_p", "far"), ("clk_nand_p1", "gate"), ("clk_nand_p2", "gate"), ("clk_nand_p2", "far"),
+          ("m_bn_cut", "gate"), ("idle_rp", "gate"), ("idle_rp", "far")]
 
+# lines through the band: the two groups' joins, and the nets that go on to the rail tracks
+line("idle_a", 4.6, A_GATE, B_GATE, (A_GATE, LOWER_Y["idle_a"], B_GATE))
+line("idle_b", 16.6, A_GATE, B_GATE, (A_GATE, LOWER_Y["idle_b"], B_GATE))
+line("clkb", 13.55, A_GATE, B_GATE, (A_GATE, LOWER_Y["clkb"], UPPER_Y["clkb"], B_GATE))
+jog("clkb", B_GATE, 13.35, 13.55)
+line("clk", 12.0, PIN_LOW, UPPER_Y["clk"], (PIN_LOW, LOWER_Y["clk"], UPPER_Y["clk"]))
+line("rst_n", 16.0, PIN_LOW, RAIL_Y["reset"], (PIN_LOW, LOWER_Y["rst_n"], UPPER_Y["rst_n"], RAIL_Y["reset"]))
+line("rst", 19.6, UPPER_Y["rst"], RAIL_Y["reset"], (UPPER_Y["rst"], RAIL_Y["reset"]))
+line("rst", 12.96, A_FAR, UPPER_Y["rst"], (A_FAR, LOWER_Y["rst"], UPPER_Y["rst"]))
+line("busy_a", 5.11, A_FAR, RAIL_Y["busy_a"], (A_FAR, B_FAR, RAIL_Y["busy_a"]))
+line("busy_b", 17.11, A_FAR, RAIL_Y["busy_b"], (A_FAR, B_FAR, RAIL_Y["busy_b"]))
+line("clkd", 14.06, A_FAR, RAIL_Y["clkd"], (A_FAR, LOWER_Y["clkd"], B_FAR, RAIL_Y["clkd"]))
+line("m_down", 0.96, A_FAR, RAIL_Y["m_down"], (A_FAR, RAIL_Y["m_down"]))
+for join, near, far in (("join_a", "down_ap", "down_an"), ("join_b", "down_bp", "down_bn")):
+    drop(join, "near", RAIL_Y["down"], near)
+    drop(join, "far", RAIL_Y["down"], far)
+track("down_ap", RAIL_Y["down"], 5.75, pad("join_a", "near")[1])
+track("down_an", RAIL_Y["down"], pad("join_a", "far")[1], 11.75)
+track("down_bp", RAIL_Y["down"], 17.75, pad("join_b", "near")[1])
+track("down_bn", RAIL_Y["down"], pad("join_b", "far")[1], 23.75)
+track("rst", RAIL_Y["reset"], 19.6, 22.76)
 
-def clear(metal, shapes):
-    for index, shape in enumerate(shapes):
-        if any(conflict(metal, shape, other) for other in shapes[index + 1:]):
-            return False
-        for column in range(int(shape[0]) - 1, int(shape[2]) + 2):
-            if any(conflict(metal, shape, other) for other in grids[metal].get(column, ())):
-                return False
-    return True
+# bn's reset cut: its nodes go up to the rail tracks and on to the column
+drop("m_bn_cut", "far", RAIL_Y["ctl_bp"], "m_bn_mid")
+drop("m_bn_cut", "near", RAIL_Y["m_down"], "m_bn_up")
+line("m_bn_mid", 20.05, C_FAR, RAIL_Y["ctl_bp"], (C_FAR, RAIL_Y["ctl_bp"]))
+line("m_bn_up", 23.26, C_FAR, RAIL_Y["m_down"], (C_FAR, RAIL_Y["m_down"]))
+track("m_bn_mid", RAIL_Y["ctl_bp"], pad("m_bn_cut", "far")[1], 20.05)
+track("m_bn_up", RAIL_Y["m_down"], pad("m_bn_cut", "near")[1], 23.26)
 
+# the idle NORs' rail-side nodes leave along row B's near pads
+for k, stage in enumerate(STAGES):
+    x = COLUMN * k
+    nor, index = ("a" if k < 2 else "b"), ("1" if k % 2 == 0 else "2")
+    net = pad(f"idle_{nor}_p{index}", "near")[0]
+    jog(net, B_NEAR, x + 3.0, x + 3.51)
+    tracks = UPPER_Y if net in UPPER_Y else LOWER_Y
+    line(net, x + 3.51, B_NEAR, tracks[net], (B_NEAR, tracks[net]))
 
-# channels: the bands between the source edges of neighbouring rows, so every pad lies in one
-channels = [0.0] + [source_y[row] for row in "ABCDEF"] + [HEIGHT]
-
-
-def channel(y):
-    return max(i for i in range(len(channels) - 1) if channels[i] <= y)
-
-
-def free_track(net, c, found, through, reach=None):
-    """the cheapest clear track in channel c for the pads found, meeting the crossings through it"""
-    xs = [x for x, _ in found] + [x for x, _ in through]
-    x1, x2 = min(xs) - 0.15, max(xs) + 0.15
-    if x2 - x1 < 0.75:
-        x1, x2 = (x1 + x2) / 2 - 0.375, (x1 + x2) / 2 + 0.375
-    lower, upper = (0.0, HEIGHT) if c is None else (channels[c], channels[c + 1])
-    best = None
-    for step in range(int(lower * 10) + 3, int(upper * 10) - 2):
-        ty = step * 0.1
-        metal2, metal3, cuts = [(x1, ty - 0.1, x2, ty + 0.1, net)], [], []
-        for x, y in found + through:
-            if y is None:
-                cuts.append((x, ty))
-            elif abs(y - ty) < 0.45:
-                # close to the track: the pad stretches onto it in Metal2
-                metal2.append((x - 0.13, min(y, ty) - 0.28, x + 0.13, max(y, ty) + 0.28, net))
-            else:
-                metal3.append(line(net, x, y, ty))
-                cuts += [(x, y), (x, ty)]
-        if reach is not None:
-            metal3.append(line(net, reach, ty, channels[c + 1] + 0.3))
-        if not clear("m2", metal2) or not clear("m3", metal3):
-            continue
-        # two vias of the net closer than a via pitch would merge
-        near = [(x, y) for x, y in found if y is not None]
-        if any(0 < max(abs(cx - px), abs(cy - py)) < 0.41 for cx, cy in cuts for px, py in near):
-            continue
-        # a line that runs beside another net's pad leaves that pad only one way out
-        cost = sum(abs(y - ty) + 3 * hemmed(net, x, y, ty) for x, y in found)
-        if best is None or cost < best[0]:
-            best = (cost, ty, metal2, metal3, cuts)
-    return best
-
-
-def hemmed(net, x, y1, y2):
-    low, high = min(y1, y2), max(y1, y2)
-    return sum(1 for other, found in points.items() if other != net for px, py in found
-               if abs(px - x) < 0.45 and low < py < high)
-
-
-def crowding(net, x, c):
-    span = (channels[c], channels[min(c + 2, len(channels) - 1)])
-    return sum(1 for other, found in points.items() if other != net for px, py in found
-               if abs(px - x) < 0.45 and span[0] <= py <= span[1])
-
-
-def commit(ty, metal2, metal3, cuts):
-    for shape in metal2:
-        add("m2", shape)
-    for shape in metal3:
-        add("m3", shape)
-    vias.extend(cuts)
-
-
-def chain(net, groups, c, entry, budget=3):
-    """tracks from channel c up to the net's highest, each row crossed at a free column"""
-    group, highest = groups.get(c, []), max(groups)
-    through = [entry] if entry else []
-    if c == highest:
-        best = free_track(net, c, group, through)
-        return None if best is None else [best]
-    above = [x for d, g in groups.items() if d > c for x, _ in g]
-    goal = sum(above) / len(above)
-    # the net's own pad columns come first, then a 0.1 um grid
-    grid = [round(0.45 + 0.1 * i, 2) for i in range(int((WIDTH - 0.9) / 0.1) + 1)]
-    columns = sorted(set(above) | set(grid), key=lambda x: (x not in above, crowding(net, x, c), abs(x - goal)))
-    tried = 0
-    for exit_x in columns:
-        best = free_track(net, c, group, through + [(exit_x, None)], reach=exit_x)
-        if best is None:
-            continue
-        rest = chain(net, groups, c + 1, (exit_x, best[1]), budget)
-        if rest is not None:
-            return [best] + rest
-        tried += 1
-        if tried >= budget:
-            return None
-    return None
+for found, tracks in ((A_PADS, LOWER_Y), (B_PADS, UPPER_Y)):
+    for device, terminal in found:
+        drop(device, terminal, tracks[pad(device, terminal)[0]])
+for tracks in (LOWER_Y, UPPER_Y):
+    for net, y in sorted(tracks.items()):
+        xs = [x for x, via_y, found in via2s if found == net and abs(via_y - y) < 1e-6]
+        if len(xs) > 1:
+            track(net, y, min(xs), max(xs))
 
 
-def route(order):
-    """routes the nets in this order, and returns the ones that found no way"""
-    for grid in grids.values():
-        grid.clear()
-    vias[:] = list(fixed_vias)
-    for shape in pad_shapes:
-        add("m2", shape)
-    for metal, shape in fixed:
-        add(metal, shape)
-    for net, found in points.items():
-        for x, y in found:
-            add("m3", line(net, x, y, y))
-    for net, (x, y) in pins.items():
-        if net.startswith("gate_"):
-            add("m2", (x - PIN_WIDTH / 2, y - PIN_LENGTH, x + PIN_WIDTH / 2, y, net))
-            continue
-        end = PIN_LENGTH if y == 0 else HEIGHT - PIN_LENGTH
-        add("m2", (x - PIN_WIDTH / 2, min(y, end), x + PIN_WIDTH / 2, max(y, end), net))
-        pin_point = (x, round(end - 0.15 if y == 0 else end + 0.15, 3))
-        vias.append(pin_point)
-        add("m3", line(net, *pin_point, pin_point[1]))
-        straight = [(px, py) for px, py in points.get(net, []) if abs(px - x) < 1e-6]
-        if straight:
-            target = min(straight, key=lambda point: abs(point[1] - y))
-            add("m3", line(net, x, pin_point[1], target[1]))
-            vias.append(target)
-        else:
-            points[net].append(pin_point)
 
-    failed = []
-    for net in order:
-        found = points[net]
-        if len(found) < 2:
-            fail(f"{net}: one terminal")
-        xs = sorted({x for x, _ in found})
-        if len(xs) == 1:
-            ys = [y for _, y in found]
-            shape = line(net, xs[0], min(ys), max(ys))
-            if not clear("m3", [shape]):
-                failed.append(net)
-                continue
-            add("m3", shape)
-            vias.extend(found)
-            continue
-        groups = {}
-        for point in found:
-            groups.setdefault(channel(point[1]), []).append(point)
-        best = free_track(net, channel(found[0][1]) if len(groups) == 1 else None, found, [])
-        if best is not None and (len(groups) == 1 or best[0] < 6.0):
-            commit(*best[1:])
-            continue
-        result = None if len(groups) == 1 else chain(net, groups, min(groups), None)
-        if result is None:
-            failed.append(net)
-            continue
-        for best in result:
-            commit(*best[1:])
-    return failed
+def check():
+    """shapes of different nets on one metal keep 0.21 um, and Via2s keep 0.41 um centre to centre"""
+    problems = []
+    for metal in ("m2", "m3"):
+        shapes = [wire for wire in wires if wire[0] == metal]
+        for index, first in enumerate(shapes):
+            for second in shapes[index + 1:]:
+                gap = max(second[1] - first[3], first[1] - second[3], second[2] - first[4], first[2] - second[4])
+                if first[5] != second[5] and gap < 0.21 - 1e-6:
+                    problems.append(f"{metal}: {first[5]} at {first[1:5]} and {second[5]} at {second[1:5]}")
+    for index, first in enumerate(via2s):
+        for second in via2s[index + 1:]:
+            distance = max(abs(first[0] - second[0]), abs(first[1] - second[1]))
+            if 1e-6 < distance < 0.41 - 1e-6 or (distance < 1e-6 and first[2] != second[2]):
+                problems.append(f"via2: {first} and {second}")
+    return problems
 
 
-vias = []
-
-
-def routed_points():
-    found = {net: [point for point in found if (net, point) not in stage_pads] for net, found in pads.items()}
-    return {net: points for net, points in found.items() if points and net not in ("vss", "vddd")}
-
-
-# Nets over most channels go first, and nets that found no way go first in the next attempt.
-points = routed_points()
-order = sorted(points, key=lambda n: (len({channel(y) for _, y in points[n]}) > 1,
-                                     -len({channel(y) for _, y in points[n]}), -len(points[n]), n))
-history = []
-for attempt in range(8):
-    points = routed_points()
-    failed = route(order)
-    if not failed:
-        break
-    history.append(f"attempt {attempt + 1} left {', '.join(failed)}")
-    order = failed + [net for net in order if net not in failed]
-else:
-    fail("nets not routed: " + "; ".join(history))
-for metal, grid in grids.items():
-    for shape in {shape for column in grid.values() for shape in column}:
-        box(metal, *shape[:4])
-for x, y in {(round(x, 3), round(y, 3)) for x, y in vias}:
+problems = check()
+if problems:
+    fail("wires too close:\n" + "\n".join(problems))
+for metal, x1, y1, x2, y2, net in wires:
+    box(metal, x1, y1, x2, y2)
+for x, y, net in sorted(set(via2s)):
     box("via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 
 # labels
-for net, (x, y) in pins.items():
-    label(net, "m2", x, 0.3 if y == 0 else HEIGHT - 0.3)
-label("vss", "m1", WIDTH / 2, RAIL / 2)
-label("vddd", "m1", WIDTH / 2, HEIGHT - RAIL / 2)
+for net, x in CTL_PINS.items():
+    label(net, "m2", x, 0.3)
+for k, stage in enumerate(STAGES):
+    label(f"gate_{stage}", "m2", COLUMN * k + 3.0, HEIGHT - 0.3)
+label("vss", "m1", WIDTH / 2, 0.5)
+label("vddd", "m1", WIDTH / 2, HEIGHT - 0.5)
 
 os.makedirs(os.path.dirname(os.path.abspath(gds_path)), exist_ok=True)
 layout.write(gds_path)
