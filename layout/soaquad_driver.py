@@ -170,6 +170,12 @@ NO_VIA = {("m_an_ctl_n", "near"), ("m_bp_ctl_n", "near"), ("m_bn_ctl_n", "near")
 VIA_AT = {(f"m_{stage}_hold_n", "far"): 0.68 for stage in STAGES}
 GATE_AT = {}
 VIA_AT.update({("join_a", "near"): 0.15, ("join_b", "near"): 0.15})
+# Each idle node leaves row D between the gate vias of its pair, so both gates run alike
+# beside its line up to the track. idle_a's via sits midway. idle_b's sits 65 nm nearer
+# gate_bp's, which evens out its short line up from row C beside gate_bn (trimmed on the
+# merged extraction).
+VIA_AT.update({("idle_a_p2", "far"): 0.935, ("idle_a_n2", "far"): 0.935, ("idle_b_n1", "far"): 0.87})
+NO_VIA = (NO_VIA - {("idle_b_n1", "far")}) | {("idle_b_n2", "far")}
 for k, stage in enumerate(STAGES):
     JOIN_FAR |= {f"down_busy_{stage}", f"up_clock_{stage}"}
     JOIN_NEAR |= {f"down_busy_{stage}", f"up_clock_{stage}"}
@@ -359,6 +365,13 @@ for k, stage in enumerate(STAGES):
 # other, so a line may cross a row wherever that row has no via within 0.45 um.
 grids = {"m2": {}, "m3": {}}
 
+# A gate that runs beside the idle or busy node of the pair sensing couples its rise into the
+# node that must then fall, and the handover comes late for that gate alone. Tracks of
+# a gate and of these nodes, and the Metal3 lines that carry a net through a row, keep a
+# wider gap wherever they run side by side.
+SENSING = {frozenset((f"gate_{stage}", node)) for stage in STAGES for node in ("idle_a", "idle_b", "busy_a", "busy_b")}
+SENSING_RUN, SENSING_GAP = 0.7, 0.8
+
 
 def add(metal, shape):
     for column in range(int(shape[0]), int(shape[2]) + 1):
@@ -370,6 +383,10 @@ def conflict(metal, shape, other):
     its own Metal3 lines are either one line or 0.45 um apart, so their vias never merge"""
     gap = max(other[0] - shape[2], shape[0] - other[2], other[1] - shape[3], shape[1] - other[3])
     if other[4] != shape[4]:
+        beside = max(min(shape[2], other[2]) - max(shape[0], other[0]), min(shape[3], other[3]) - max(shape[1], other[1]))
+        crossing = metal == "m3" and (len(shape) > 5 or len(other) > 5)
+        if (metal == "m2" or crossing) and frozenset((shape[4], other[4])) in SENSING and beside > SENSING_RUN:
+            return gap < SENSING_GAP - 1e-6
         return gap < 0.21 - 1e-6
     if 1e-6 < gap < 0.21 - 1e-6:
         return True
@@ -415,7 +432,7 @@ def free_track(net, c, found, through, reach=None):
                 metal3.append(line(net, x, y, ty))
                 cuts += [(x, y), (x, ty)]
         if reach is not None:
-            metal3.append(line(net, reach, ty, channels[c + 1] + 0.3))
+            metal3.append(line(net, reach, ty, channels[c + 1] + 0.3) + ("crossing",))
         if not clear("m2", metal2) or not clear("m3", metal3):
             continue
         # two vias of the net closer than a via pitch would merge
@@ -557,6 +574,26 @@ for attempt in range(8):
     order = failed + [net for net in order if net not in failed]
 else:
     fail("nets not routed: " + "; ".join(history))
+
+# Where the router brought a gate up to its stage from below, that gate runs beside its busy
+# line in Metal3 and the partner gate does not. Every gate line goes down beside its busy
+# line as far as that line reaches, if the space is clear, so both gates of a pair see it alike.
+for k, stage in enumerate(STAGES):
+    x, gate, busy = 6.0 * k, f"gate_{stage}", BUSY[stage]
+    column = [shape for shape in grids["m3"].get(int(x + 3.45), []) if shape[4] == busy
+              and abs((shape[0] + shape[2]) / 2 - (x + 3.45)) < 1e-6 and shape[1] < E_GATE]
+    if not column:
+        continue
+    low = min(shape[1] for shape in column)
+    stub = (x + 2.88, low, x + 3.12, E_FAR, gate)
+    if any(shape[4] == gate and abs(shape[0] - stub[0]) < 1e-6 and shape[1] <= low + 1e-6
+           for shape in grids["m3"].get(int(x + 3.0), [])):
+        continue
+    if clear("m3", [stub]):
+        add("m3", stub)
+    else:
+        print(f"soaquad_driver.py: {gate} not extended beside {busy}")
+
 for metal, grid in grids.items():
     for shape in {shape for column in grid.values() for shape in column}:
         box(metal, *shape[:4])
