@@ -445,6 +445,19 @@ layout should stand each master and its holds under its own stage, so that every
 gate and master net is short and drawn alike, and then size clk_inv for what is
 left on clkd.
 
+The same drawing also coupled the two gates of a pair unequally onto the pair
+sensing: gate_bn had 2.74 fF to idle_b where gate_bp had 0.20, and gate_bp 5.67
+fF to busy_a where gate_bn had 2.01. A rising gate lifts the idle node that must
+then fall, so the handover came later after one gate of a pair than after the
+other (gate_ap fell at 644 and 660 ps, gate_an at 656 and 640 ps), and every
+cell's glitch followed. The router now keeps gate tracks and row crossings 0.8 um
+from the idle and busy nodes, the idle nodes leave row D between their pair's gate
+vias, and each gate line runs down beside its busy line as far as that line goes.
+Within a pair the capacitances now differ by 0.30 fF at most, the two fall delays
+of a gate by 3.5 to 7.8 ps (6.8 ps on the schematic), and the whole-DAC glitch at
+typ is 0.156 pV s (see the driver layout run record). The slower driver itself is not
+fixed.
+
 Core output rails short of the array's
 --------------------------------------
 
