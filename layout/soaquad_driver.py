@@ -3,6 +3,7 @@
 
 import os
 import sys
+import tempfile
 
 # Placement rule. Four identical 6 um columns, ap, an, bp and bn from the left, each under its
 # gate pin: the output stage in the two top rows (E, F) and its master right below it (C, D),
@@ -45,6 +46,11 @@ gds_path, png_path = sys.argv[1], sys.argv[2]
 kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout")
 sys.path[:0] = [os.path.join(kit, "python"), os.path.join(kit, "python/pycell4klayout-api/source/python")]
 import klayout.db as db  # noqa: E402
+
+# The PCell library writes and deletes fixed file names in the temporary folder, so two
+# layout scripts at once would collide: each run takes a folder of its own.
+pcell_folder = tempfile.TemporaryDirectory(prefix="soaquad_pcells_")
+tempfile.tempdir = pcell_folder.name
 import sg13g2_pycell_lib  # noqa: E402,F401
 
 layout = db.Layout()

@@ -3,6 +3,7 @@
 
 import os
 import sys
+import tempfile
 
 # Placement rule. The two loads stand side by side in one row at one pitch and in one
 # orientation, with a dummy resistor of the same size at each end of the row. Each dummy has
@@ -34,6 +35,11 @@ gds_path, png_path = sys.argv[1], sys.argv[2]
 kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout")
 sys.path[:0] = [os.path.join(kit, "python"), os.path.join(kit, "python/pycell4klayout-api/source/python")]
 import klayout.db as db  # noqa: E402
+
+# The PCell library writes and deletes fixed file names in the temporary folder, so two
+# layout scripts at once would collide: each run takes a folder of its own.
+pcell_folder = tempfile.TemporaryDirectory(prefix="soaquad_pcells_")
+tempfile.tempdir = pcell_folder.name
 import sg13g2_pycell_lib  # noqa: E402,F401
 
 layout = db.Layout()
