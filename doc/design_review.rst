@@ -266,9 +266,9 @@ Review of the signed-off design
 
 Once the specification was signed off, the design was reviewed as a block
 that a microcontroller team would drop in: a clock that stops, the drawn
-array's metal, the cost of CI and the modes that come next. R24 to R26
-belong to the modes and the drawn core, which are not built yet, so they
-are covered by nothing so far and stand here as the plan's input.
+array's metal, the cost of CI and the modes that come next. R24 and R25
+belong to the modes, which are not built yet, so they are covered by nothing
+so far and stand here as the plan's input. R26 belongs to the drawn core.
 
 .. list-table::
    :header-rows: 1
@@ -350,8 +350,9 @@ are covered by nothing so far and stand here as the plan's input.
      - The core's LVS schematic holds only the leaf instances; the wire
        loads move into an include that only the benches read.
      - cells/soaquad.spice holds soaquad_core without capacitors, and
-       benches/core_wires.inc holds the wire loads; lvs of soaquad_core
-       in signoff/soaquad_core.toml
+       benches/core_wires.inc holds the wire loads read from the core's
+       extraction; lvs of soaquad_core in signoff/soaquad_core.toml passed
+       in the CI run on 4895bd6
    * - R27
      - The transistor sine took point samples at the centre of each 1/32
        of a period while the model gave the mean over it, which alone

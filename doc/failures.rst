@@ -495,3 +495,79 @@ driver's nBuLay shapes over its ntap rails end 0.06 um inside its sides, so
 two neighbours' shapes stood about 1 um apart. The core script now carries
 every well and nBuLay shape that comes within 1.8 um of both sides of the
 driver across each gap, and the core's DRC passes.
+
+Glitch from the drawn driver's coupling
+---------------------------------------
+
+With the first drawn driver in every cell (commit 7d70149 of its script) the
+whole-DAC glitch at typ rose from 0.188 to 1.79 pV s, against the 2 pV s limit,
+and the model's 0.45 fs SFDR fell from 66.4 to 54.0 dBc with its spur at fs/2
+(`signoff sim signoff/soaquad.toml glitch sine --corner typ` with the driver,
+bias and loads extracted). In a handover the new gate rises, its pair's idle
+node falls and busy rises, and only then does the old gate fall. The first
+layout's routed lines coupled the gates unevenly onto the pair sensing: busy_a
+took 5.67 fF from gate_bp and 2.01 fF from gate_bn, busy_b 3.77 fF from gate_ap
+and 1.34 fF from gate_an, and idle_b 2.74 fF from gate_bn against 0.20 fF from
+gate_bp. A gate then let go up to 16 ps later at one edge than at the other
+(gate_ap 644 and 660 ps after the clock in the driver bench), so the cells that
+flip at the major carry handed over at a different time from the others. The
+driver bench, which takes the spread over all four gates, did not show it: it
+read 26 ps of fall spread on the first layout and 18 ps on the column layout,
+and only the whole-DAC glitch told the two apart. The column layout (commit
+2119041) draws the four columns alike, which makes the busy couplings equal
+(5.04 and 5.04 fF onto busy_a, 4.94 and 4.94 fF onto busy_b); its idle nodes
+still take more from the n gate than from the p gate (2.20 against 0.64 fF
+onto idle_b, 1.89 against 0.57 fF onto idle_a), the same way in both pairs.
+Which of these couplings set the 16 ps was not separated. The column layout
+gives 0.098 pV s at typ on the same bench and is the one taken. A third
+variant kept the first layout and made its router hold the gate lines 0.8 um
+from the idle and busy lines and bring each idle node up between its pair's
+gate vias (commit 6b31b6d, not taken). Its pairs' couplings then differ by
+0.3 fF or less, and it gave 0.156 pV s at typ with the falls of a gate 3.5 to
+7.8 ps apart from edge to edge (6.8 ps on the schematic). The column layout
+was kept, because its wiring is listed by hand and alike in every column, where
+the variant rests on a track search whose result moves with every change.
+
+Faults on the schematic of a drawn block
+----------------------------------------
+
+Once the bias and the driver were simulated as their extractions, the planted
+faults reference_fingers and clock_stop_keeper, which patched only the
+schematics, no longer reached any bench: the fault's copy kept the extraction
+of the unpatched layout. Both now patch the schematic and the layout script
+alike, so LVS still matches, and rebuild the block's merged extraction with
+`make -B` before the row is rerun. In a copy patched this way the clock-stop
+row read 1.0 vddd at fast_hot and full scale 1.294 mA at typ.
+
+Two layout scripts at once
+--------------------------
+
+In the CI run on 4895bd6 the faults reference_fingers and clock_stop_keeper
+rebuilt the bias and the driver in two copies of the project at the same
+time. The kit's PCell library writes a preprocessed module under a fixed
+name in the temporary folder and deletes it after loading, so the second
+script found the file gone and stopped, and signoff counted the failed build
+as no catch. Each layout script now gives the library a temporary folder of
+its own before loading it (commit 06a0549). Three scripts started together
+then wrote the same geometry as before, compared shape by shape.
+
+Slower handover of the column driver
+------------------------------------
+
+The CI run on 4895bd6, with the column driver drawn and extracted in every
+cell, met every row, but three figures moved beyond what the specification's
+margins hide. The model fitted its handover skew between pair A and pair B at
+9.4 ps at typ (2.3 ps at slow_cold, 1.1 ps at fast_hot), and its 0.45 fs SFDR
+fell from 66.4 dBc to 61.9 dBc at typ and 53.3 dBc at slow_cold, each time on
+the image at fs/2 - f (bin 819), which the stretch row's 50 dBc still covers.
+The column driver's shared nets reach the ap and an columns from the band
+differently from the bp and bn columns, and its falls at typ spread over
+18 ps (Glitch from the drawn driver's coupling). At slow_cold the bin-7
+sine's circuit spur rose from -77.1 to -69.6 dBc and its SFDR fell from 58.81
+to 57.37 dBc, and the transient ramp, mismatch-free, read INL 0.240 and DNL
+0.228 LSB against 0.017 and 0.022 before: the settled level of every odd code
+sits about 0.2 LSB high, so cell 0's current reads high in the window 6 to
+9.5 ns after the handover. The ramp's steps all stay within 0 to 2 LSB. The
+cause of the cell 0 error was not found in this round; the LSB switch needs
+its gate at the full 1.08 V at slow_cold, which the drawn driver's slower gate
+edges may not reach in time. Not fixed.

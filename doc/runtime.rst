@@ -160,6 +160,14 @@ New rows and their cost
   extraction is made once by `make layout`, which takes 130 to 166 CPU s more
   for it.
 
+* driver_clock_stop, the clock-stop bench on the driver's merged extraction
+  alone (signoff/soaquad_driver.toml): about 9 CPU s a corner; the whole
+  configuration with DRC, LVS and PEX 55 to 63 CPU s (doc/runs/driver_layout.txt).
+* unit_current, one unit with its cascode and switch shares on the extracted
+  bias (signoff/soaquad_bias.toml): about 2.5 CPU s a corner; the whole
+  configuration 24 CPU s. load_match, the two loads over 20 mismatch seeds
+  (signoff/soaquad_load.toml): 6 to 7 CPU s a corner; the whole configuration
+  36 CPU s (doc/runs/bias_load_layout.txt).
 * core_skew, clock to the 48 gates of the drawn core's merged extraction
   over four falling edges (signoff/soaquad_core.toml): 109 to 133 CPU s a
   corner, 360 CPU s for the three (doc/runs/core_skew.txt). Its first
@@ -190,10 +198,51 @@ the glitch deck (0.82 of the CPU, carry area moved by 0.011 pV s, less saving
 than 100 ps for more error), and looser DC tolerances (no saving,
 doc/runs/dc_solver.txt).
 
+Drawn blocks
+------------
+
+Every whole-DAC bench now simulates the merged extraction of the drawn
+driver in all 12 cells, the merged extraction of the drawn bias, Magic's
+netlist of the loads and the core's wire loads. The driver's extraction
+merges Magic's 116 fingers into 79 lines (75 devices in the schematic; each
+up_data keeps an edge and a middle line of its own junction areas), so the
+device count barely moves, but the wiring adds capacitance to every
+switching node of the drivers: 37 fF on clkd, 18 to 19 fF on each gate and
+25 to 27 fF on the busy lines. The 16-period sine deck at typ, each pair run
+side by side, took 1.147 and 1.118 of the schematic driver's CPU with the
+column driver, 1.13 over the two pairs, and 1.070 with the first drawn driver
+(doc/runs/sixteen_periods.txt). The bias, with 12 lines for Magic's 25 or 26
+fingers, and the loads' four resistors cost nothing measurable.
+
+The drawn blocks' configurations run beside the whole DAC's at the lower
+priority: the driver's 55 to 63 CPU s, the bias's 24 CPU s, the loads' 36 CPU s
+and the core's about 7 CPU min (its DRC, LVS, extraction, lef check, three
+skew runs and its fault's LVS). `make layout` takes about 1.5 CPU min more for
+the driver, bias, loads and core, the core's extraction most of it.
+
 Whole CI
 --------
 
-``bash .ci/run`` ran on a clean clone of commit 7e0d7ea, with an empty HOME
+``bash .ci/run`` ran on a clean clone of commit 4895bd6, the first with every
+block drawn, with an empty HOME and the shared folder beside it, under
+/usr/bin/time. It took 72.9 min of wall time and 342 CPU minutes (20331 s
+user and 204 s system) and exited 2: every row of signoff/soaquad.toml
+passed, and its faults check failed on one item, a fault build that collided
+with another on the PCell library's temporary file (Design failures, Two
+layout scripts at once; fixed in 06a0549). The build and pytest took about
+3.7 min, the whole DAC's spec check 41.2 min, set by the three ramps, and its
+five faults 28.0 min, set by the driver fault's glitch run and make
+model-check on a clean and a patched copy one after the other. The six
+configurations ran side by side, up to 29 runs on the 8 cores in the first
+half hour. A helper's layout runs shared the machine in the first 20 minutes
+(two ngspice runs at a time), and two 16-period sine decks in the last
+15 minutes. Against the run on bd3192d (53.9 min, 265 CPU minutes), the
+drawn driver costs about 1.13 a whole-DAC period and the new configurations
+about 10 CPU minutes. A machine of 2 cores would need about 171 min, as an
+estimate from the CPU time, over CI's 120 min; ci_cpu_budget in
+signoff/pending carries the figure.
+
+Before it, ``bash .ci/run`` ran on a clean clone of commit 7e0d7ea, with an empty HOME
 and a copy of the shared folder beside it, under /usr/bin/time. It exited 0
 after 70.8 min of wall time and 302 CPU minutes (17985 s user and 152 s
 system), with SIGNOFF PASS for both signoff/soaquad.toml and

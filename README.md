@@ -18,13 +18,13 @@ iref (10 µA from the bench) ─► bias (cascode NMOS mirror) ── vbn, vbc �
 
 The array is drawn by layout/soaquad_array.py (`make layout`, which also writes the picture above). The 255 units and a spare fill a 16 by 16 matrix inside a ring of dummy units. Every thermometer segment has 8 units in each quadrant, placed with point symmetry about the centre, and the binary cells sit around the centre. Each segment's bus runs to its cascode, which stands beside its quad switch, so the long bus is on the cascode's source and every common node stays short. The array is 315 by 166 um.
 
-The driver is drawn by layout/soaquad_driver.py as one cell of 24.0 by 43.74 um, which the core places 12 times under the switch row (picture in doc/soaquad_driver.png). Its four output stages stand as four identical 6 um columns at the top, each under its gate pin, with the same fixed wiring, and clkd reaches the four clocked pull-ups on one Metal2 track. The masters, the clock and reset gates, the holds and the pair sensing fill four rows below. signoff/soaquad_driver.toml signs the drawn driver off (DRC, LVS, extraction) and holds the clock-stop row on its merged extraction alone.
+The driver is drawn by layout/soaquad_driver.py as one cell of 24.0 by 42.62 um, which the core places 12 times under the switch row (picture in doc/soaquad_driver.png). It stands as four identical 6 um columns, one a gate, each under its gate pin with its output stage at the top and its own master right below it, so every master and gate net is short and drawn the same way in every column. The shared gates (local clock, reset inverter, m_down, the joins, the idle NORs and the busy inverters) fill a band of two rows at the bottom, and the nets between band and columns run as Metal2 tracks over the tall vddd rail between them, which every column reaches at the same places. A first layout with the masters in rows under all four stages and routed lines coupled the two gates of a pair unevenly onto the pair sensing, which put the whole-DAC glitch at 1.79 pV s at typ; the columns give 0.098 pV s on the same bench (doc/failures.rst, Glitch from the drawn driver's coupling). signoff/soaquad_driver.toml signs the drawn driver off (DRC, LVS, extraction) and holds the clock-stop row on its merged extraction alone. The bias (66.46 by 55.60 um, layout/soaquad_bias.py) has its reference and copy interdigitated in one row of ten fingers between dummies, the two cascode replicas side by side and the pmos pair in one well, and the loads (20.66 by 10.01 um, layout/soaquad_load.py) stand side by side between dummy resistors. Each has its own configuration with one row on the block alone.
 
 The array's 1 mA returns to vss through the drawn metal, which drops a few mV between the unit sources and the vss pin. The bias's reference device, its copy and the cascode resistor therefore take their ground from vss_sense, a current-free line from the centroid of the array's vss grid, so the units copy iref against their own ground. The grid has a Metal2 column in 13 of its 15 track gaps and a Metal2 collector under the matrix, which keeps the remaining spread of the sources small. signoff's extractions tie every substrate tap to one ideal node and cannot show this drop, so the ground bench simulates a metal-only extraction of the array (layout/metal_extract.py: the tap contacts removed, Magic's resistance extraction) beside the C-only one at typ and slow_cold.
 
 ![The drawn core: the array in the middle, the bias over it, the 12 drivers in a row under the switch row with the clk and rst_n trees below them, and the loads on the output rails at the right](doc/soaquad_core.png)
 
-The core (soaquad_core, 356.8 by 324.9 um) is drawn by layout/soaquad_core.py from the four leaves' GDS (`make layout`). It keeps the array as drawn and takes every other position from it. The 12 drivers stand in one row under the switch row, each centred under its cell, and their gate pins meet the array's gate lines through a short jog on Metal3. The cells' gate pitches differ (6.46 um in cells 0 to 3, 6.97 um in cell 4, 6.08 um in cells 5 to 11), so every jog's Metal3 runs on as a stub until it matches the longest one, which gives all 48 gate lines 4.955 um of metal. Below the drivers, the ctl lines run straight down to the bottom edge, and clk and rst_n each rise from that edge through a tree of a root bar, two half spines, four quarter spines and a branch to each driver. A quarter spine runs down past its branches, and a branch with a longer horizontal run taps it higher and climbs less, so every path from the pin to a driver is 186.73 um long, equal to within 5 nm. The bias stands over the array with one Metal3 track a net between them (vbn, vbc, vss_sense, vss and vdda), and the loads stand right of the array on its output rails, which run on under them to the right edge. The drivers' vss and vddd rails are joined between the drivers and strapped on Metal4, and the array's vss joins the drivers' vss rail on both sides, so the core has one ground. LVS of the whole core is against cells/soaquad.spice, which holds only the leaf instances; the benches add the wire loads of benches/core_wires.inc. The clock-to-gate skew over the 12 cells on the core's merged extraction is 7.21, 5.94 and 7.53 ps at typ, slow_cold and fast_hot, against the 5 ps budget (doc/runs/core_skew.txt). The seven thermometer cells, which differ only in their place on the trees and their gate lines, spread by 0.08 to 0.42 ps, and the rest comes from the binary cells' own switch loads, so the row stands in signoff/pending with gate_skew.
+The core (soaquad_core, 356.8 by 323.8 um, 0.1156 mm²) is drawn by layout/soaquad_core.py from the four leaves' GDS (`make layout`). It keeps the array as drawn and takes every other position from it. The 12 drivers stand in one row under the switch row, each centred under its cell, and their gate pins meet the array's gate lines through a short jog on Metal3. The cells' gate pitches differ (6.46 um in cells 0 to 3, 6.97 um in cell 4, 6.08 um in cells 5 to 11), so every jog's Metal3 runs on as a stub until it matches the longest one, which gives all 48 gate lines 4.955 um of metal. Below the drivers, the ctl lines run straight down to the bottom edge, and clk and rst_n each rise from that edge through a tree of a root bar, two half spines, four quarter spines and a branch to each driver. A quarter spine runs down past its branches, and a branch with a longer horizontal run taps it higher and climbs less, so every path from the pin to a driver is 186.73 um long, equal to within 5 nm. The bias stands over the array with one Metal3 track a net between them (vbn, vbc, vss_sense, vss and vdda), and the loads stand right of the array on its output rails, which run on under them to the right edge. The drivers' vss and vddd rails are joined between the drivers and strapped on Metal4, and the array's vss joins the drivers' vss rail on both sides, so the core has one ground. LVS of the whole core is against cells/soaquad.spice, which holds only the leaf instances; the benches add the wire loads of benches/core_wires.inc. The same script writes the core's LEF (build/lef/soaquad_core.lef, CLASS BLOCK, every port a pin on its own metal and an obstruction over the outline on Metal1 to TopMetal1), which signoff's lef check reads against the layout. signoff/soaquad_core.toml signs the core off as one block: DRC, LVS of the whole core, extraction, the lef check, the planted fault fault_core_clock_branch (driver 7's clock branch left open, caught by LVS) and one row. The clock-to-gate skew over the 12 cells on the core's merged extraction is 6.76, 4.52 and 7.45 ps at typ, slow_cold and fast_hot with the column driver (CI run on 4895bd6), against the 5 ps budget; the first drawn driver gave 7.21, 5.94 and 7.53 ps (doc/runs/core_skew.txt). The seven thermometer cells, which differ only in their place on the trees and their gate lines, spread by 0.08 to 0.42 ps, and the rest comes from the binary cells' own switch loads, so the row stands in signoff/pending with gate_skew.
 
 | port | edge | metal |
 |---|---|---|
@@ -37,20 +37,20 @@ The core (soaquad_core, 356.8 by 324.9 um) is drawn by layout/soaquad_core.py fr
 
 ## Results
 
-Every figure below is judged on the extracted array: signoff simulates the merged netlist of the drawn array (layout/merge_extracted.py) in every bench, with the bias, drivers and loads as schematics. The figures come from the CI run of `bash .ci/run` on a clean clone of commit 7e0d7ea, which ran `signoff run` on signoff/soaquad.toml and signoff/soaquad_array.toml, both with SIGNOFF PASS. Corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs) and fast_hot (ff, 1.32 V, 85 C, bcs). Linearity figures are the worst of 20 mismatch seeds at each corner, taken over both switch pairs. Transient benches are mismatch-free, and so is the model, whose parameters the sine bench of the same run took from block simulations at each corner. What the run printed is kept in doc/runs/ci.txt. A second clean-clone run on commit bd3192d, which aims the planted driver fault at the row glitch_typ (the glitch limit at typ alone) and runs pytest beside the configurations, passed with SIGNOFF PASS in 53.9 min and 265 CPU min and printed the same figures (doc/runs/ci.txt, doc/runtime.rst). The commits after it change documents, records, the reason text of glitch_typ, and how measure/ground.py starts and waits for ngspice (it now uses the sine bench's functions); the ground bench at typ and make ground then gave the same figures.
+Every figure below comes from the drawn core: signoff simulates the merged extractions of the drawn array, driver and bias and Magic's netlist of the drawn loads in every bench (each block's own configuration builds and checks it), and the whole-DAC benches add the wire loads that benches/core_wires.inc reads from the core's extraction. The figures come from the CI run of `bash .ci/run` on a clean clone of commit 4895bd6, the first with every block drawn. Every row of signoff/soaquad.toml passed there (spec 20 of 20). The array's, the driver's and the loads' configurations gave SIGNOFF PASS, the bias's and the core's SIGNOFF OPEN on their own rows, which stand in signoff/pending with their figures, and signoff/soaquad.toml failed its faults check on one item: the planted fault reference_fingers was not judged, because its build collided with another fault's build on the PCell library's temporary file, which commit 06a0549 fixes (Design failures, Two layout scripts at once). Corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs) and fast_hot (ff, 1.32 V, 85 C, bcs). Linearity figures are the worst of 20 mismatch seeds at each corner, taken over both switch pairs. Transient benches are mismatch-free, and so is the model, whose parameters the sine bench of the same run took from block simulations at each corner. What the run printed is kept in doc/runs/ci.txt, with the earlier runs of record after it.
 
 | row | limit | typ | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
-| \|INL\|, worst of 20 seeds | 0.8 LSB | 0.272 | 0.301 | 0.252 | linearity |
-| \|DNL\|, worst of 20 seeds | 0.5 LSB | 0.256 | 0.297 | 0.231 | linearity |
+| \|INL\|, worst of 20 seeds | 0.8 LSB | 0.284 | 0.342 | 0.247 | linearity |
+| \|DNL\|, worst of 20 seeds | 0.5 LSB | 0.257 | 0.310 | 0.221 | linearity |
 | \|INL\| of the array alone, worst of 20 seeds | 0.8 LSB | 0.272 | 0.301 | 0.252 | array_linearity |
 | full-scale current | 0.9 to 1.1 mA | 1.033 | 1.023 | 1.051 | linearity |
-| glitch, \|0x7F to 0x80 step less held 0x80\| | 2 pV s | 0.188 | 0.160 | 0.285 | glitch |
-| SFDR, 128-sample sine in bin 7 | 48 dBc min | 58.92 | 58.81 | 58.89 | sine |
-| power of vdda and vddd | 3.5 mW (typical) | 1.74 | 1.50 | 2.02 | sine |
+| glitch, \|0x7F to 0x80 step less held 0x80\| | 2 pV s | 0.097 | 0.091 | 0.018 | glitch |
+| SFDR, 128-sample sine in bin 7 | 48 dBc min | 58.81 | 57.37 | 58.89 | sine |
+| power of vdda and vddd | 3.5 mW (typical) | 1.91 | 1.64 | 2.23 | sine |
 | ramp steps outside 0 to 2 LSB | 0 | 0 | 0 | 0 | ramp |
-| \|model SFDR less transistor SFDR\|, bin-7 sine | 3 dB | 0.07 | 0.69 | 0.17 | sine |
-| SFDR at 0.45 fs, model (stretch: 50 dBc) | 45 dBc min | 66.4 | 66.4 | 66.4 | sine |
+| \|model SFDR less transistor SFDR\|, bin-7 sine | 3 dB | 0.70 | 1.08 | 0.18 | sine |
+| SFDR at 0.45 fs, model (stretch: 50 dBc) | 45 dBc min | 61.9 | 53.3 | 66.4 | sine |
 | decoder testbench mismatches, unknown outputs after reset | 0, 0 | 0, 0 | | | decoder |
 | decoder flow: route violations, worst setup and hold slack | 0, 0 ns, 0 ns | 0, 1.323 ns, 0.147 ns | | | flow |
 
@@ -58,11 +58,15 @@ Rows of the project's own, from the same run:
 
 | row | limit | typ | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
-| largest gate distance from its rail, clock stopped high and then low for 20 us (fraction of vddd) | 0.1 | 0.026 | 0.023 | 0.026 | clock_stop |
-| glitch at typ alone, the row that the planted driver fault is judged on | 2 pV s | 0.188 | | | glitch |
+| largest gate distance from its rail, clock stopped high and then low for 20 us (fraction of vddd) | 0.1 | 0.015 | 0.014 | 0.015 | clock_stop |
+| glitch at typ alone, the row that the planted driver fault is judged on | 2 pV s | 0.097 | | | glitch |
 | full scale, metal-only less C-only extraction of the array | -1 to 1 % | 0.21 % | 0.26 % | | ground |
 | largest unit source above the vss pin at code 255, metal-only | 6 mV | 3.35 | 3.31 | | ground |
 | mid-scale step, metal-only less C-only | 0.05 LSB | -0.008 | -0.008 | | ground |
+| the clock-stop row on the drawn driver alone (signoff/soaquad_driver.toml) | 0.1 | 0.015 | 0.014 | 0.015 | clock_stop |
+| one unit's current on the drawn bias less iref / 2.5 (signoff/soaquad_bias.toml, open) | ±3 % | 1.25 % | 0.24 % | 3.10 % | bias_replica |
+| worst \|R_p / R_n - 1\| of the drawn loads over 20 seeds (signoff/soaquad_load.toml) | 1.5 % | 1.31 % | 1.32 % | 1.31 % | load_match |
+| clock-to-gate skew over the 12 cells of the drawn core (signoff/soaquad_core.toml, open) | 5 ps | 6.76 | 4.52 | 7.45 | core_skew |
 
 The [datasheet](doc/datasheet.md) gives every row with its view and run, the crossings, the output noise and the main curves.
 
@@ -70,18 +74,19 @@ Other figures of the same run, which the specification does not bound:
 
 | figure | typ | slow_cold | fast_hot | bench |
 |---|---|---|---|---|
-| \|INL\| / \|DNL\| of the transient ramp, mismatch-free (LSB) | 0.019 / 0.020 | 0.017 / 0.022 | 0.021 / 0.020 | ramp |
-| largest circuit spur, output less the ideal held codes (dBc) | -72.5 | -77.1 | -72.4 | sine |
-| the same for the model on the same codes (dBc) | -79.2 | -74.2 | -77.9 | sine |
-| 0x80 to 0x81 step less held 0x80 (pV s) | 0.123 | 0.133 | 0.117 | glitch |
-| delay from the sampling edge to the output, area-equivalent (ns) | 5.73 | 5.99 | 5.60 | glitch |
-| largest vbn drift over a record (mV) | 0.014 | 0.007 | 0.017 | ramp, sine, glitch |
+| \|INL\| / \|DNL\| of the transient ramp, mismatch-free (LSB) | 0.026 / 0.024 | 0.240 / 0.228 | 0.017 / 0.017 | ramp |
+| largest circuit spur, output less the ideal held codes (dBc) | -76.2 | -69.6 | -71.9 | sine |
+| the same for the model on the same codes (dBc) | -74.0 | -66.4 | -77.2 | sine |
+| model's handover skew between pair A and pair B (ps) | 9.4 | 2.3 | 1.1 | sine |
+| 0x80 to 0x81 step less held 0x80 (pV s) | 0.150 | 0.168 | 0.137 | glitch |
+| delay from the sampling edge to the output, area-equivalent (ns) | 5.93 | 6.32 | 5.73 | glitch |
+| largest vbn drift over a record (mV) | 0.011 | 0.008 | 0.015 | ramp, sine, glitch |
 
-Against the CI run on 06e60bc, with the first driver and point samples of the transistor sine, the linearity rows and full scale are unchanged to the printed digit, since the sense line changes nothing on the C-only extraction. The transient figures moved with the static driver and with the sampling. Read on the same typ record, interval means instead of point samples moved the bin-7 SFDR by -0.09 dB and the circuit spur by +1.9 dB (to -71.8 dBc), and left the model unchanged (doc/runs/model.txt). The static driver then moved the glitch from 0.205, 0.123 and 0.311 pV s to 0.188, 0.160 and 0.285 pV s (doc/runs/glitch.txt). The model's 0.45 fs SFDR rose from 63.2 and 59.6 dBc at typ and slow_cold to the quantisation floor of 66.4 dBc, and its agreement at slow_cold went from 0.32 to 0.69 dB. These two changes were not split between the driver and the sampling.
+Against the CI run on 7e0d7ea, where only the array was drawn, the array's own INL, the full scale and the ground rows are unchanged to the printed digit. The whole DAC's INL and DNL moved by up to 0.041 and 0.013 LSB: the extracted bias and loads change the netlist over which the mismatch seeds are drawn, so each seed falls differently, and the array alone, whose netlist did not change, keeps its figures. The drawn driver moved the transient figures. Its column layout lowers the glitch from 0.188, 0.160 and 0.285 pV s to 0.097, 0.091 and 0.018 pV s, and its wiring adds 37 % to the drivers' current, so power rose from 1.74 to 1.91 mW at typ. It hands over into pair A and pair B at different times (9.4 ps at typ in the model's fit), which puts the image at fs/2 - f into the model's 0.45 fs spectrum (61.9 and 53.3 dBc at typ and slow_cold, against 66.4 dBc before) and moved the agreement from 0.07 to 0.70 dB at typ and from 0.69 to 1.08 dB at slow_cold. At slow_cold the bin-7 SFDR fell from 58.81 to 57.37 dBc, its circuit spur rose from -77.1 to -69.6 dBc, and every odd code of the transient ramp settles about 0.2 LSB high, so cell 0's current reads high in the settling window; the steps all stay within 0 to 2 LSB, and the cause was not found in this round (Design failures, Slower handover of the column driver). A first drawn driver, with routed lines that coupled a pair's two gates unevenly onto its sensing, had put the glitch at 1.79 pV s at typ (Design failures, Glitch from the drawn driver's coupling).
 
 The ideal 8-bit DAC gives 59.0 dBc through the same sine measurement (its held output has the sinc droop), so the bin-7 SFDR sits on the quantisation floor. The circuit spur, the largest bin of the output's spectrum less that of the ideal held codes fitted in gain and delay, shows what the circuit adds below that floor (the third harmonic at typ and fast_hot, bin 14 at slow_cold).
 
-The block benches give these figures for the static driver (doc/runs/driver.txt and doc/runs/clock_stop.txt on commit cda987f of the driver, doc/runs/handover.txt on commit 7e0d7ea). The rise skew at slow_cold is over its budget and stands in signoff/pending (gate_skew). The driver bench drives four MSB switch loads. The handover bench switches cells 0, 4 and 11 with their drivers on the extracted array, and a unit and a cascode beside the array give the Vdsat that each margin is taken from. The clock-stop bench holds clk high for 20 us and then low for 20 us, each time with the next code different, and takes the largest distance of any gate from its rail until the falling edge applies the code.
+The block benches give these figures for the static driver as a schematic (doc/runs/driver.txt and doc/runs/clock_stop.txt on commit cda987f of the driver, doc/runs/handover.txt on commit 7e0d7ea). On the merged extraction of the drawn column driver the driver bench has run at typ only (doc/runs/driver_layout.txt, commit 2119041): clock to gate 287 to 291 ps rising and 705 to 723 ps falling, 0.52 pJ a clock, setup -50 ps and hold 200 ps around the falling edge, and a 51 ps overlap of a pair's gates in a reset during operation. The handover bench has not run with the drawn driver. The flow's SDC still bounds ctl's hold at 50 ps after the falling edge, which the drawn driver's 200 ps exceeds; the decoder changes ctl only after the next rising edge, 5 ns later, so the circuit keeps the hold, and the constraint stands open in signoff/pending (driver_hold_sdc). The rise skew at slow_cold is over its budget and stands in signoff/pending (gate_skew). The driver bench drives four MSB switch loads. The handover bench switches cells 0, 4 and 11 with their drivers on the extracted array, and a unit and a cascode beside the array give the Vdsat that each margin is taken from. The clock-stop bench holds clk high for 20 us and then low for 20 us, each time with the next code different, and takes the largest distance of any gate from its rail until the falling edge applies the code.
 
 | figure | typ | slow_cold | fast_hot | bench |
 |---|---|---|---|---|

@@ -41,31 +41,31 @@ Every figure below is taken at three corners, the extremes of the ranges in the 
 
 The supply range is 1.08 to 1.32 V and the temperature range -40 to 85 C. The reference current is 10 uA. The ten crossings of these ranges that the three corners leave out were run once outside CI (see Crossings below).
 
-The clock may run at any rate up to 100 MHz, and it may stop high or low for as long as the host likes. Every node of the drivers is held by a static path or a keeper, so the switch gates keep the last code through a stop, and the first falling edge after the clock restarts applies the next one. The clock_stop row of the CI run on 7e0d7ea holds one driver's clock high for 20 us and then low for 20 us, with the next code different each time, and finds every gate within 0.026 of vddd of its rail at every corner (the row allows 0.1). Outside CI, `make clock-stop` ran cell 11 with its driver on the array through the same stops (the differential output within 0.09 mV of its level at every corner), the driver at 1 MS/s and 10 kS/s, and the clock-stop bench at the five hot crossings, with every gate within 0.026 of vddd of its rail (doc/runs/clock_stop.txt).
+The clock may run at any rate up to 100 MHz, and it may stop high or low for as long as the host likes. Every node of the drivers is held by a static path or a keeper, so the switch gates keep the last code through a stop, and the first falling edge after the clock restarts applies the next one. The clock_stop row of the CI run on 4895bd6 holds the drawn driver's clock high for 20 us and then low for 20 us, with the next code different each time, and finds every gate within 0.015 of vddd of its rail at every corner (the row allows 0.1). Outside CI, and with the driver still a schematic, `make clock-stop` ran cell 11 with its driver on the array through the same stops (the differential output within 0.09 mV of its level at every corner), the driver at 1 MS/s and 10 kS/s, and the clock-stop bench at the five hot crossings, with every gate within 0.026 of vddd of its rail (doc/runs/clock_stop.txt).
 
 ## Electrical characteristics
 
-The figures come from the CI run of `bash .ci/run` on a clean clone of commit 7e0d7ea, which ran `signoff run` on signoff/soaquad.toml and signoff/soaquad_array.toml. What that run printed is kept in doc/runs/ci.txt. Model figures come from the behavioural model, whose parameters the sine bench of that same run took from block simulations at each corner. "Extracted" means the whole circuit of the bench with the merged extraction of the drawn array, and the bias, drivers and loads as schematics. Linearity rows are the worst of 20 mismatch seeds at each corner, taken over both switch pairs. Transient rows are mismatch-free. A second clean-clone run on commit bd3192d, which adds the row glitch_typ for the planted driver fault and runs pytest beside the configurations, printed the same figures with SIGNOFF PASS. The commits after it change documents, records, the reason text of glitch_typ, and how measure/ground.py starts and waits for ngspice; the ground bench at typ and make ground then gave the same figures.
+The figures come from the CI run of `bash .ci/run` on a clean clone of commit 4895bd6, the first with every analog block drawn, which ran `signoff run` on signoff/soaquad.toml and the configurations of the array, driver, bias, loads and core. What that run printed is kept in doc/runs/ci.txt. Every row of signoff/soaquad.toml passed; its faults check failed on one planted fault whose build collided with another's on the PCell library's temporary file, which commit 06a0549 fixes. Model figures come from the behavioural model, whose parameters the sine bench of that same run took from block simulations at each corner. "Extracted" means the whole circuit of the bench with the merged extractions of the drawn array, driver and bias, Magic's netlist of the drawn loads, and, in the whole-DAC benches, the wire loads read from the drawn core's extraction. Linearity rows are the worst of 20 mismatch seeds at each corner, taken over both switch pairs. Transient rows are mismatch-free.
 
 | row | figure | specification's limit | typ | slow_cold | fast_hot | view | bench, run |
 |---|---|---|---|---|---|---|---|
-| inl | \|INL\|, endpoint fit, worst of 20 seeds (LSB) | at most 0.8 | 0.272 | 0.301 | 0.252 | extracted | linearity, CI 7e0d7ea |
-| dnl | \|DNL\|, endpoint fit, worst of 20 seeds (LSB) | at most 0.5 | 0.256 | 0.297 | 0.231 | extracted | linearity, CI 7e0d7ea |
-| array_inl | \|INL\| of the array alone, worst of 20 seeds (LSB) | at most 0.8 | 0.272 | 0.301 | 0.252 | extracted | array_linearity, CI 7e0d7ea |
-| full_scale | code 255 less code 0, mismatch-free (mA) | 0.9 to 1.1 | 1.033 | 1.023 | 1.051 | extracted | linearity, CI 7e0d7ea |
-| glitch | \|0x7F to 0x80 step less held 0x80\| (pV s) | at most 2 | 0.188 | 0.160 | 0.285 | extracted | glitch, CI 7e0d7ea |
-| sfdr | 128-sample sine in bin 7 (dBc) | at least 48 | 58.92 | 58.81 | 58.89 | extracted | sine, CI 7e0d7ea |
-| power | vdda and vddd during the bin-7 sine (mW) | at most 3.5, at typ | 1.74 | 1.50 (not bound) | 2.02 (not bound) | extracted | sine, CI 7e0d7ea |
-| function_typ | ramp steps outside 0 to 2 LSB | 0, at typ | 0 | typ only | typ only | extracted | ramp, CI 7e0d7ea |
-| function | ramp steps outside 0 to 2 LSB | 0 | 0 | 0 | 0 | extracted | ramp, CI 7e0d7ea |
-| model_agreement | \|model SFDR less transistor SFDR\| on the bin-7 sine (dB) | at most 3 | 0.07 | 0.69 | 0.17 | model and extracted | sine, CI 7e0d7ea |
-| sfdr_045fs | 16384-sample sine in bin 7373, 0.45 fs (dBc) | at least 45 | 66.4 | 66.4 | 66.4 | model | sine, CI 7e0d7ea |
-| sfdr_045fs_stretch | the same, stretch row that gates nothing (dBc) | at least 50 | 66.4 | 66.4 | 66.4 | model | sine, CI 7e0d7ea |
-| decoder_bench | mismatches against the reference model | 0 | 0 | typ only | typ only | RTL | decoder, CI 7e0d7ea |
-| decoder_reset | outputs unknown after reset, Icarus | 0 | 0 | typ only | typ only | RTL | decoder, CI 7e0d7ea |
-| decoder_routed | detailed-route violations | 0 | 0 | typ only | typ only | routed decoder | flow, CI 7e0d7ea |
-| decoder_setup | worst setup slack, 5 % derate (ns) | at least 0 | 1.323 | typ only | typ only | routed decoder | flow, CI 7e0d7ea |
-| decoder_hold | worst hold slack, 5 % derate (ns) | at least 0 | 0.147 | typ only | typ only | routed decoder | flow, CI 7e0d7ea |
+| inl | \|INL\|, endpoint fit, worst of 20 seeds (LSB) | at most 0.8 | 0.284 | 0.342 | 0.247 | extracted | linearity, CI 4895bd6 |
+| dnl | \|DNL\|, endpoint fit, worst of 20 seeds (LSB) | at most 0.5 | 0.257 | 0.310 | 0.221 | extracted | linearity, CI 4895bd6 |
+| array_inl | \|INL\| of the array alone, worst of 20 seeds (LSB) | at most 0.8 | 0.272 | 0.301 | 0.252 | extracted | array_linearity, CI 4895bd6 |
+| full_scale | code 255 less code 0, mismatch-free (mA) | 0.9 to 1.1 | 1.033 | 1.023 | 1.051 | extracted | linearity, CI 4895bd6 |
+| glitch | \|0x7F to 0x80 step less held 0x80\| (pV s) | at most 2 | 0.097 | 0.091 | 0.018 | extracted | glitch, CI 4895bd6 |
+| sfdr | 128-sample sine in bin 7 (dBc) | at least 48 | 58.81 | 57.37 | 58.89 | extracted | sine, CI 4895bd6 |
+| power | vdda and vddd during the bin-7 sine (mW) | at most 3.5, at typ | 1.91 | 1.64 (not bound) | 2.23 (not bound) | extracted | sine, CI 4895bd6 |
+| function_typ | ramp steps outside 0 to 2 LSB | 0, at typ | 0 | typ only | typ only | extracted | ramp, CI 4895bd6 |
+| function | ramp steps outside 0 to 2 LSB | 0 | 0 | 0 | 0 | extracted | ramp, CI 4895bd6 |
+| model_agreement | \|model SFDR less transistor SFDR\| on the bin-7 sine (dB) | at most 3 | 0.70 | 1.08 | 0.18 | model and extracted | sine, CI 4895bd6 |
+| sfdr_045fs | 16384-sample sine in bin 7373, 0.45 fs (dBc) | at least 45 | 61.9 | 53.3 | 66.4 | model | sine, CI 4895bd6 |
+| sfdr_045fs_stretch | the same, stretch row that gates nothing (dBc) | at least 50 | 61.9 | 53.3 | 66.4 | model | sine, CI 4895bd6 |
+| decoder_bench | mismatches against the reference model | 0 | 0 | typ only | typ only | RTL | decoder, CI 4895bd6 |
+| decoder_reset | outputs unknown after reset, Icarus | 0 | 0 | typ only | typ only | RTL | decoder, CI 4895bd6 |
+| decoder_routed | detailed-route violations | 0 | 0 | typ only | typ only | routed decoder | flow, CI 4895bd6 |
+| decoder_setup | worst setup slack, 5 % derate (ns) | at least 0 | 1.323 | typ only | typ only | routed decoder | flow, CI 4895bd6 |
+| decoder_hold | worst hold slack, 5 % derate (ns) | at least 0 | 0.147 | typ only | typ only | routed decoder | flow, CI 4895bd6 |
 
 The decoder rows run once. The flow times its own slow and fast corners, and the typ column holds the worse of the two: setup is worst on data at the slow corner, and hold on data at the fast corner.
 
@@ -73,11 +73,15 @@ The project adds rows of its own, which the specification does not state, in the
 
 | row | figure | limit | typ | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|---|
-| clock_stop | largest distance of a gate from its rail, clock stopped high and then low for 20 us (fraction of vddd) | at most 0.1 | 0.026 | 0.023 | 0.026 | clock_stop |
-| glitch_typ | the glitch row at typ alone, on which the planted driver fault is judged (pV s) | at most 2 | 0.188 | not run | not run | glitch |
+| clock_stop | largest distance of a gate from its rail, clock stopped high and then low for 20 us (fraction of vddd) | at most 0.1 | 0.015 | 0.014 | 0.015 | clock_stop |
+| glitch_typ | the glitch row at typ alone, on which the planted driver fault is judged (pV s) | at most 2 | 0.097 | not run | not run | glitch |
 | ground_full_scale | full scale on the metal-only extraction of the array less that on the C-only one (%) | -1 to 1 | 0.21 | 0.26 | not run | ground |
 | ground_source_rise | largest unit source above the vss pin at code 255, metal-only extraction (mV) | at most 6 | 3.35 | 3.31 | not run | ground |
 | ground_midscale_dnl | step from code 127 to 128, metal-only less C-only (LSB) | -0.05 to 0.05 | -0.008 | -0.008 | not run | ground |
+| driver_clock_stop | the clock-stop row on the drawn driver alone (signoff/soaquad_driver.toml) | at most 0.1 | 0.015 | 0.014 | 0.015 | clock_stop |
+| unit_current | one unit's current on the drawn bias less iref / 2.5 (%) (signoff/soaquad_bias.toml, open) | -3 to 3 | 1.25 | 0.24 | 3.10 | bias_replica |
+| load_match | worst \|R_p / R_n - 1\| of the drawn loads over 20 seeds (%) (signoff/soaquad_load.toml) | at most 1.5 | 1.31 | 1.32 | 1.31 | load_match |
+| core_skew | clock-to-gate skew over the 12 cells of the drawn core's extraction (ps) (signoff/soaquad_core.toml, open) | at most 5 | 6.76 | 4.52 | 7.45 | core_skew |
 
 The ground rows run at typ and slow_cold: the metal has one resistance at every corner, and slow_cold gives the units the highest gm/I, so a given rise moves their current most. They stand in for signoff's extractions, which tie every substrate tap to one ideal node and so cannot show the drop on the array's vss metal (signoff/pending, array_ground). Over all 256 codes at typ, the metal-only extraction moves INL by 0.032 LSB, DNL by 0.025 LSB and full scale by 0.21 % against the C-only one (`make ground`, doc/runs/ground.txt). Before the reference took its ground from the sense line, the same sweep gave a full scale 23.0 % low.
 
@@ -85,16 +89,17 @@ The same CI run gives these figures, which the specification does not bound:
 
 | figure | typ | slow_cold | fast_hot | bench |
 |---|---|---|---|---|
-| \|INL\| / \|DNL\| of the transient ramp, mismatch-free (LSB) | 0.019 / 0.020 | 0.017 / 0.022 | 0.021 / 0.020 | ramp |
-| largest circuit spur, output less the ideal held codes (dBc) | -72.5 | -77.1 | -72.4 | sine |
-| 0x80 to 0x81 step less held 0x80 (pV s) | 0.123 | 0.133 | 0.117 | glitch |
-| delay from the sampling edge to the output, area-equivalent (ns) | 5.73 | 5.99 | 5.60 | glitch |
-| model's SFDR on the bin-7 sine, against the transistors' (dBc) | 58.85 / 58.92 | 58.12 / 58.81 | 58.72 / 58.89 | sine |
-| largest circuit spur on the bin-7 sine, model against transistors (dBc) | -79.2 / -72.5 | -74.2 / -77.1 | -77.9 / -72.4 | sine |
-| model's common delay after the falling edge, and settling time constant (ns, ps) | 0.716, 242 | 0.967, 277 | 0.589, 211 | sine |
-| lead of a full-scale step over the sum of its cells' own steps (ps) | 20.6 | 17.6 | 21.5 | sine |
+| \|INL\| / \|DNL\| of the transient ramp, mismatch-free (LSB) | 0.026 / 0.024 | 0.240 / 0.228 | 0.017 / 0.017 | ramp |
+| largest circuit spur, output less the ideal held codes (dBc) | -76.2 | -69.6 | -71.9 | sine |
+| 0x80 to 0x81 step less held 0x80 (pV s) | 0.150 | 0.168 | 0.137 | glitch |
+| delay from the sampling edge to the output, area-equivalent (ns) | 5.93 | 6.32 | 5.73 | glitch |
+| model's SFDR on the bin-7 sine, against the transistors' (dBc) | 58.11 / 58.81 | 56.29 / 57.37 | 58.71 / 58.89 | sine |
+| largest circuit spur on the bin-7 sine, model against transistors (dBc) | -74.0 / -76.2 | -66.4 / -69.6 | -77.2 / -71.9 | sine |
+| model's handover skew between pair A and pair B (ps) | 9.4 | 2.3 | 1.1 | sine |
 
-An ideal 8-bit DAC gives 59.0 dBc through the same sine measurement, because its held output has the sinc droop, so the bin-7 SFDR sits on the quantisation floor. The circuit spur shows what the circuit adds below that floor. Both the transistors' and the model's samples are the mean of v_diff over each 1/32 of a period. The model agrees with the transistors on the SFDR within 0.69 dB at every corner, worst at slow_cold. Below the floor the two differ by up to 7 dB. At typ and fast_hot the largest circuit spur of both is the third harmonic (bin 21), which the model reads 5.5 to 6.8 dB lower, since it adds its cells' levels and glitch areas linearly and leaves out the output's large-signal behaviour. At slow_cold the model's bin-21 spur is -74.2 dBc, against the transistors' largest of -77.1 dBc in bin 14. The tone at fs/2 that the model gave at slow_cold in the CI run on 06e60bc (-69.2 dBc) is gone, and the model's 0.45 fs SFDR now equals the quantisation floor of 66.4 dBc at every corner. A full-scale step leads the sum of its cells' own steps by 18 to 22 ps, a large-signal effect that a model of separate cells cannot carry (doc/runs/ci.txt).
+The changes against the run on 7e0d7ea, where only the array was drawn, and their causes are given in the README (Results) and in Design failures (Glitch from the drawn driver's coupling, Slower handover of the column driver). In short, the drawn column driver lowers the glitch, adds 37 % to the drivers' current, hands over into the two pairs 9.4 ps apart at typ, which puts the image at fs/2 - f into the model's 0.45 fs spectrum, and at slow_cold raises the bin-7 circuit spur and reads cell 0 about 0.2 LSB high in the transient ramp's settling window.
+
+An ideal 8-bit DAC gives 59.0 dBc through the same sine measurement, because its held output has the sinc droop, so the bin-7 SFDR sits on the quantisation floor. The circuit spur shows what the circuit adds below that floor. Both the transistors' and the model's samples are the mean of v_diff over each 1/32 of a period. The model agrees with the transistors on the SFDR within 1.08 dB at every corner, worst at slow_cold. At typ and fast_hot the largest circuit spur of both is the third harmonic (bin 21); at slow_cold the transistors' is bin 14 and the model's bin 21. The model fits a handover skew between pair A and pair B of 9.4 ps at typ, and its 0.45 fs spectrum then shows the image at fs/2 - f (bin 819) at 61.9 dBc below the carrier, 53.3 dBc at slow_cold; at fast_hot the quantisation floor of 66.4 dBc is the largest spur (doc/runs/ci.txt).
 
 ## Crossings
 
@@ -128,7 +133,26 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 
 The rppd loads make noise in .noise. Their thermal density matches 4kTR of their own resistance (499, 543 and 455 ohm for the pair) to 0.1 %, and the bench fails if the two differ by more than 25 %. The loads also carry the rppd model's 1/f noise. Most of the remainder comes from the unit current sources. At mid-scale the bias noise, which every unit shares, splits almost evenly between out_p and out_n and cancels in the differential output. At code 0 or 255 it reaches one output alone. A run by hand of the deck that signoff wrote for the typ run, with every cell off (code 0) or every cell on (code 255), gave 48.3 uV rms from 1 kHz to 50 MHz and 19.5 nV/√Hz at 1 MHz at both codes, 16 % of the power from the loads, so mid-scale is the quiet end of the code range. The estimate also leaves out the switching itself, clock jitter and the glitch. For scale, the quantisation noise of a 2.0 mV LSB is 0.58 mV rms, about 26 dB above the estimate.
 
+## Layout
+
+![The drawn core: the array in the middle, the bias over it, the 12 drivers in a row under the switch row with the clk and rst_n trees below them, and the loads on the output rails at the right](soaquad_core.png)
+
+The core, soaquad_core, is 356.84 by 323.82 um (0.1156 mm²) and is drawn by layout/soaquad_core.py from the four leaf layouts: the array in the middle, the bias over it, the 12 drivers in one row under the switch row, each centred under its cell, and the loads at the right on the output rails. Every gate line has 4.955 um of metal, and clk and rst_n reach every driver through a tree whose paths are 186.73 um long, equal to within 5 nm. `make layout` writes the GDS to build/gds/soaquad_core.gds and the abstract to build/lef/soaquad_core.lef (LEF 5.8, CLASS BLOCK, every port a pin on its own metal, and an obstruction over the whole outline on Metal1 to Metal5 and TopMetal1), which signoff's lef check reads against the layout. Neither is committed. The LVS schematic is cells/soaquad.spice, which holds only the leaf instances and their wiring.
+
+| pin | edge | metal | place |
+|---|---|---|---|
+| ctl0 to ctl47 | bottom | Metal2 | under their drivers in cell order, 4k+3 to 4k from the left in cell k |
+| clk, rst_n | bottom | Metal4 | at the roots of their trees |
+| vddd, vss | left | Metal4 | at the ends of the straps over the drivers' rails |
+| out_p, out_n | right | Metal4 | at the ends of the output rails |
+| iref | top | Metal4 | the vbn line beside the bias |
+| vdda | top | Metal5 | the end of the supply trunk right of the bias |
+
+The bias's two MIM capacitors take TopMetal1 over the bias, and the vdda trunk and other wiring take Metal5, so only TopMetal2 is free over the core.
+
 ## Curves
+
+The curves below were made before the driver, bias and loads were drawn, from the CI run on 7e0d7ea with those blocks as schematics, and were not remade with the drawn core in this round.
 
 ![INL and DNL against code for the 20 mismatch seeds at typ](datasheet_linearity.png)
 
