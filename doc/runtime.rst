@@ -223,7 +223,16 @@ the driver, bias, loads and core, the core's extraction most of it.
 Whole CI
 --------
 
-``bash .ci/run`` ran on a clean clone of commit 4895bd6, the first with every
+``bash .ci/run`` ran on a clean clone of commit 06a0549, alone on the machine,
+and exited 0 after 55.0 min of wall time and 273 CPU minutes (16199 s user and
+156 s system), with SIGNOFF PASS for signoff/soaquad.toml (five faults of five
+caught) and every figure equal to the run on 4895bd6 below. This is the CI run
+of record. It is 10 min over the 45 min that the plan allows, on a machine
+that ran the earlier record's work in 53.9 min, and 73 CPU minutes over the
+goal; a machine of 2 cores would need about 137 min, as an estimate from the
+CPU time.
+
+Before it, ``bash .ci/run`` ran on a clean clone of commit 4895bd6, the first with every
 block drawn, with an empty HOME and the shared folder beside it, under
 /usr/bin/time. It took 72.9 min of wall time and 342 CPU minutes (20331 s
 user and 204 s system) and exited 2: every row of signoff/soaquad.toml

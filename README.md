@@ -37,7 +37,7 @@ The core (soaquad_core, 356.8 by 323.8 um, 0.1156 mm²) is drawn by layout/soaqu
 
 ## Results
 
-Every figure below comes from the drawn core: signoff simulates the merged extractions of the drawn array, driver and bias and Magic's netlist of the drawn loads in every bench (each block's own configuration builds and checks it), and the whole-DAC benches add the wire loads that benches/core_wires.inc reads from the core's extraction. The figures come from the CI run of `bash .ci/run` on a clean clone of commit 4895bd6, the first with every block drawn. Every row of signoff/soaquad.toml passed there (spec 20 of 20). The array's, the driver's and the loads' configurations gave SIGNOFF PASS, the bias's and the core's SIGNOFF OPEN on their own rows, which stand in signoff/pending with their figures, and signoff/soaquad.toml failed its faults check on one item: the planted fault reference_fingers was not judged, because its build collided with another fault's build on the PCell library's temporary file, which commit 06a0549 fixes (Design failures, Two layout scripts at once). Corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs) and fast_hot (ff, 1.32 V, 85 C, bcs). Linearity figures are the worst of 20 mismatch seeds at each corner, taken over both switch pairs. Transient benches are mismatch-free, and so is the model, whose parameters the sine bench of the same run took from block simulations at each corner. What the run printed is kept in doc/runs/ci.txt, with the earlier runs of record after it.
+Every figure below comes from the drawn core: signoff simulates the merged extractions of the drawn array, driver and bias and Magic's netlist of the drawn loads in every bench (each block's own configuration builds and checks it), and the whole-DAC benches add the wire loads that benches/core_wires.inc reads from the core's extraction. The figures come from the CI run of `bash .ci/run` on a clean clone of commit 4895bd6, the first with every block drawn; the rerun on 06a0549, which fixes the fault build below, exited 0 with SIGNOFF PASS for signoff/soaquad.toml (all five faults caught) in 55.0 min and 273 CPU min and printed the same figures. Every row of signoff/soaquad.toml passed there (spec 20 of 20). The array's, the driver's and the loads' configurations gave SIGNOFF PASS, the bias's and the core's SIGNOFF OPEN on their own rows, which stand in signoff/pending with their figures, and signoff/soaquad.toml failed its faults check on one item: the planted fault reference_fingers was not judged, because its build collided with another fault's build on the PCell library's temporary file, which commit 06a0549 fixes (Design failures, Two layout scripts at once). Corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, resistors and capacitors wcs) and fast_hot (ff, 1.32 V, 85 C, bcs). Linearity figures are the worst of 20 mismatch seeds at each corner, taken over both switch pairs. Transient benches are mismatch-free, and so is the model, whose parameters the sine bench of the same run took from block simulations at each corner. What the run printed is kept in doc/runs/ci.txt, with the earlier runs of record after it.
 
 | row | limit | typ | slow_cold | fast_hot | bench |
 |---|---|---|---|---|---|
