@@ -363,6 +363,13 @@ so far and stand here as the plan's input. R26 belongs to the drawn core.
        the same measurement code.
      - model_agreement in the sine bench; pytest case that the model and
        the transistor record use the same intervals
+   * - R28
+     - Every bench feeds vdda, vddd and vss from ideal sources and the
+       core holds no decoupling, so supply bounce at a host adds to the
+       glitch area unseen.
+     - moderate
+     - The datasheet and README ask for decoupled rails.
+     - documents only
 
 The plan gave 55.4 to 61.9 dBc for the quantised 128-sample sine over its
 start phase. A scan of every phase gave 56.3 to 61.9 dBc, and the bench's

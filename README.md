@@ -111,7 +111,7 @@ With the driver before the static one, the same four block benches ran once, out
 | rst_n | input | asynchronous reset, active low, to the decoder and the drivers |
 | iref | input | 10 uA reference current, sunk to vss; it is the vbn bus |
 | out_p, out_n | output | current outputs with internal 250 ohm loads to vdda |
-| vdda, vddd, vss | supply | analog (bias, array, loads), driver and common ground, 1.2 V nominal |
+| vdda, vddd, vss | supply | analog (bias, array, loads), driver and common ground, 1.2 V nominal, from decoupled rails, since the core holds no decoupling |
 
 The clock may run at any rate up to 100 MHz, and the host may stop it high or low for as long as it likes: every node of the drivers is held by a static path or a keeper, so the gates keep the last code and the next one is applied by the first falling edge after the clock restarts. The clock_stop row shows this at every corner in the CI run on 7e0d7ea, and `make clock-stop` records cell 11 on the array through the same stops (the output within 0.09 mV of its level), the driver at 1 MS/s and 10 kS/s, and the hot crossings (doc/runs/clock_stop.txt).
 

@@ -39,7 +39,7 @@ Every figure below is taken at three corners, the extremes of the ranges in the 
 | slow_cold | ss | 1.08 V | -40 C | wcs |
 | fast_hot | ff | 1.32 V | 85 C | bcs |
 
-The supply range is 1.08 to 1.32 V and the temperature range -40 to 85 C. The reference current is 10 uA. The ten crossings of these ranges that the three corners leave out were run once outside CI (see Crossings below).
+The supply range is 1.08 to 1.32 V and the temperature range -40 to 85 C. The reference current is 10 uA. Every figure is taken with ideal supplies at the core's pins. The core holds no supply decoupling of its own, so vdda, vddd and vss must come from decoupled rails, because supply and ground bounce adds to the glitch area. The ten crossings of these ranges that the three corners leave out were run once outside CI (see Crossings below).
 
 The clock may run at any rate up to 100 MHz, and it may stop high or low for as long as the host likes. Every node of the drivers is held by a static path or a keeper, so the switch gates keep the last code through a stop, and the first falling edge after the clock restarts applies the next one. The clock_stop row of the CI run on 4895bd6 holds the drawn driver's clock high for 20 us and then low for 20 us, with the next code different each time, and finds every gate within 0.015 of vddd of its rail at every corner (the row allows 0.1). Outside CI, and with the driver still a schematic, `make clock-stop` ran cell 11 with its driver on the array through the same stops (the differential output within 0.09 mV of its level at every corner), the driver at 1 MS/s and 10 kS/s, and the clock-stop bench at the five hot crossings, with every gate within 0.026 of vddd of its rail (doc/runs/clock_stop.txt).
 
