@@ -237,12 +237,13 @@ benches and configurations are those of 06a0549 and whose documents alone
 differ, alone on the machine of a later session. It exited 0 after 63.0 min
 and 321 CPU minutes (19103 s user and 186 s system), with SIGNOFF PASS for
 signoff/soaquad.toml (five faults of five). Every figure at each corner and
-every row's worst over the seeds equal those of the run of record. The same work took 1.15 times the wall time and 1.18 times the CPU
-time there (the whole DAC's spec check 34.3 min against 29.0, its faults
-24.7 min against 22.9), so that machine was slower, well within the factor of
-two that machines of this kind differ by. At its speed a machine of 2 cores
-would need about 161 min, as an estimate from the CPU time. The run of record
-stays the one on 06a0549.
+every row's worst over the seeds equal those of the run of record. The same
+work took 1.15 times the wall time and 1.18 times the CPU time there (the
+whole DAC's spec check 34.3 min against 29.0, its faults 24.7 min against
+22.9), so that machine was slower, well within the factor of two that machines
+of this kind differ by. At its speed a machine of 2 cores would need about 161
+min, as an estimate from the CPU time. The run of record stays the one on
+06a0549.
 
 Before it, ``bash .ci/run`` ran on a clean clone of commit 4895bd6, the first with every
 block drawn, with an empty HOME and the shared folder beside it, under
